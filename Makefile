@@ -1,0 +1,43 @@
+# Ninta build, simulation and sign-off
+
+PYTHON ?= python3
+IVERILOG ?= /usr/local/bin/iverilog
+YOSYS ?= yosys
+CONFIG ?= signoff/ninta.toml
+CORNER ?= tt
+BENCH ?= search
+
+CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+FAST_LIB := $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+.PHONY: build sim test signoff clean
+
+build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/cells.json
+
+# Sequencer and pattern driver for d_cosim
+build/sim/ninta_drive.vvp: bench/ninta_drive.sv rtl/ninta_seq.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s ninta_drive $^ $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v 2>&1 | grep -v "sorry: ifnone" || true
+	test -s $@
+
+# Bench patterns and .ic contents
+build/patterns/search.txt: measure/patterns.py measure/reference.py
+	$(PYTHON) -m measure.patterns build/patterns
+
+# Sequencer cells for the Liberty leakage sum
+build/seq/cells.json: rtl/ninta_seq.sv flow/synth_cells.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp $(YOSYS) -q -c flow/synth_cells.tcl -l build/seq/yosys.log
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+* ninta_sldrv block testbench
+.include ../../spice/ninta_sldrv.spice
+.include ../../spice/ninta_cell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supply vdd, and hold vddv up as when awake
+Vvdd vdd 0 {vdd}
+Vvddv vddv 0 {vdd}
+
+* drive key from a sequencer output, 1 for the first search and 0 for the second
+Vkey keyin 0 pulse({vdd} 0 5n 50p 50p 20n 40n)
+Xbkey keyn keyin vdd 0 sg13g2_buf_1
+Xbkey2 key keyn vdd 0 sg13g2_buf_1
+
+* drive eval from the shared buf_8, loaded by the other 15 drivers and 16 mlsa blocks
+Veval evalin 0 pulse(0 {vdd} 2n 50p 50p 2n 5n)
+Xbeval0 evaln evalin vdd 0 sg13g2_buf_2
+Xbeval eval evaln vdd 0 sg13g2_buf_8
+Ceval eval 0 60f
+
+* connect the driver under test
+Xdut key eval sl1 sl0 vddv vdd 0 ninta_sldrv
+
+* load the pair with one cell per row, match lines held low as in phase 1
+Xc0 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc1 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc2 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc3 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc4 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc5 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc6 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc7 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc8 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc9 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc10 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc11 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc12 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc13 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc14 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc15 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+
+* add the row wire, 0.7 fF a row
+Csl1 sl1 0 11.2f
+Csl0 sl0 0 11.2f
+
+* alternate the stored data, so each line meets eight open and eight blocked branches
+.ic v(xc0.d)=0 v(xc0.db)={vdd} v(xc1.d)={vdd} v(xc1.db)=0
+.ic v(xc2.d)=0 v(xc2.db)={vdd} v(xc3.d)={vdd} v(xc3.db)=0
+.ic v(xc4.d)=0 v(xc4.db)={vdd} v(xc5.d)={vdd} v(xc5.db)=0
+.ic v(xc6.d)=0 v(xc6.db)={vdd} v(xc7.d)={vdd} v(xc7.db)=0
+.ic v(xc8.d)=0 v(xc8.db)={vdd} v(xc9.d)={vdd} v(xc9.db)=0
+.ic v(xc10.d)=0 v(xc10.db)={vdd} v(xc11.d)={vdd} v(xc11.db)=0
+.ic v(xc12.d)=0 v(xc12.db)={vdd} v(xc13.d)={vdd} v(xc13.db)=0
+.ic v(xc14.d)=0 v(xc14.db)={vdd} v(xc15.d)={vdd} v(xc15.db)=0
+
+.options method=gear reltol=1e-4 noinit
+
+.control
+save vdd eval key sl1 sl0
+echo "running sldrv bench: two searches"
+tran 2p 11n
+echo "measuring"
+let supply = v(vdd)[0]
+let half = supply/2
+
+* preset each figure to a failing value, because a failed measure keeps the old one
+let sl1_fall = 1
+let sl0_fall = 1
+let sl1_rise = 1
+let sl0_rise = 1
+let sl1_rest = 0
+let sl0_rest = 0
+
+* time SL1 for key 1, and the dip of the resting SL0
+meas tran sl1_fall trig v(eval) val=$&half rise=1 targ v(sl1) val=$&half fall=1
+meas tran sl1_rise trig v(eval) val=$&half fall=1 targ v(sl1) val=$&half rise=1
+meas tran sl0_rest min v(sl0) from=1.5n to=5n
+
+* time SL0 for key 0, and the dip of the resting SL1
+meas tran sl0_fall trig v(eval) val=$&half rise=2 targ v(sl0) val=$&half fall=1
+meas tran sl0_rise trig v(eval) val=$&half fall=2 targ v(sl0) val=$&half rise=1
+meas tran sl1_rest min v(sl1) from=6.5n to=10n
+
+* report the worse line of each pair
+let sl_fall_ns = 1e9*max(sl1_fall, sl0_fall)
+let sl_rise_ns = 1e9*max(sl1_rise, sl0_rise)
+let sl_rest_dip_mv = 1e3*(supply - min(sl0_rest, sl1_rest))
+
+* fail every figure if the transient stopped short, because min over a missing window reads 0
+if vecmax(time) < 10.9e-9
+  echo "transient stopped short"
+  let sl_fall_ns = 1e9
+  let sl_rise_ns = 1e9
+  let sl_rest_dip_mv = 1e3*supply
+end
+print sl_fall_ns
+print sl_rise_ns
+print sl_rest_dip_mv
+.endc
+.end

@@ -1,0 +1,69 @@
+Ninta keeper noise bench: matched row with resting search lines at 0.8 VDD
+.include ../spice/ninta_row.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+
+* eval from a sequencer output cell
+Veval q_eval 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
+Xbuf_eval eval q_eval vlogic 0 sg13g2_buf_8
+Cother eval 0 55f
+
+* key 0000 on a row of zeros: SL0 falls, SL1 rests 20% of VDD toward conduction
+Vsl0 s0 0 pulse({vdd} 0 2.1n 0.1n 0.1n 9.9n 20n)
+Vsl1 s1 0 pwl(0 {vdd} 2n {vdd} 2.1n {0.8*vdd})
+Rsl0_0 s0 sl0_0 1k
+Rsl1_0 s1 sl1_0 1k
+Rsl0_1 s0 sl0_1 1k
+Rsl1_1 s1 sl1_1 1k
+Rsl0_2 s0 sl0_2 1k
+Rsl1_2 s1 sl1_2 1k
+Rsl0_3 s0 sl0_3 1k
+Rsl1_3 s1 sl1_3 1k
+Rsl0_4 s0 sl0_4 1k
+Rsl1_4 s1 sl1_4 1k
+Rsl0_5 s0 sl0_5 1k
+Rsl1_5 s1 sl1_5 1k
+Rsl0_6 s0 sl0_6 1k
+Rsl1_6 s1 sl1_6 1k
+Rsl0_7 s0 sl0_7 1k
+Rsl1_7 s1 sl1_7 1k
+Rsl0_8 s0 sl0_8 1k
+Rsl1_8 s1 sl1_8 1k
+Rsl0_9 s0 sl0_9 1k
+Rsl1_9 s1 sl1_9 1k
+Rsl0_10 s0 sl0_10 1k
+Rsl1_10 s1 sl1_10 1k
+Rsl0_11 s0 sl0_11 1k
+Rsl1_11 s1 sl1_11 1k
+Rsl0_12 s0 sl0_12 1k
+Rsl1_12 s1 sl1_12 1k
+Rsl0_13 s0 sl0_13 1k
+Rsl1_13 s1 sl1_13 1k
+Rsl0_14 s0 sl0_14 1k
+Rsl1_14 s1 sl1_14 1k
+Rsl0_15 s0 sl0_15 1k
+Rsl1_15 s1 sl1_15 1k
+
+* the row, written with zeros
+Xrow 0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd eval 0 match vdd vddv 0 ninta_row
+.ic v(xrow.xcell0.d)=0 v(xrow.xcell0.db)={vdd} v(xrow.xcell1.d)=0 v(xrow.xcell1.db)={vdd} v(xrow.xcell2.d)=0 v(xrow.xcell2.db)={vdd} v(xrow.xcell3.d)=0 v(xrow.xcell3.db)={vdd}
+.ic v(xrow.xcell4.d)=0 v(xrow.xcell4.db)={vdd} v(xrow.xcell5.d)=0 v(xrow.xcell5.db)={vdd} v(xrow.xcell6.d)=0 v(xrow.xcell6.db)={vdd} v(xrow.xcell7.d)=0 v(xrow.xcell7.db)={vdd}
+.ic v(xrow.xcell8.d)=0 v(xrow.xcell8.db)={vdd} v(xrow.xcell9.d)=0 v(xrow.xcell9.db)={vdd} v(xrow.xcell10.d)=0 v(xrow.xcell10.db)={vdd} v(xrow.xcell11.d)=0 v(xrow.xcell11.db)={vdd}
+.ic v(xrow.xcell12.d)=0 v(xrow.xcell12.db)={vdd} v(xrow.xcell13.d)=0 v(xrow.xcell13.db)={vdd} v(xrow.xcell14.d)=0 v(xrow.xcell14.db)={vdd} v(xrow.xcell15.d)=0 v(xrow.xcell15.db)={vdd}
+
+.save v(xrow.ml) v(match)
+.tran 10p 12n 0 0.2n
+
+.control
+run
+rusage time
+meas tran ml_peak max v(xrow.ml) from=2n to=12n
+let ml_peak_mv = ml_peak * 1000
+echo "ml_peak_mv = $&ml_peak_mv"
+.endc
+.end

@@ -1,0 +1,9 @@
+* ninta_header gated-rail header slice with decoupling
+.subckt ninta_header sleep vddv vdd vss
+
+* header, long channel for low off-current at ff_hot, 25 slices stay within 100 um
+XMH vddv sleep vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+
+* gate-oxide decoupling behind the header, cut off with it in sleep
+XMC vss vddv vss vss sg13_lv_nmos w=4u l=4u
+.ends ninta_header

@@ -1,0 +1,128 @@
+* ninta_macro 16 x 16 CAM array with periphery
+.include ninta_row.spice
+.include ninta_sldrv.spice
+.include ninta_write.spice
+
+.subckt ninta_macro eval wl_en sleep clamp a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
++ d11 d12 d13 d14 d15 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 m0 m1 m2 m3 m4
++ m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vss
+
+* search-line drivers
+Xsldrv0 k0 eval sl1_0 sl0_0 vddv vdd vss ninta_sldrv
+Xsldrv1 k1 eval sl1_1 sl0_1 vddv vdd vss ninta_sldrv
+Xsldrv2 k2 eval sl1_2 sl0_2 vddv vdd vss ninta_sldrv
+Xsldrv3 k3 eval sl1_3 sl0_3 vddv vdd vss ninta_sldrv
+Xsldrv4 k4 eval sl1_4 sl0_4 vddv vdd vss ninta_sldrv
+Xsldrv5 k5 eval sl1_5 sl0_5 vddv vdd vss ninta_sldrv
+Xsldrv6 k6 eval sl1_6 sl0_6 vddv vdd vss ninta_sldrv
+Xsldrv7 k7 eval sl1_7 sl0_7 vddv vdd vss ninta_sldrv
+Xsldrv8 k8 eval sl1_8 sl0_8 vddv vdd vss ninta_sldrv
+Xsldrv9 k9 eval sl1_9 sl0_9 vddv vdd vss ninta_sldrv
+Xsldrv10 k10 eval sl1_10 sl0_10 vddv vdd vss ninta_sldrv
+Xsldrv11 k11 eval sl1_11 sl0_11 vddv vdd vss ninta_sldrv
+Xsldrv12 k12 eval sl1_12 sl0_12 vddv vdd vss ninta_sldrv
+Xsldrv13 k13 eval sl1_13 sl0_13 vddv vdd vss ninta_sldrv
+Xsldrv14 k14 eval sl1_14 sl0_14 vddv vdd vss ninta_sldrv
+Xsldrv15 k15 eval sl1_15 sl0_15 vddv vdd vss ninta_sldrv
+
+* decoder, wordline drivers, clamps and bitline drivers
+Xwrite wl_en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clamp wl0
++ wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4
++ bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6
++ blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vddv vdd vss ninta_write
+
+* entries, entry 0 nearest the decoder
+Xrow0 wl0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m0 vdd vddv vss ninta_row
+Xrow1 wl1 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m1 vdd vddv vss ninta_row
+Xrow2 wl2 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m2 vdd vddv vss ninta_row
+Xrow3 wl3 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m3 vdd vddv vss ninta_row
+Xrow4 wl4 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m4 vdd vddv vss ninta_row
+Xrow5 wl5 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m5 vdd vddv vss ninta_row
+Xrow6 wl6 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m6 vdd vddv vss ninta_row
+Xrow7 wl7 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m7 vdd vddv vss ninta_row
+Xrow8 wl8 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m8 vdd vddv vss ninta_row
+Xrow9 wl9 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10
++ sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11
++ bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12
++ blb13 blb14 blb15 eval sleep m9 vdd vddv vss ninta_row
+Xrow10 wl10 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9
++ sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10
++ bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11
++ blb12 blb13 blb14 blb15 eval sleep m10 vdd vddv vss ninta_row
+Xrow11 wl11 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9
++ sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10
++ bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11
++ blb12 blb13 blb14 blb15 eval sleep m11 vdd vddv vss ninta_row
+Xrow12 wl12 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9
++ sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10
++ bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11
++ blb12 blb13 blb14 blb15 eval sleep m12 vdd vddv vss ninta_row
+Xrow13 wl13 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9
++ sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10
++ bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11
++ blb12 blb13 blb14 blb15 eval sleep m13 vdd vddv vss ninta_row
+Xrow14 wl14 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9
++ sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10
++ bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11
++ blb12 blb13 blb14 blb15 eval sleep m14 vdd vddv vss ninta_row
+Xrow15 wl15 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9
++ sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10
++ bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11
++ blb12 blb13 blb14 blb15 eval sleep m15 vdd vddv vss ninta_row
+
+* periphery header slices, 24 slices of 4 um in all with the rows
+Xheader0 sleep vddv vdd vss ninta_header
+Xheader1 sleep vddv vdd vss ninta_header
+Xheader2 sleep vddv vdd vss ninta_header
+Xheader3 sleep vddv vdd vss ninta_header
+Xheader4 sleep vddv vdd vss ninta_header
+Xheader5 sleep vddv vdd vss ninta_header
+Xheader6 sleep vddv vdd vss ninta_header
+Xheader7 sleep vddv vdd vss ninta_header
+
+* estimated wire of eval along the search-line drivers
+Ceval eval vss 13f
+.ends ninta_macro

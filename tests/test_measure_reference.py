@@ -1,0 +1,206 @@
+# Reference compare tests
+
+import pytest
+
+from measure import MeasureError
+from measure.reference import (PatternError, compare, lookup, parse_answers, parse_pattern,
+                               read_contents)
+
+# Entries 2 and 9 hold the same word.
+CONTENTS = [0x0000, 0xFFFF, 0x1A2B, 0x3C4D, 0x5E6F, 0x7081, 0x92A3, 0xB4C5,
+            0xD6E7, 0x1A2B, 0xF809, 0x0A1B, 0x2C3D, 0x4E5F, 0x6071, 0x8293]
+
+
+def pattern(*lines):
+    return parse_pattern("\n".join(lines) + "\n")
+
+
+# Log rows of (ready, hit, index) from edge 0
+def log(*rows):
+    lines = ["# edge ready hit index clash"]
+    for edge, row in enumerate(rows):
+        lines.append(f"{edge} {row[0]} {row[1]} {row[2]} 0")
+    return parse_answers("\n".join(lines) + "\n")
+
+
+def run(steps, answers, contents=CONTENTS, strict=True):
+    outcome = compare(steps, answers, contents, rejected_is_error=strict)
+    for problem in outcome.problems:
+        print("problem:", problem)
+    return outcome
+
+
+def test_lookup():
+    assert lookup(CONTENTS, 0x1A2B) == (1, 2)
+    assert lookup(CONTENTS, 0x8293) == (1, 15)
+    assert lookup(CONTENTS, 0x1A2A) == (0, None)
+    assert lookup(CONTENTS, 0x1234) == (0, None)
+
+
+def test_lookup_unwritten():
+    partial = [None] * 16
+    partial[3] = 0xBEEF
+    partial[0] = 0x0000
+    assert lookup(partial, 0x0000) == (1, 0)
+    with pytest.raises(PatternError, match="entry 1"):
+        lookup(partial, 0xBEEF)
+
+
+SEARCHES = pattern(
+    "1 1 0 0000 0 0 0000",
+    "1 1 1 1a2b 0 0 0000  # duplicate, lower entry wins",
+    "1 1 1 1234 0 0 0000  # stored nowhere",
+    "1 1 1 1a2a 0 0 0000  # entry 2 with bit 0 flipped",
+    "1 1 1 8293 0 0 0000  # last entry",
+    "1 1 0 0000 0 0 0000",
+)
+
+
+def test_all_correct():
+    outcome = run(SEARCHES, log((1, 0, 0), (1, 0, 0), (1, 1, 2), (1, 0, 0), (1, 0, 0), (1, 1, 15)))
+    assert outcome.errors == 0
+    assert [result.expected for result in outcome.results] == [(1, 2), (0, None), (0, None), (1, 15)]
+
+
+def test_index_not_compared_on_miss():
+    outcome = run(SEARCHES, log((1, 0, 0), (1, 0, 0), (1, 1, 2), (1, 0, 7), (1, 0, 9), (1, 1, 15)))
+    assert outcome.errors == 0
+
+
+@pytest.mark.parametrize("rows, edge, reason", [
+    (((1, 0, 0), (1, 0, 0), (1, 1, 9), (1, 0, 0), (1, 0, 0), (1, 1, 15)), "edge 1", "wrong index"),
+    (((1, 0, 0), (1, 0, 0), (1, 0, 0), (1, 0, 0), (1, 0, 0), (1, 1, 15)), "edge 1", "wrong hit"),
+    (((1, 0, 0), (1, 0, 0), (1, 1, 2), (1, 1, 2), (1, 0, 0), (1, 1, 15)), "edge 2", "wrong hit"),
+    (((1, 0, 0), (1, 0, 0), (1, 1, 2), (1, 0, 0), (1, 1, 2), (1, 1, 15)), "edge 3", "wrong hit"),
+    (((1, 0, 0), (1, 0, 0), (1, 1, 2), (1, 0, 0), (1, 0, 0)), "edge 4", "no log line at edge 5"),
+    (((1, 0, 0), (1, 0, 0), (1, "x", 2), (1, 0, 0), (1, 0, 0), (1, 1, 15)), "edge 1", "wrong hit"),
+    (((1, 0, 0), (1, 0, 0), (1, 1, "x"), (1, 0, 0), (1, 0, 0), (1, 1, 15)), "edge 1", "wrong index"),
+])
+def test_one_wrong_answer(rows, edge, reason):
+    outcome = run(SEARCHES, log(*rows))
+    assert outcome.errors == 1
+    assert outcome.problems[0].startswith(edge + ":")
+    assert reason in outcome.problems[0]
+
+
+def test_description_names_the_answer():
+    outcome = run(SEARCHES, log((1, 0, 0), (1, 0, 0), (1, 1, 9), (1, 0, 0), (1, 0, 0), (1, 1, 15)))
+    assert outcome.problems == ["edge 1: key 1a2b expected hit 2, observed hit 9 (wrong index)"]
+
+
+# Writes, then a search and a write at one edge
+WRITES = pattern(
+    "1 1 0 0000 0 0 0000",
+    "1 1 0 0000 1 4 beef  # write",
+    "1 1 0 0000 0 0 0000",
+    "1 1 1 beef 1 5 beef  # search and write together",
+    "1 1 0 0000 0 0 0000",
+    "1 1 1 beef 0 0 0000  # finds entry 4 first",
+    "1 1 1 5e6f 0 0 0000  # old word of entry 4 is gone",
+    "1 1 0 0000 0 0 0000",
+)
+
+
+def test_write_and_clash():
+    rows = [(1, 0, 0), (0, 0, 0), (1, 0, 0), (0, 0, 0), (1, 0, 0), (1, 0, 0), (1, 1, 4), (1, 0, 0)]
+    outcome = run(WRITES, log(*rows))
+    assert [result.expected for result in outcome.results] == [(0, None), (1, 4), (0, None)]
+    assert outcome.errors == 0
+
+    # Answer the clash as a hit
+    rows[4] = (1, 1, 4)
+    assert run(WRITES, log(*rows)).errors == 1
+
+
+def test_request_while_ready_low():
+    steps = pattern(
+        "1 1 0 0000 0 0 0000",
+        "1 1 1 5e6f 0 0 0000  # rejected",
+        "1 1 0 0000 1 4 beef  # rejected",
+        "1 1 1 beef 0 0 0000",
+        "1 1 0 0000 0 0 0000",
+    )
+    rows = [(0, 0, 0), (0, 0, 0), (1, 0, 0), (1, 0, 0), (1, 0, 0)]
+
+    # Count rejected requests, and judge later searches as if every write went in
+    strict = run(steps, log(*rows), strict=True)
+    assert strict.errors == 3
+    assert strict.problems[0] == "edge 1: search rejected (ready low at edge 0)"
+    assert strict.problems[1] == "edge 2: write rejected (ready low at edge 1)"
+    assert "wrong hit" in strict.problems[2]
+
+    # Ignore them, and keep the contents
+    relaxed = run(steps, log(*rows), strict=False)
+    assert relaxed.errors == 0
+    assert [result.accepted for result in relaxed.results] == [False, True]
+    assert relaxed.results[1].expected == (0, None)
+
+
+def test_ready_before_edge_zero_is_low():
+    steps = pattern("1 1 1 0000 0 0 0000", "1 1 0 0000 0 0 0000")
+    assert run(steps, log((1, 1, 0), (1, 1, 0)), strict=True).errors == 1
+    assert run(steps, log((1, 1, 0), (1, 1, 0)), strict=False).errors == 0
+
+
+def test_ready_unknown_or_missing():
+    steps = pattern("1 1 0 0000 0 0 0000", "1 1 1 0000 0 0 0000", "1 1 0 0000 0 0 0000")
+    outcome = run(steps, log(("x", 0, 0), (1, 0, 0), (1, 1, 0)), strict=False)
+    assert outcome.problems == ["edge 1: search rejected (ready unknown at edge 0)"]
+    answers = parse_answers("# edge ready hit index clash\n1 1 0 0 0\n2 1 1 0 0\n")
+    outcome = run(steps, answers, strict=False)
+    assert outcome.problems == ["edge 1: search rejected (no log line at edge 0)"]
+
+
+def test_unwritten_entry_is_a_pattern_error():
+    steps = pattern("1 1 0 0000 0 0 0000", "1 1 1 0000 0 0 0000", "1 1 0 0000 0 0 0000")
+    with pytest.raises(PatternError, match="never written"):
+        compare(steps, log((1, 0, 0), (1, 0, 0), (1, 1, 0)))
+
+
+def test_request_during_reset():
+    steps = pattern("0 0 1 0000 0 0 0000")
+    with pytest.raises(PatternError, match="during reset"):
+        compare(steps, log((0, 0, 0)), CONTENTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 1 1 beef 0 0\n", "line 1: 6 fields"),
+    ("1 1 1 beeg 0 0 0000\n", "KEY 'beeg' is not a number"),
+    ("1 1 2 beef 0 0 0000\n", "SEARCH '2' is out of range"),
+    ("1 1 1 10000 0 0 0000\n", "KEY '10000' is out of range"),
+    ("1 1 0 0000 1 10 0000\n", "ADDR '10' is out of range"),
+    ("# nothing\n\n", "no pattern lines"),
+])
+def test_garbled_pattern(text, message):
+    with pytest.raises(MeasureError, match=message):
+        parse_pattern(text)
+
+
+def test_pattern_comments_and_blank_lines():
+    steps = parse_pattern("# title\n\n1 1 1 BEEF 0 0 0000 # key\n  \n0 0 0 0 1 f ffff\n")
+    assert [(step.edge, step.line) for step in steps] == [(0, 3), (1, 5)]
+    assert steps[0].key == 0xBEEF and steps[1].address == 15 and steps[1].data == 0xFFFF
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 1 0 0 0\n", "first line must be"),
+    ("# edge ready hit index\n0 1 0 0 0\n", "first line must be"),
+    ("# edge ready hit index clash\n0 1 0 0\n", "line 2: 4 fields"),
+    ("# edge ready hit index clash\n0 1 0 16 0\n", "index '16' is out of range"),
+    ("# edge ready hit index clash\n0 1 0 a 0\n", "index 'a' is not a number"),
+    ("# edge ready hit index clash\n0 1 0 0 0\n0 1 0 0 0\n", "edge 0 logged twice"),
+])
+def test_garbled_answers(text, message):
+    with pytest.raises(MeasureError, match=message):
+        parse_answers(text)
+
+
+def test_contents_file(tmp_path):
+    path = tmp_path / "contents.txt"
+    path.write_text("# words\n" + "\n".join(f"{word:04x}" for word in CONTENTS) + "\n")
+    assert read_contents(path) == CONTENTS
+    path.write_text("\n".join(f"{word:04x}" for word in CONTENTS[:15]) + "\n")
+    with pytest.raises(MeasureError, match="15 words, expected 16"):
+        read_contents(path)
+    with pytest.raises(MeasureError, match="no such contents file"):
+        read_contents(tmp_path / "absent.txt")

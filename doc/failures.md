@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix, in the order met.
+
+## Whole-macro transient too slow
+The first whole-macro deck took 5.4 CPU-minutes for 70 ns, which put the search deck near two hours a corner. ngspice kept every node of about 3,700 PSP devices and limited its step to the 10 ps print step. The decks now save only the nodes they use, give a maximum step of 2 ns, and use the KLU solver. The same 70 ns then took 18 s of transient analysis.
+
+## XSPICE bridges tightened the truncation tolerance
+With the d_cosim bridges in the deck, ngspice lowered trtol from 7 to 1 for the whole circuit, and the search deck took 12.6 CPU-minutes at tt. The option xtrtol=7 restores the transistor default. The answer log at tt was identical line for line, and the deck took 8.4 CPU-minutes.
+
+## Keeper far stronger than the noise rule needs
+A keeper of 0.15/0.5 um held the matched line at 36 mV under the noise rule at ff_hot, far below the 264 mV limit, which would only slow every mismatch. The resting search line at 0.8 VDD opens its PMOS so little that the noise current is tiny. The keeper was lengthened to 2.5 um, which gives 188 mV nominal and 211 mV in the worst of 30 mismatch samples, and a keeper-to-branch ratio under 0.1 at the trip.
+
+## Cell leakage over 1 nA at ff_hot
+One cell held at ff_hot with both bitlines grounded drew 1.34 nA. Minimum-length NMOS off-current is about 0.5 nA for each of the pull-down and the access device on the high side, and this kit's NMOS leaks more at longer channel lengths, so the NMOS cannot be lengthened. The pull-ups went from L = 0.3 um to 0.5 um. The rule is judged on a column of 16 cells on floating bitlines, as they are in sleep, which gives 0.86 nA a cell. The grounded-bitline case is still printed (1.23 nA).
+
+## Row bench showed the discharge released before the search lines
+The first row bench gave a release margin of -0.52 ns at tt. The bench fed 16 search-line drivers from a single row's header slice, so the gated rail sagged and the lines took 1.5 ns to rise. The bench now carries the eight periphery header slices of the macro, and the margin is 0.28 ns at tt.
+
+## Control-section values lost between analyses
+In the row bench, measures after the DC sweep failed, because vectors made after the operating point belong to its own plot. The supply and half-supply values are now kept in control variables.
+
+## Block bench measures that could not run or could not fail
+The search-line bench first printed nothing, because `.param vdd` is not visible inside `.control`; the supply is now read from v(vdd). A key stimulus of the wrong polarity was found through the resting-line dip figure. A maximum over a window past the end of a short run read 0 without an error, so both block benches now check the stop time and preset every figure to a failing value.
+
+## Write bench too slow
+The first write bench took 18 CPU-minutes at tt with all 256 cells and 5 ps output steps. Only the two written entries keep full cells now, and the bench takes about one minute.
