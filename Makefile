@@ -11,7 +11,7 @@ CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 FAST_LIB := $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-.PHONY: build sim test signoff clean
+.PHONY: build sim test signoff plots clean
 
 build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/cells.json
 
@@ -38,6 +38,10 @@ test: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Redraw the datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ninta
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ Plan review
      - With ready rising at edge 3 after the edge that samples enable, the first search is
        answered at edge 5, past the four-cycle limit.
      - Sleep falls at edge 0; clamp falls and ready rises at edge 1, so the first search is
-       sampled at edge 2 and answered at edge 3. The gated rail reaches 95% in 1.5 ns at
+       sampled at edge 2 and answered at edge 3. The gated rail reaches 95% in 1.56 ns at
        ss_cold.
      - ``wakeup`` bench at every corner; ``vddv_wake`` row; ``tests/test_sequencer.py``
    * - R3
@@ -77,14 +77,14 @@ Plan review
      - major
      - A 60 mV droop target needs a header whose off-current breaks the leakage split.
      - 24 slices of 4 um at L = 0.3 um (96 um) with MOS decoupling behind them; droop is held to
-       100 mV. The delay bench reads 41 mV at ss_cold.
+       100 mV. The delay bench reads 39 mV at ss_cold.
      - ``vddv_droop`` row; ``leakage`` bench
    * - R9
      - major
      - At the end of a search the discharge device turns on while up to 128 branches are still
        open, costing about 1 pJ.
      - The discharge gate is NOR(eval, delayed eval), so it falls with eval and rises only
-       after a four-stage delay. The margin is 0.2 to 0.35 ns over every corner.
+       after a four-stage delay. The margin is 0.24 to 0.30 ns over the five corners.
      - ``discharge_release`` row at every corner; ``energy`` bench
    * - R10
      - critical
@@ -92,7 +92,8 @@ Plan review
        time.
      - Only named nodes are saved, the maximum step is 2 ns, KLU solves the matrix, and the
        truncation tolerance of the XSPICE bridges is restored to 7. The search deck takes about
-       8 CPU-minutes a corner. Circuit faults will aim at the row and keeper benches.
+       8 CPU-minutes a corner and the whole CI run 76 core-minutes. Circuit faults will aim at
+       the row and keeper benches.
      - CI log, simulation time of each bench
    * - R11
      - minor
@@ -133,7 +134,7 @@ Second review
      - No bench searched under mismatch, and a weak branch against a strong keeper could make a
        late match line read as a hit.
      - A one-row bench with one mismatched bit runs 20 fixed-seed mismatch samples at ss_cold
-       and fs_cold and is held to 6 ns. The worst sample is 2.96 ns at ss_cold.
+       and fs_cold and is held to 6 ns. The worst sample is 2.90 ns at ss_cold.
      - ``row_delay_mismatch`` row
    * - 4
      - major

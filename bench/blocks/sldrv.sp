@@ -59,6 +59,7 @@ Csl0 sl0 0 11.2f
 save vdd eval key sl1 sl0
 echo "running sldrv bench: two searches"
 tran 2p 11n
+rusage time
 echo "measuring"
 let supply = v(vdd)[0]
 let half = supply/2

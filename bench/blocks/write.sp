@@ -222,6 +222,7 @@ Xr15 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 save vdd wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 blb0 xr5.xc0.d xr5.xc0.db xr10.xc0.d xr10.xc0.db
 echo "running write bench: three writes, two vddv ramps under the clamp"
 tran 20p 65n
+rusage time
 echo "measuring"
 let supply = v(vdd)[0]
 let half = supply/2

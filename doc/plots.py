@@ -1,0 +1,64 @@
+# Datasheet plots
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.waves import read_table  # noqa: E402
+
+NS = 1e9
+
+SEARCH = {
+    "table": ("row", "tt", "row.dat"),
+    "window": (2e-9, 16e-9),
+    "traces": [("v(eval)", "eval"), ("v(sl1_15)", "SL1 of the mismatched bit"),
+               ("v(xrow.xmlsa.dis)", "discharge gate"), ("v(match)", "match")],
+    "title": "One row, one mismatched bit, tt (schematic, row bench)",
+    "legend": "center right",
+    "output": "search_tt.png",
+}
+
+WAKE = {
+    "table": ("delay", "ss_cold", "delay.dat"),
+    "window": (0, 42e-9),
+    "traces": [("v(sleep)", "sleep"), ("v(xmacro.vddv)", "VDDV"), ("v(eval)", "eval"),
+               ("v(m3)", "match, row 3 (matched)"), ("v(m6)", "match, row 6 (one bit off)")],
+    "title": "Wake-up and one search, ss_cold (schematic, delay bench)",
+    "legend": "center left",
+    "output": "wake_ss_cold.png",
+}
+
+
+# Draw one figure from one run's table
+def draw(folder, plot, here):
+    bench, corner, name = plot["table"]
+    table = read_table(folder / "spec" / bench / corner / name)
+    start, stop = plot["window"]
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for column, label in plot["traces"]:
+        times, values = table.window(column, start, stop)
+        axis.plot([when * NS for when in times], values, label=label, linewidth=1.2)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("V")
+    axis.set_title(plot["title"])
+    axis.legend(fontsize=7, loc=plot["legend"])
+    figure.tight_layout()
+    output = here / plot["output"]
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/ninta")
+    here = Path(__file__).resolve().parent
+    for plot in (SEARCH, WAKE):
+        draw(folder, plot, here)
+
+
+if __name__ == "__main__":
+    main()

@@ -43,9 +43,46 @@ The ports, the cycle table and the power modes are in [doc/datasheet.md](doc/dat
 
 Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads). None comes from an extracted layout or from the model, which are not built yet. Each names the bench and corner of the `signoff sim` or `signoff run` that printed it.
 
-RESULTS_TABLE
+Rows of the specification (the limits are the specification's):
 
-The search deck at tt took CPU_SEARCH_TT CPU-minutes (ngspice analysis time of `bench/search.sp` in the CI run). The plan allows 12 CPU-minutes a corner. SEARCH_TIME_NOTE
+| row | limit | result | run |
+|---|---|---|---|
+| functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | search bench, each corner |
+| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.53 ns | delay bench, ss_cold |
+| search delay at tt, extracted (stretch) | at most 3 ns | 1.39 ns, schematic only | delay bench, tt |
+| keeper noise rule | below 264 mV at ff_hot | 210.5 mV in the worst of 30 mismatch samples (169.6 to 210.5) | keeper bench, ff_hot |
+| sleep leakage | at most 600 nA at ff_hot | 336.5 nA: macro 264.2, sequencer Liberty 72.3 | leakage bench, ff_hot |
+| sleep leakage (stretch) | at most 350 nA | 336.5 nA | leakage bench, ff_hot |
+| wake-up | within 4 cycles | 3 cycles at every corner | wakeup bench, each corner |
+| search energy, random keys | at most 4 pJ at tt | 2.16 pJ | energy bench, tt |
+| model agreement | within 15% | not measured, the model is not built | |
+
+The sequencer's part of the sleep leakage is the fast Liberty's leakage summed over the synthesised netlist, not yet over the placed and routed one.
+
+Rows of the project's own, from the plan's sizing rules and its review:
+
+| row | rule | result | run |
+|---|---|---|---|
+| keeper current over one branch at the sense trip | at most 0.5 | 0.039 at ss_cold, 0.083 at fs_cold | row bench |
+| sense trip | at least 0.3 VDD at ff_hot | 0.46 VDD | row bench, ff_hot |
+| discharge released after the search lines | margin at least 0 | 0.24 to 0.30 ns over the five corners | row bench, each corner |
+| one mismatched bit with mismatch, 20 samples | at most 6 ns | worst 2.90 ns at ss_cold, 2.20 ns at fs_cold | row bench, ss_cold and fs_cold |
+| cell leakage, mean of a column on floating bitlines | at most 1 nA at ff_hot | 0.86 nA (1.23 nA with both bitlines held at VSS) | cell bench, ff_hot |
+| search-line fall into 16 rows | at most 0.6 ns at ss_cold | 0.26 ns | sldrv bench, ss_cold |
+| wordline rise | at most 1 ns at ss_cold | 0.61 ns | write bench, ss_cold |
+| cell written | within 4 ns at sf_cold | 0.77 ns | write bench, sf_cold |
+| wordline under the clamp while the rail ramps | below 100 mV | 57 mV at ff_hot | write bench, ff_hot |
+| unaddressed wordline during writes | below 100 mV | 16 mV at ff_hot | write bench, ff_hot |
+| gated rail at 95% after sleep falls | within 10 ns at ss_cold | 1.56 ns | delay bench, ss_cold |
+| gated-rail droop in evaluation | at most 100 mV at ss_cold | 39 mV | delay bench, ss_cold |
+
+![One row with one mismatched bit at tt](doc/search_tt.png)
+
+![Wake-up and one search at ss_cold](doc/wake_ss_cold.png)
+
+The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt and the delay bench at ss_cold of a `signoff run`.
+
+The search deck took 8.1 CPU-minutes of analysis at tt and 7.8 to 8.5 at the other corners, as ngspice reported it in the CI run, against the plan's 12 CPU-minutes a corner. The whole CI run took 76 core-minutes.
 
 ## Set-up
 
@@ -62,7 +99,7 @@ Run the tests:
 make build && python3 -m pytest -q tests
 ```
 
-Run the main sign-off (about an hour and a half of CPU time):
+Run the main sign-off (about 75 CPU-minutes, spread over the cores):
 
 ```
 make build && signoff run signoff/ninta.toml
