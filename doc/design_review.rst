@@ -92,7 +92,7 @@ Plan review
        time.
      - Only named nodes are saved, the maximum step is 2 ns, KLU solves the matrix, and the
        truncation tolerance of the XSPICE bridges is restored to 7. The search deck takes about
-       8 CPU-minutes a corner and the whole CI run 76 core-minutes. Circuit faults will aim at
+       8 CPU-minutes a corner and the whole CI run 71 to 76 core-minutes. Circuit faults will aim at
        the row and keeper benches.
      - CI log, simulation time of each bench
    * - R11

@@ -82,7 +82,7 @@ Rows of the project's own, from the plan's sizing rules and its review:
 
 The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt and the delay bench at ss_cold of a `signoff run`.
 
-The search deck took 8.1 CPU-minutes of analysis at tt and 7.8 to 8.5 at the other corners, as ngspice reported it in the CI run, against the plan's 12 CPU-minutes a corner. The whole CI run took 76 core-minutes.
+The search deck took 7.6 to 8.1 CPU-minutes of analysis at tt, and at most 8.5 at any corner, as ngspice reported it in two CI runs on an 8-core machine. That is within the plan's 12 CPU-minutes a corner. Each whole CI run took 71 to 76 core-minutes (user and system time of `.ci/run`).
 
 ## Set-up
 
