@@ -41,7 +41,7 @@ The ports, the cycle table and the power modes are in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads). None comes from an extracted layout or from the model, which are not built yet. Each names the bench and corner of the `signoff sim` or `signoff run` that printed it.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads). None comes from an extracted layout or from the model, which are not built yet. Each names the bench and corner that printed it in the `signoff run` of `.ci/run` on a clean clone.
 
 Rows of the specification (the limits are the specification's):
 
@@ -82,7 +82,7 @@ Rows of the project's own, from the plan's sizing rules and its review:
 
 The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt and the delay bench at ss_cold of a `signoff run`.
 
-The search deck took 7.6 to 8.1 CPU-minutes of analysis at tt, and at most 8.5 at any corner, as ngspice reported it in two CI runs on an 8-core machine. That is within the plan's 12 CPU-minutes a corner. Each whole CI run took 71 to 76 core-minutes (user and system time of `.ci/run`).
+The search deck took 7.6 to 8.1 CPU-minutes of analysis at tt, and at most 8.6 at any corner, as ngspice reported it in two CI runs on an 8-core machine. That is within the plan's 12 CPU-minutes a corner. Each whole CI run took 71 to 76 core-minutes (user and system time of `.ci/run`).
 
 ## Set-up
 

@@ -43,7 +43,7 @@ There is no valid bit. An entry that holds no address must hold a copy of a live
 | s | 0 while awake | only ready falls; a request accepted here completes |
 | s+1 | any | sleep, clamp and match isolation asserted |
 
-You must keep clk running until at least two rising edges have sampled enable low, then stop it low. The clock pins of the sequencer's 50 registers draw several microamperes at 50 MHz, which is far above the sleep current, so a running clock in sleep breaks the leakage figure. To wake the macro, restart clk with enable high; the first rising edge is edge 0. Nothing in the sequencer needs the clock while it sleeps.
+You must keep clk running until at least two rising edges have sampled enable low, then stop it low. The clock pins of the sequencer's 50 registers would draw microamperes at 50 MHz (about 4.8 uA for 36 of them at 2 fF a pin, an estimate that was not simulated), far above the sleep current. To wake the macro, restart clk with enable high; the first rising edge is edge 0. Nothing in the sequencer needs the clock while it sleeps.
 
 ## Results
 

@@ -9,7 +9,7 @@ The first whole-macro deck took 5.4 CPU-minutes for 70 ns, which put the search 
 With the d_cosim bridges in the deck, ngspice lowered trtol from 7 to 1 for the whole circuit, and the search deck took 12.6 CPU-minutes at tt. The option xtrtol=7 restores the transistor default. The answer log at tt was identical line for line, and the deck took 8.4 CPU-minutes.
 
 ## A latch flipped with its wordline low
-With pull-ups of 0.15/0.3 um, the search deck at ss_cold lost entry 0: writing entry 8, and later entry 12, copied their words into entry 0 while wordline 0 stayed below 3 mV. The waveforms showed the trapezoidal rule ringing from step to step on wl_en after its edge, and the storage node of an untouched cell jumping by 0.9 V in one 0.48 ns step, which no circuit path can do. A maximum step of 0.5 ns did not help. Gear integration with reltol 1e-4 gave the right answers in about 1.4 times the time; a damped trapezoidal rule (xmu = 0.4) gave them in less time than the undamped rule, and every deck now runs with it. The same deck with the current pull-ups searched correctly at every corner even before the change, which shows how narrow the hazard is and why the damping stays.
+With pull-ups of 0.15/0.3 um, the search deck at ss_cold lost entry 0: writing entry 8, and later entry 12, copied their words into entry 0 while wordline 0 stayed below 3 mV. The waveforms showed the trapezoidal rule ringing from step to step on wl_en after its edge, and the storage node of an untouched cell jumping by 0.9 V in one 0.48 ns step, which no circuit path can do. A maximum step of 0.5 ns did not help. Over the first 790 ns of the deck (the writes and the first searches), Gear integration with reltol 1e-4 gave the right answers in about 1.4 times the time, and a damped trapezoidal rule (xmu = 0.4) gave them in less time than the undamped rule. Every deck now runs with the damped rule. The same deck with the current pull-ups searched correctly at every corner even before the change, which shows how narrow the hazard is and why the damping stays.
 
 ## Keeper far stronger than the noise rule needs
 A keeper of 0.15/0.5 um held the matched line at 36 mV under the noise rule at ff_hot, far below the 264 mV limit, which would only slow every mismatch. The resting search line at 0.8 VDD opens its PMOS so little that the noise current is tiny. The keeper was lengthened to 2.5 um, which gives 188 mV nominal and 211 mV in the worst of 30 mismatch samples, and a keeper-to-branch ratio under 0.1 at the trip.
