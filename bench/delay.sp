@@ -1,11 +1,11 @@
 Ninta search delay bench: wake, then 15 one-bit mismatches and one match
 .include ninta_harness.spice
+.include ninta_standin.spice
 .include ../build/patterns/delay.ic
 
-* wake from a discharged rail, clamp released a cycle later as the sequencer does
-Vsleep q_sleep 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-Vclamp q_clamp 0 pwl(0 {vdd} 21n {vdd} 21.1n 0)
-.ic v(xmacro.vddv)=0
+* wake from discharged rails
+Venable q_enable 0 pwl(0 0 1n 0 1.1n {vdd})
+.ic v(xmacro.vddv)=0 v(vddl)=0
 
 * no write, key 6c93 held
 Vwl_en q_wl_en 0 0
@@ -50,7 +50,7 @@ Vk15 q_k15 0 0
 Veval q_eval 0 pulse(0 {vdd} 31n 0.1n 0.1n 9.9n 40n)
 
 .options klu
-.save v(eval) v(sleep) v(xmacro.vddv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
+.save v(eval) v(xmacro.sleep) v(pg) v(vddl) v(xmacro.vddv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
 .tran 0.1n 42n 0 0.5n
 
 .control
@@ -58,6 +58,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time
-wrdata delay.dat v(eval) v(sleep) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15) v(xmacro.vddv)
+wrdata delay.dat v(eval) v(xmacro.sleep) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15) v(xmacro.vddv)
 .endc
 .end

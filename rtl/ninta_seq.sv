@@ -4,7 +4,7 @@
 module ninta_seq (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        enable,
+    input  logic        pg,
     input  logic        search,
     input  logic [15:0] key,
     input  logic        write,
@@ -19,31 +19,30 @@ module ninta_seq (
     output logic        eval,
     output logic        wl_en,
     output logic [3:0]  addr,
-    output logic [15:0] data,
-    output logic        sleep,
-    output logic        clamp
+    output logic [15:0] data
 );
 
-    logic draining;
+    logic awake;
+    logic pause;
     logic search_window;
     logic write_window;
     logic miss_pending;
     logic [3:0] lowest;
 
-    // Keep every isolation AND and its nets through synthesis. In sleep the
-    // match ports float, so each port must see only its own AND input.
-    (* keep *) (* dont_touch = "true" *) logic        match_enable;
-    (* keep *) (* dont_touch = "true" *) logic [15:0] match_gated;
+    // Synchronise power-good
+    // Awake is cleared at once by pg or rst_n low and set by the first edge that
+    // sees both high. It is the reset of every other register, so their reset is
+    // released just after a clock edge and never near one.
+    wire power_good_n = rst_n & pg;
 
-    // Isolate match inputs
-    for (genvar row = 0; row < 16; row++) begin : isolation
-        (* keep *) (* dont_touch = "true" *)
-        sg13g2_and2_1 and_cell (
-            .X(match_gated[row]),
-            .A(match[row]),
-            .B(match_enable)
-        );
+    always_ff @(posedge clk or negedge power_good_n) begin
+        if (!power_good_n)
+            awake <= 1'b0;
+        else
+            awake <= 1'b1;
     end
+
+    assign ready = awake & ~pause;
 
     // Decode requests
     wire take_write  = ready & write;
@@ -55,45 +54,21 @@ module ninta_seq (
     always_comb begin
         lowest = 4'd0;
         for (int row = 15; row >= 0; row--)
-            if (match_gated[row])
+            if (match[row])
                 lowest = 4'(row);
     end
 
-    // Power modes and ready
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            sleep        <= 1'b1;
-            clamp        <= 1'b1;
-            match_enable <= 1'b0;
-            draining     <= 1'b0;
-            ready        <= 1'b0;
-        end else if (sleep) begin
-            if (enable)
-                sleep <= 1'b0;
-        end else if (clamp) begin
-            if (enable) begin
-                clamp        <= 1'b0;
-                match_enable <= 1'b1;
-                ready        <= 1'b1;
-            end else begin
-                sleep <= 1'b1;
-            end
-        end else if (draining) begin
-            sleep        <= 1'b1;
-            clamp        <= 1'b1;
-            match_enable <= 1'b0;
-            draining     <= 1'b0;
-        end else if (!enable) begin
-            draining <= 1'b1;
-            ready    <= 1'b0;
-        end else begin
-            ready <= ~take_write;
-        end
+    // Pause one cycle after a write
+    always_ff @(posedge clk or negedge awake) begin
+        if (!awake)
+            pause <= 1'b0;
+        else
+            pause <= take_write;
     end
 
     // Open windows
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge awake) begin
+        if (!awake) begin
             search_window <= 1'b0;
             write_window  <= 1'b0;
             miss_pending  <= 1'b0;
@@ -107,16 +82,16 @@ module ninta_seq (
     end
 
     // Register search key
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge awake) begin
+        if (!awake)
             sl_key <= 16'd0;
         else if (take_search)
             sl_key <= key;
     end
 
     // Register write address and data
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge awake) begin
+        if (!awake) begin
             addr <= 4'd0;
             data <= 16'd0;
         end else if (take_write) begin
@@ -126,12 +101,12 @@ module ninta_seq (
     end
 
     // Register answer
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge awake) begin
+        if (!awake) begin
             hit   <= 1'b0;
             index <= 4'd0;
         end else if (search_window) begin
-            hit   <= |match_gated;
+            hit   <= |match;
             index <= lowest;
         end else if (miss_pending) begin
             hit   <= 1'b0;

@@ -1,11 +1,17 @@
-* ninta_macro 16 x 16 CAM array with periphery
+* ninta_macro 16 x 16 CAM array with periphery and power control
 .include ninta_row.spice
 .include ninta_sldrv.spice
 .include ninta_write.spice
+.include ninta_power.spice
 
-.subckt ninta_macro eval wl_en sleep clamp a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
-+ d11 d12 d13 d14 d15 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 m0 m1 m2 m3 m4
-+ m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vss
+.subckt ninta_macro enable eval wl_en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
++ d12 d13 d14 d15 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 m0 m1 m2 m3 m4 m5
++ m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 pg vddl hit index0 index1 index2 index3 ready clash
++ vdd vss
+
+* sleep, clamp, power-good and output clamps on the always-on rail
+Xpower enable vddv vddl sleep clamp pg hit index0 index1 index2 index3 ready clash vdd vss
++ ninta_power
 
 * search-line drivers
 Xsldrv0 k0 eval sl1_0 sl0_0 vddv vdd vss ninta_sldrv
@@ -122,6 +128,16 @@ Xheader4 sleep vddv vdd vss ninta_header
 Xheader5 sleep vddv vdd vss ninta_header
 Xheader6 sleep vddv vdd vss ninta_header
 Xheader7 sleep vddv vdd vss ninta_header
+
+* sequencer rail header slices
+XheaderL0 sleep vddl vdd vss ninta_header
+XheaderL1 sleep vddl vdd vss ninta_header
+XheaderL2 sleep vddl vdd vss ninta_header
+XheaderL3 sleep vddl vdd vss ninta_header
+XheaderL4 sleep vddl vdd vss ninta_header
+XheaderL5 sleep vddl vdd vss ninta_header
+XheaderL6 sleep vddl vdd vss ninta_header
+XheaderL7 sleep vddl vdd vss ninta_header
 
 * estimated wire of eval along the search-line drivers
 Ceval eval vss 13f
