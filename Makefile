@@ -7,22 +7,18 @@ CONFIG ?= signoff/ninta.toml
 CORNER ?= tt
 BENCH ?= search
 
-CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-FAST_LIB := $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 .PHONY: build sim test signoff plots clean
 
 build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/ninta_seq.spice
 
-# Sequencer and pattern driver for d_cosim
+# Sequencer and host for d_cosim
 build/sim/ninta_drive.vvp: bench/ninta_drive.sv rtl/ninta_seq.sv
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -s ninta_drive $^ $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v 2>&1 | grep -v "sorry: ifnone" || true
-	test -s $@
+	$(IVERILOG) -g2012 -o $@ -s ninta_drive $^
 
-# Bench patterns and .ic contents
+# Bench patterns, host clock and enable sources, and .ic contents
 build/patterns/search.txt: measure/patterns.py measure/reference.py
 	$(PYTHON) -m measure.patterns build/patterns
 
@@ -37,8 +33,21 @@ build/seq/ninta_seq.spice: build/seq/ninta_seq.json flow/spice_netlist.py
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: build
-	$(PYTHON) -m pytest -q tests
+# Keep the test packages in a virtual environment, because the distribution's
+# python3 is externally managed and refuses pip
+VENV := build/venv
+TEST_PACKAGES := pytest
+
+.PHONY: venv
+venv: $(VENV)/packages.txt
+
+$(VENV)/packages.txt:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(TEST_PACKAGES)
+	$(VENV)/bin/python -m pip freeze > $@
+
+test: build venv
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: build
 	signoff run $(CONFIG)
@@ -46,6 +55,17 @@ signoff: build
 # Redraw the datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ninta
+
+# Run each block's shortest bench once at the corner crossings, outside CI
+CROSSING_CONFIG := crossings/ninta_crossings.toml
+CROSSING_CORNERS := tt,ss_hot,ff_low_hot,ff_cold,tt_wcs,tt_bcs
+CROSSING_BENCHES := cell row keeper sldrv write power rail
+CROSSING_CORES ?= 2
+
+.PHONY: crossings
+crossings: build
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings
+	@echo "figures in build/crossings/spec/values.csv, rows in build/crossings/spec/table.md"
 
 clean:
 	rm -rf build

@@ -50,7 +50,7 @@ Vk15 q_k15 0 0
 Veval q_eval 0 pulse(0 {vdd} 31n 0.1n 0.1n 9.9n 40n)
 
 .options klu
-.save v(eval) v(xmacro.sleep) v(pg) v(vddl) v(xmacro.vddv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
+.save v(eval) v(xmacro.sleep) v(xmacro.vddv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
 .tran 0.1n 42n 0 0.5n
 
 .control

@@ -1,35 +1,36 @@
-// Ninta sequencer driver for d_cosim
+// Ninta sequencer and host for d_cosim
 `timescale 1ns/1ps
 
 module ninta_drive (
     input  wire        clk,
+    input  wire        pg,
     input  wire [15:0] match,
+    input  wire        pin_hit,
+    input  wire [3:0]  pin_index,
+    input  wire        pin_ready,
+    input  wire        pin_clash,
     output wire [15:0] sl_key,
     output wire        eval,
     output wire        wl_en,
     output wire [3:0]  addr,
     output wire [15:0] data,
-    output wire        sleep,
-    output wire        clamp
+    output wire        hit,
+    output wire [3:0]  index,
+    output wire        ready,
+    output wire        clash
 );
 
-    logic        rst_n = 1'b1;
-    logic        enable = 1'b0;
+    logic        rst_n = 1'b0;
     logic        search = 1'b0;
     logic [15:0] key = 16'd0;
     logic        write = 1'b0;
     logic [3:0]  waddr = 4'd0;
     logic [15:0] wdata = 16'd0;
 
-    wire         hit;
-    wire  [3:0]  index;
-    wire         ready;
-    wire         clash;
-
     ninta_seq sequencer (
         .clk    (clk),
         .rst_n  (rst_n),
-        .enable (enable),
+        .pg     (pg),
         .search (search),
         .key    (key),
         .write  (write),
@@ -44,13 +45,11 @@ module ninta_drive (
         .eval   (eval),
         .wl_en  (wl_en),
         .addr   (addr),
-        .data   (data),
-        .sleep  (sleep),
-        .clamp  (clamp)
+        .data   (data)
     );
 
-    // One pattern line, packed as rst_n, enable, search, key, write, waddr, wdata
-    logic [39:0] steps [$];
+    // One pattern line, packed as rst_n, search, key, write, waddr, wdata
+    logic [38:0] steps [$];
     string       pattern_path;
     string       log_path;
     int          log_file;
@@ -115,17 +114,16 @@ module ninta_drive (
             end
 
         // Check and store a line that is not blank
-        if (words.size() != 0 && words.size() != 7)
-            $fatal(1, "ninta_drive: %s line %0d: %0d fields, expected 7 (RST_N ENABLE SEARCH KEY WRITE ADDR DATA)",
+        if (words.size() != 0 && words.size() != 6)
+            $fatal(1, "ninta_drive: %s line %0d: %0d fields, expected 6 (RST_N SEARCH KEY WRITE ADDR DATA)",
                    pattern_path, line_number, words.size());
-        if (words.size() == 7)
+        if (words.size() == 6)
             steps.push_back({field(words[0], 1, 1'b1, line_number, "RST_N") != 0,
-                             field(words[1], 1, 1'b1, line_number, "ENABLE") != 0,
-                             field(words[2], 1, 1'b1, line_number, "SEARCH") != 0,
-                             field(words[3], 4, 1'b0, line_number, "KEY"),
-                             field(words[4], 1, 1'b1, line_number, "WRITE") != 0,
-                             4'(field(words[5], 1, 1'b0, line_number, "ADDR")),
-                             field(words[6], 4, 1'b0, line_number, "DATA")});
+                             field(words[1], 1, 1'b1, line_number, "SEARCH") != 0,
+                             field(words[2], 4, 1'b0, line_number, "KEY"),
+                             field(words[3], 1, 1'b1, line_number, "WRITE") != 0,
+                             4'(field(words[4], 1, 1'b0, line_number, "ADDR")),
+                             field(words[5], 4, 1'b0, line_number, "DATA")});
     endtask
 
     // Read the pattern
@@ -166,8 +164,8 @@ module ninta_drive (
         $display("ninta_drive: %0d pattern lines from %s", steps.size(), pattern_path);
     endtask
 
-    task automatic apply(input logic [39:0] step);
-        {rst_n, enable, search, key, write, waddr, wdata} = step;
+    task automatic apply(input logic [38:0] step);
+        {rst_n, search, key, write, waddr, wdata} = step;
     endtask
 
     // Wait for clean edges
@@ -192,19 +190,23 @@ module ninta_drive (
         log_file = $fopen(log_path, "w");
         if (log_file == 0)
             $fatal(1, "ninta_drive: cannot write log %s", log_path);
-        $fdisplay(log_file, "# edge ready hit index clash");
+        $fdisplay(log_file, "# edge time_ns ready hit index clash");
         $fflush(log_file);
 
         // Apply line 0 once every process waits, so a reset on it is seen
         #0;
         apply(steps[0]);
 
-        // Log each edge and apply the next line
+        // Capture the answer pins at each edge and apply the next line
+        // The pins are analog nodes read back through bridges, and nothing driven
+        // from this edge reaches them before the bridge delays, so the values
+        // seen here are those just before the edge.
         for (int edge_number = 0; edge_number < steps.size() + 2; edge_number++) begin
             wait_rise();
-            wait_fall();
-            $fdisplay(log_file, "%0d %0d %0d %0d %0d", edge_number, ready, hit, index, clash);
+            $fdisplay(log_file, "%0d %0.4f %0d %0d %0d %0d", edge_number, $realtime,
+                      pin_ready, pin_hit, pin_index, pin_clash);
             $fflush(log_file);
+            wait_fall();
             if (edge_number + 1 < steps.size()) begin
                 apply(steps[edge_number + 1]);
             end else begin

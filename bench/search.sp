@@ -1,14 +1,19 @@
 Ninta search bench: writes and searches through the sequencer
 .include ninta_harness.spice
+.include ninta_standin.spice
 .include ninta_cosim.spice
+.include ../build/patterns/search_host.sp
 .include ../build/patterns/search.ic
+
+* start awake with both gated rails up, so that no wake-up falls in this run
+.ic v(xmacro.vddv)={vdd} v(vddl)={vdd}
 
 .model seq d_cosim simulation="ivlng" delay=150e-12
 + sim_args=["$ROOT/build/sim/ninta_drive.vvp" "+pattern:$ROOT/build/patterns/search.txt" "+log:answers.txt"]
 
 .options klu
 .save v(eval) v(m0)
-.tran 0.1n 1430n 0 2n
+.tran 0.1n 1400n 0 2n
 
 .control
 run

@@ -1,4 +1,4 @@
-# Sleep leakage
+# Sleep and idle leakage
 
 import argparse
 import json
@@ -7,10 +7,13 @@ import re
 from pathlib import Path
 
 from measure import MeasureError
-from measure.post import figure, note, run, run_folder
+from measure.post import figure, note, run, run_folder, supply
 from measure.waves import read_table
 
 SUPPLY = "i(vmacro)"
+SEQUENCER = "i(vseq)"
+ENABLE = "v(enable)"
+CLOCK = "v(clk)"
 TOP = "ninta_seq"
 PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -115,33 +118,75 @@ def sequencer_current(modules, leakage, top=TOP, within=()):
     return total
 
 
-def measure(table):
-    first, last = table.span()
-    middle = 0.5 * (first + last)
-
-    # ngspice gives a source's branch current as negative while it delivers power.
-    current = -table.mean(SUPPLY, middle, last)
+# Average a supply current over a window, as the current it delivers
+def drawn(table, name, start, stop, delivering):
+    mean = table.mean(name, start, stop)
+    current = -mean if delivering else mean
     if current <= 0:
-        raise MeasureError(f"the supply takes in {-current:.4g} A instead of delivering it "
-                           f"(check the sign of {SUPPLY})")
-    note(f"macro current averaged from {middle * 1e9:g} ns to {last * 1e9:g} ns")
-    return current * 1e9
+        raise MeasureError(f"{name} averages {mean:.4g} A from {start * 1e9:g} ns to "
+                           f"{stop * 1e9:g} ns, which is the wrong way (check the sign of {name})")
+    return current
+
+
+def measure(table, vdd, sleep, clocked, idle):
+    half = vdd / 2
+
+    # Check the state in each window
+    for start, stop in (sleep, clocked):
+        if table.maximum(ENABLE, start, stop) >= half:
+            raise MeasureError(f"{ENABLE} is not low from {start * 1e9:g} ns to {stop * 1e9:g} ns")
+    if table.maximum(CLOCK, *sleep) >= half:
+        raise MeasureError(f"{CLOCK} is not stopped low from {sleep[0] * 1e9:g} ns to {sleep[1] * 1e9:g} ns")
+    edge = table.crossing(CLOCK, half, rising=True, after=clocked[0])
+    if edge is None or edge > clocked[1]:
+        raise MeasureError(f"{CLOCK} does not run from {clocked[0] * 1e9:g} ns to {clocked[1] * 1e9:g} ns")
+    if table.minimum(ENABLE, *idle) <= half:
+        raise MeasureError(f"{ENABLE} is not high from {idle[0] * 1e9:g} ns to {idle[1] * 1e9:g} ns")
+    if table.maximum(CLOCK, *idle) >= half:
+        raise MeasureError(f"{CLOCK} is not stopped low from {idle[0] * 1e9:g} ns to {idle[1] * 1e9:g} ns")
+
+    note(f"asleep from {sleep[0] * 1e9:g} ns to {sleep[1] * 1e9:g} ns, asleep and clocked "
+         f"from {clocked[0] * 1e9:g} ns to {clocked[1] * 1e9:g} ns, "
+         f"idle from {idle[0] * 1e9:g} ns to {idle[1] * 1e9:g} ns")
+    return {"sleep_na": drawn(table, SUPPLY, *sleep, delivering=True) * 1e9,
+            "seq_sleep_na": table.mean(SEQUENCER, *sleep) * 1e9,
+            "sleep_clocked_na": drawn(table, SUPPLY, *clocked, delivering=True) * 1e9,
+            "idle_na": drawn(table, SUPPLY, *idle, delivering=True) * 1e9,
+            "seq_idle_na": drawn(table, SEQUENCER, *idle, delivering=False) * 1e9}
+
+
+def window(bounds, name):
+    start, stop = bounds
+    if not 0 <= start < stop:
+        raise MeasureError(f"--{name} {start:g} {stop:g} is not a window")
+    return start, stop
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.leakage")
     parser.add_argument("--cells", required=True, help="yosys stat -json report")
     parser.add_argument("--liberty", required=True, help="Liberty file of the stdcells")
+    parser.add_argument("--sleep", type=float, nargs=2, required=True, metavar=("START", "STOP"),
+                        help="asleep window in s")
+    parser.add_argument("--clocked", type=float, nargs=2, required=True, metavar=("START", "STOP"),
+                        help="asleep window with the clock running, whole periods, in s")
+    parser.add_argument("--idle", type=float, nargs=2, required=True, metavar=("START", "STOP"),
+                        help="awake and idle window in s")
+    parser.add_argument("--vdd", help="supply in V (default: SIGNOFF_VDD)")
     options = parser.parse_args(arguments)
 
-    macro_na = measure(read_table(run_folder() / "leakage.dat", [SUPPLY]))
+    vdd = supply(options.vdd)
+    sleep = window(options.sleep, "sleep")
+    clocked = window(options.clocked, "clocked")
+    idle = window(options.idle, "idle")
+    table = read_table(run_folder() / "leakage.dat", [SUPPLY, SEQUENCER, ENABLE, CLOCK])
+    currents = measure(table, vdd, sleep, clocked, idle)
     modules = read_cells(os.path.expandvars(options.cells))
     leakage = read_liberty(os.path.expandvars(options.liberty))
-    sequencer_na = sequencer_current(modules, leakage) * 1e9
+    currents["seq_liberty_na"] = sequencer_current(modules, leakage) * 1e9
 
-    figure("macro_na", macro_na)
-    figure("sequencer_na", sequencer_na)
-    figure("sleep_na", macro_na + sequencer_na)
+    for name in ("sleep_na", "seq_sleep_na", "sleep_clocked_na", "idle_na", "seq_idle_na", "seq_liberty_na"):
+        figure(name, currents[name])
 
 
 if __name__ == "__main__":

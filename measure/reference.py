@@ -1,5 +1,6 @@
 # Reference compare
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,7 +8,13 @@ from measure import MeasureError
 
 ENTRIES = 16
 WORD = 0xFFFF
-ANSWER_HEADER = ["edge", "ready", "hit", "index", "clash"]
+PATTERN_FIELDS = ["RST_N", "SEARCH", "KEY", "WRITE", "ADDR", "DATA"]
+ANSWER_HEADER = ["edge", "time_ns", "ready", "hit", "index", "clash"]
+
+# The host captures the answer pins just before each rising edge. A request at edge n
+# is accepted if the ready captured at edge n is high, its answer is registered at
+# edge n + 1 and captured at edge n + 2.
+ANSWER_DELAY = 2
 
 
 class PatternError(MeasureError):
@@ -18,7 +25,6 @@ class PatternError(MeasureError):
 class Step:
     edge: int
     reset_n: int
-    enable: int
     search: int
     key: int
     write: int
@@ -30,6 +36,7 @@ class Step:
 @dataclass(frozen=True)
 class Answer:
     edge: int
+    time: float
     ready: object
     hit: object
     index: object
@@ -45,16 +52,26 @@ class Result:
     observed: object
     problem: object = None
 
+    @property
+    def taken(self):
+        return self.edge + ANSWER_DELAY
+
     def describe(self):
         observed = "none" if self.observed is None else show(self.observed)
         return (f"edge {self.edge}: key {self.key:04x} expected {show(self.expected)}, "
-                f"observed {observed} ({self.problem})")
+                f"observed {observed} at edge {self.taken} ({self.problem})")
 
 
 @dataclass
 class Compare:
     results: list
-    problems: list
+    refusals: list
+
+    # Every refusal and every wrong or missing answer
+    @property
+    def problems(self):
+        answers = [result.describe() for result in self.results if result.problem]
+        return self.refusals + answers
 
     @property
     def errors(self):
@@ -98,16 +115,16 @@ def parse_pattern(text, source="pattern"):
         if not fields:
             continue
         where = f"{source}: line {number}"
-        if len(fields) != 7:
-            raise MeasureError(f"{where}: {len(fields)} fields, expected 7 "
-                               f"(RST_N ENABLE SEARCH KEY WRITE ADDR DATA)")
-        reset_n, enable, search = (_field(fields[i], 1, where, name, 10)
-                                   for i, name in enumerate(["RST_N", "ENABLE", "SEARCH"]))
-        key = _field(fields[3], WORD, where, "KEY")
-        write = _field(fields[4], 1, where, "WRITE", 10)
-        address = _field(fields[5], ENTRIES - 1, where, "ADDR")
-        data = _field(fields[6], WORD, where, "DATA")
-        steps.append(Step(len(steps), reset_n, enable, search, key, write, address, data, number))
+        if len(fields) != len(PATTERN_FIELDS):
+            raise MeasureError(f"{where}: {len(fields)} fields, expected {len(PATTERN_FIELDS)} "
+                               f"({' '.join(PATTERN_FIELDS)})")
+        reset_n = _field(fields[0], 1, where, "RST_N", 10)
+        search = _field(fields[1], 1, where, "SEARCH", 10)
+        key = _field(fields[2], WORD, where, "KEY")
+        write = _field(fields[3], 1, where, "WRITE", 10)
+        address = _field(fields[4], ENTRIES - 1, where, "ADDR")
+        data = _field(fields[5], WORD, where, "DATA")
+        steps.append(Step(len(steps), reset_n, search, key, write, address, data, number))
     if not steps:
         raise MeasureError(f"{source}: no pattern lines")
     return steps
@@ -115,6 +132,16 @@ def parse_pattern(text, source="pattern"):
 
 def read_pattern(path):
     return parse_pattern(_read(path, "pattern"), str(path))
+
+
+def _time(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: time_ns {text!r} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"{where}: time_ns {text!r} is out of range")
+    return value * 1e-9
 
 
 # Parse an answer log
@@ -126,24 +153,28 @@ def parse_answers(text, source="answers"):
         raise MeasureError(f"{source}: the first line must be '# {' '.join(ANSWER_HEADER)}'")
 
     answers = {}
+    last = None
     for number, line in lines[1:]:
         if line.lstrip().startswith("#"):
             continue
         where = f"{source}: line {number}"
         fields = line.split()
-        if len(fields) != 5:
-            raise MeasureError(f"{where}: {len(fields)} fields, expected 5 "
+        if len(fields) != len(ANSWER_HEADER):
+            raise MeasureError(f"{where}: {len(fields)} fields, expected {len(ANSWER_HEADER)} "
                                f"({' '.join(ANSWER_HEADER)})")
         edge = _field(fields[0], 10 ** 9, where, "edge", 10)
         if edge in answers:
             raise MeasureError(f"{where}: edge {edge} logged twice")
+        time = _time(fields[1], where)
+        if last is not None and (edge < last.edge or time <= last.time):
+            raise MeasureError(f"{where}: edge {edge} at {fields[1]} ns comes out of order")
 
         # Unknown logic values are kept, so they compare as wrong answers.
         ready, hit, index, clash = (
             None if value.lower() in ("x", "z") else _field(value, top, where, name, 10)
-            for value, top, name in zip(fields[1:], (1, 1, ENTRIES - 1, 1),
-                                        ANSWER_HEADER[1:]))
-        answers[edge] = Answer(edge, ready, hit, index, clash)
+            for value, top, name in zip(fields[2:], (1, 1, ENTRIES - 1, 1),
+                                        ANSWER_HEADER[2:]))
+        last = answers[edge] = Answer(edge, time, ready, hit, index, clash)
     return answers
 
 
@@ -175,14 +206,12 @@ def lookup(contents, key, edge=None):
     return 0, None
 
 
-def _ready_before(answers, edge):
-    if edge == 0:
-        return 0, None
-    answer = answers.get(edge - 1)
+def _ready_at(answers, edge):
+    answer = answers.get(edge)
     if answer is None:
-        return None, f"no log line at edge {edge - 1}"
+        return None, f"no log line at edge {edge}"
     if answer.ready is None:
-        return None, f"ready unknown at edge {edge - 1}"
+        return None, f"ready unknown at edge {edge}"
     return answer.ready, None
 
 
@@ -190,7 +219,7 @@ def _ready_before(answers, edge):
 def compare(steps, answers, contents=None, rejected_is_error=True):
     stored = list(contents) if contents is not None else [None] * ENTRIES
     results = []
-    problems = []
+    refusals = []
 
     for step in steps:
         if not (step.search or step.write):
@@ -198,19 +227,23 @@ def compare(steps, answers, contents=None, rejected_is_error=True):
         edge = step.edge
         if not step.reset_n:
             raise PatternError(f"line {step.line}: request at edge {edge} during reset")
-        ready, unreadable = _ready_before(answers, edge)
+        ready, unreadable = _ready_at(answers, edge)
         accepted = ready == 1
 
         # Reject or skip a request made while ready was low
+        # A strict compare counts the refusal and then judges the answer as if the
+        # request had gone in, unless ready could not be read at all.
         if not accepted:
-            reason = unreadable or f"ready low at edge {edge - 1}"
+            reason = unreadable or f"ready low at edge {edge}"
             if unreadable or rejected_is_error:
                 kinds = " and ".join(kind for kind, flag in
                                      (("search", step.search), ("write", step.write)) if flag)
-                problems.append(f"edge {edge}: {kinds} rejected ({reason})")
-            if not rejected_is_error:
+                refusals.append(f"edge {edge}: {kinds} rejected ({reason})")
+            if unreadable or not rejected_is_error:
                 if step.search:
                     results.append(Result(edge, step.key, False, None, None))
+                if step.write and rejected_is_error:
+                    stored[step.address] = step.data
                 continue
 
         # Check the search answer
@@ -218,21 +251,29 @@ def compare(steps, answers, contents=None, rejected_is_error=True):
             expected = (0, None) if step.write else lookup(stored, step.key, edge)
             result = Result(edge, step.key, accepted, expected, None)
             if accepted:
-                answer = answers.get(edge + 1)
+                answer = answers.get(result.taken)
                 if answer is None:
-                    result.problem = f"no log line at edge {edge + 1}"
+                    result.problem = f"no log line at edge {result.taken}"
                 else:
                     result.observed = (answer.hit, answer.index)
                     if answer.hit != expected[0]:
                         result.problem = "wrong hit"
                     elif expected[0] and answer.index != expected[1]:
                         result.problem = "wrong index"
-                if result.problem:
-                    problems.append(result.describe())
             results.append(result)
 
         # Store the write
         if step.write:
             stored[step.address] = step.data
 
-    return Compare(results, problems)
+    return Compare(results, refusals)
+
+
+# Find the first edge that captured clash set or unknown
+def clash_problem(answers):
+    for edge in sorted(answers):
+        clash = answers[edge].clash
+        if clash != 0:
+            state = "unknown" if clash is None else "set"
+            return f"edge {edge}: clash {state} although no request was refused"
+    return None

@@ -3,6 +3,7 @@
 .include ninta_sldrv.spice
 .include ninta_write.spice
 .include ninta_power.spice
+.include ninta_decap.spice
 
 .subckt ninta_macro enable eval wl_en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
 + d12 d13 d14 d15 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 m0 m1 m2 m3 m4 m5
@@ -129,7 +130,10 @@ Xheader5 sleep vddv vdd vss ninta_header
 Xheader6 sleep vddv vdd vss ninta_header
 Xheader7 sleep vddv vdd vss ninta_header
 
-* sequencer rail header slices
+* sequencer rail header slices and decoupling
+* Ten slices bring VDDL to 95% within 3.4 ns of enable at ss_cold. The six PMOS capacitors
+* (1.2 pF) hold the dips at the sequencer's clock edges near 7% of VDD at ss_cold, where
+* eight slices with no added capacitors allowed 10.1%.
 XheaderL0 sleep vddl vdd vss ninta_header
 XheaderL1 sleep vddl vdd vss ninta_header
 XheaderL2 sleep vddl vdd vss ninta_header
@@ -138,6 +142,14 @@ XheaderL4 sleep vddl vdd vss ninta_header
 XheaderL5 sleep vddl vdd vss ninta_header
 XheaderL6 sleep vddl vdd vss ninta_header
 XheaderL7 sleep vddl vdd vss ninta_header
+XheaderL8 sleep vddl vdd vss ninta_header
+XheaderL9 sleep vddl vdd vss ninta_header
+XdecapL0 vddl vss ninta_decap
+XdecapL1 vddl vss ninta_decap
+XdecapL2 vddl vss ninta_decap
+XdecapL3 vddl vss ninta_decap
+XdecapL4 vddl vss ninta_decap
+XdecapL5 vddl vss ninta_decap
 
 * estimated wire of eval along the search-line drivers
 Ceval eval vss 13f

@@ -2,51 +2,67 @@
 .subckt ninta_power enable vddv vddl sleep clamp pg hit index0 index1 index2 index3 ready
 + clash vdd vss
 
-* enable buffer
-XMEP1 enb enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMEN1 enb enable vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMEP2 en enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMEN2 en enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* sleep driver, straight from the enable pin
+* The pull-up lifts the gates of all 34 header slices to 90% in about 0.5 ns at ss_cold.
+XMSP sleep enable vdd vdd sg13_lv_pmos w=8u l=0.13u
+* Two stacked 4 um devices leak 2.2 nA at ff_hot, under a third of one 4 um device, and
+* still take sleep through half the supply 0.3 ns after enable at ss_cold.
+XMSN1 sleep enable sn vss sg13_lv_nmos w=4u l=0.13u
+XMSN2 sn enable vss vss sg13_lv_nmos w=4u l=0.13u
 
-* sleep driver for the header gates of both rails
-XMSP sleep en vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMSN sleep en vss vss sg13_lv_nmos w=2u l=0.13u
+* enable complement
+XMEP enb enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMEN enb enable vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* rail detectors, low once each rail passes their trip
-XMDVP lowv vddv vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XMDVN lowv vddv vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMDLP lowl vddl vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XMDLN lowl vddl vss vss sg13_lv_nmos w=0.3u l=0.13u
+* rail detectors, trip at 57 to 70% of the supply
+* A high trip leaves less of the ramp for the delay below to cover, and that delay drifts
+* more over the corners than the rails do. The trip stays far above the 10% that either
+* rail may droop once awake. The stacked NMOS are the only devices off in sleep.
+XMDVP lowv vddv vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMDVN0 lowv vddv lowvs1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMDVN1 lowvs1 vddv lowvs2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMDVN2 lowvs2 vddv vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMDLP lowl vddl vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMDLN0 lowl vddl lowls1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMDLN1 lowls1 vddl lowls2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMDLN2 lowls2 vddl vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* both rails up: NOR of the detectors
-XMOP1 ok1 lowv vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMOP2 ok lowl ok1 vdd sg13_lv_pmos w=0.3u l=0.13u
+* both rails past the trip while enabled
+* Enable is an input here so that every wake restarts the delay below, also after a sleep
+* too short for the rails to fall through the trip.
+XMOP0 ok0 enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMOP1 ok1 lowv ok0 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMOP2 ok lowl ok1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMON0 ok enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMON1 ok lowv vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMON2 ok lowl vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMKP okb ok vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMKN okb ok vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* margin delay, slow rising output from long pull-ups
-XMT1P t1 ok vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XMT1N t1 ok vss vss sg13_lv_nmos w=0.15u l=1u
-XMT2P t2 t1 vdd vdd sg13_lv_pmos w=0.15u l=1u
-XMT2N t2 t1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMT3P t3 t2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XMT3N t3 t2 vss vss sg13_lv_nmos w=0.15u l=1u
-XMT4P t4 t3 vdd vdd sg13_lv_pmos w=0.15u l=1u
-XMT4N t4 t3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* margin delay
+* The pull-up has the header's channel length, so its current follows the header slices
+* over process, supply and temperature. The capacitor has no bias in sleep, so it draws
+* no gate current then. Pg follows the later rail at 95% by 1.3 ns at ff 1.32 V -40 C and
+* comes 7.5 ns after enable at ss 1.08 V 85 C, the two ends of its range.
+XMTP slow okb vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+XMTN slow okb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMTC vss slow vss vss sg13_lv_nmos w=3.15u l=3.15u
+XMYP late slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMYN late slow vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* pg = enable and rails good, falls at once with enable
-XMGP1 pgb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMGP2 pgb t4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMGN1 pgb en pgs vss sg13_lv_nmos w=0.3u l=0.13u
-XMGN2 pgs t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPP pg pgb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPN pg pgb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* pg = enable and not late, falls at once with enable
+XMGP1 pg1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMGP2 pg late pg1 vdd sg13_lv_pmos w=0.3u l=0.13u
+XMGN1 pg enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMGN2 pg late vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* clamp = NOT pg, for the wordline and output clamps
+* clamp = NOT pg, onto 16 wordline clamps and the output clamps
+* The gate current of the 16 wordline clamps (6 nA at ff_hot) is nearly half of this
+* block's sleep current, so the pull-down, off in sleep, stays small.
 XMCP clamp pg vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMCN clamp pg vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMCN clamp pg vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* output clamps
+* output clamps, for the pins that the unpowered sequencer leaves floating
 XMOH hit clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMOI0 index0 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMOI1 index1 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -75,33 +75,6 @@ def test_delay_wrong_matched_row(tmp_path):
     failed(post("delay", ["--matched", "16"], tmp_path), "is not a row")
 
 
-def wake_signals(ramp_end=9.0, sleep_fall=1.0):
-    # Sleep falls through 0.6 V at sleep_fall + 0.05 ns and VDDV climbs from 0 to 1.2 V
-    # linearly, so it passes 1.14 V at 95% of the ramp.
-    signals = delay_signals()
-    signals["v(sleep)"] = [(0, 1.2), (sleep_fall * NS, 1.2), (sleep_fall * NS + 0.1 * NS, 0)]
-    signals["v(xmacro.vddv)"] = [(0, 0), (sleep_fall * NS + 0.05 * NS, 0), (ramp_end * NS, 1.2)] + \
-        [point for point in signals["v(xmacro.vddv)"] if point[0] > ramp_end * NS]
-    return signals
-
-
-@pytest.mark.parametrize("ramp_end, expected", [(1.25, 0.19), (2.05, 0.95)])
-def test_delay_wake(tmp_path, ramp_end, expected):
-    write_table(tmp_path / "delay.dat", wake_signals(ramp_end), 8 * NS, 0.01 * NS)
-    values = figures(post("delay", ["--matched", "3", "--wake"], tmp_path))
-    assert values["wake_ns"] == pytest.approx(expected, abs=1e-3)
-
-
-def test_delay_wake_bad_inputs(tmp_path):
-    # No sleep column, and a rail that is already up when sleep falls
-    write_table(tmp_path / "delay.dat", delay_signals(), 8 * NS, 0.1 * NS)
-    failed(post("delay", ["--matched", "3", "--wake"], tmp_path), "no column v(sleep)")
-    signals = wake_signals(1.25)
-    signals["v(xmacro.vddv)"] = [(0, 1.2), (8 * NS, 1.2)]
-    write_table(tmp_path / "delay.dat", signals, 8 * NS, 0.01 * NS)
-    failed(post("delay", ["--matched", "3", "--wake"], tmp_path), "already above")
-
-
 def test_delay_bad_inputs(tmp_path):
     failed(post("delay", ["--matched", "3"], tmp_path), "delay.dat: no such file")
 

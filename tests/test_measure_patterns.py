@@ -8,10 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from measure import patterns as generator
 from measure.reference import lookup, read_contents, read_pattern
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["search.txt", "wakeup.txt", "energy.txt", "contents.txt", "contents.ic", "delay.ic"]
+FILES = ["search.txt", "search_host.sp", "search.ic", "wakeup.txt", "wakeup_host.sp",
+         "energy.txt", "energy_host.sp", "contents.txt", "contents.ic", "delay.ic"]
 
 
 def generate(folder):
@@ -26,7 +28,7 @@ def generate(folder):
 def folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("patterns")
     done = generate(folder)
-    assert done.stdout == "first_search_edge = 4\n"
+    assert done.stdout == "first_search_edge = 3\n"
     return folder
 
 
@@ -50,10 +52,10 @@ def test_search_pattern(folder):
     words = [step.data for step in writes]
     print("contents:", " ".join(f"{word:04x}" for word in words))
 
-    # Reset, wake at edge 2, first write at edge 4, one write every second edge
+    # Reset, ready at edge 2, first write at edge 3, one write every second edge
     assert [step.reset_n for step in steps[:3]] == [0, 0, 1]
-    assert all(step.enable for step in steps[2:])
-    assert [step.edge for step in writes] == list(range(4, 36, 2))
+    assert all(step.reset_n for step in steps[2:])
+    assert [step.edge for step in writes] == list(range(3, 35, 2))
     assert [step.address for step in writes] == list(range(16))
     assert not any(step.write and step.search for step in steps)
 
@@ -65,9 +67,9 @@ def test_search_pattern(folder):
     assert duplicate == [15]
     assert bin(words[14] ^ words[15]).count("1") == 15
 
-    # Check the searches, one at every edge from edge 36, then two idle edges
-    assert [step.edge for step in searches] == list(range(36, 69))
-    assert len(steps) == 71
+    # Check the searches, one at every edge from edge 35, then two edges to take the last answer
+    assert [step.edge for step in searches] == list(range(35, 68))
+    assert len(steps) == 70
     keys = [step.key for step in searches]
     assert keys[:16] == words
     assert keys[16:32] == [word ^ (1 << entry) for entry, word in enumerate(words)]
@@ -78,31 +80,142 @@ def test_search_pattern(folder):
 def test_wakeup_pattern(folder):
     steps = read_pattern(folder / "wakeup.txt")
     contents = read_contents(folder / "contents.txt")
-    enable = "".join(str(step.enable) for step in steps)
     searches = [step.edge for step in steps if step.search]
-    print("enable:", enable)
 
-    # Wake at edge 2, search from edge 3, sleep from edge 12 to 15, wake again at edge 16
+    # Reset, then a search at every edge
     assert [step.reset_n for step in steps[:3]] == [0, 0, 1]
-    assert enable == "00" + "1" * 10 + "0000" + "1" * 11
-    assert searches == list(range(3, len(steps) - 2))
+    assert searches == list(range(2, 18))
+    assert len(steps) == 18
     assert not any(step.write for step in steps)
 
-    # The first keys after each wake
-    assert all(steps[edge].key == contents[9] for edge in range(3, 9))
-    flipped = contents[9] ^ (1 << 4)
-    assert all(steps[edge].key == flipped for edge in range(13, 23))
-    assert lookup(contents, flipped) == (0, None)
-    assert lookup(contents, steps[12].key)[0] == 1
+    # Stored keys through the first wake, each from its own entry, and one bit away after it
+    first = [steps[edge].key for edge in range(2, 10)]
+    second = [steps[edge].key for edge in range(10, 18)]
+    assert len(set(first)) == 8
+    assert [lookup(contents, key)[0] for key in first] == [1] * 8
+    assert [lookup(contents, key) for key in second] == [(0, None)] * 8
+    assert all(bin(old ^ new).count("1") == 1 for old, new in zip(first, second))
+
+    # The copied entry answers with the lower index
+    assert lookup(contents, contents[11]) == (1, 5)
+    assert contents[11] in first
+
+
+def test_wakeup_schedule():
+    schedule = generator.wakeup_schedule()
+    edges = schedule.edges
+    print("edges:", edges)
+    print("enable:", schedule.enable)
+
+    # Clock stopped low for two periods after edge 9
+    assert edges[:10] == [10.0 + 20.0 * edge for edge in range(10)]
+    assert edges[10:] == [250.0 + 20.0 * edge for edge in range(8)]
+
+    # Enable 5 ns before edge 3 and 0.1 ns before edge 11, falling 0.5 ns after edges 7 and 15
+    rises = [time for time, level in schedule.enable if level]
+    falls = [time for time, level in schedule.enable if not level]
+    assert rises == pytest.approx([65.0, 269.9])
+    assert falls == pytest.approx([150.5, 350.5])
+
+    # With pg captured at the wake edge or the one after it (F), the host takes the
+    # answer of the search at F + 1 at F + 3, no later than the edge before enable falls.
+    for (wake, _), fall in zip(generator.WAKES, falls):
+        last = wake + generator.SLEEP_AFTER
+        assert edges[last] < fall < edges[last] + 1
+        assert all(capture + 3 <= last for capture in (wake, wake + 1))
+
+    # Enable stays low at least two periods between the wakes, and the clock runs while it is high
+    assert rises[1] - falls[0] >= 2 * generator.PERIOD
+    assert edges[9] < falls[0] + 2 * generator.PERIOD
+    assert max(edge for edge in edges if edge < rises[1]) == edges[10]
+
+
+# Read the sources of a host file back as corner points in ns and levels
+def read_sources(path, vdd="{vdd}"):
+    sources = {}
+    name = None
+    for line in path.read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            words = line[1:].replace(")", " ").split()
+        else:
+            name, node, ground, words = line.split(None, 3)
+            assert ground == "0" and words.startswith("pwl(")
+            sources[name] = (node, [])
+            words = words[4:].replace(")", " ").split()
+        assert len(words) % 2 == 0
+        for time, level in zip(words[::2], words[1::2]):
+            assert time.endswith("n") and level in ("0", vdd)
+            sources[name][1].append((float(time[:-1]), 1 if level == vdd else 0))
+    return sources
+
+
+def centres(points, level):
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        assert t1 >= t0
+        if v0 != v1 and v1 == level:
+            found.append((t0 + t1) / 2)
+    return found
+
+
+def test_host_sources(folder):
+    schedule = generator.wakeup_schedule()
+    sources = read_sources(folder / "wakeup_host.sp")
+    assert sorted(sources) == ["Vclk", "Venable"]
+    assert sources["Vclk"][0] == "q_clk" and sources["Venable"][0] == "q_enable"
+    assert centres(sources["Vclk"][1], 1) == pytest.approx(schedule.edges)
+    assert centres(sources["Vclk"][1], 0) == pytest.approx([edge + 10 for edge in schedule.edges])
+    assert centres(sources["Venable"][1], 1) == pytest.approx([65.0, 269.9])
+    assert centres(sources["Venable"][1], 0) == pytest.approx([150.5, 350.5])
+
+    # Search and energy: enable high from the start, a clock edge for every pattern line
+    for name in ("search", "energy"):
+        sources = read_sources(folder / f"{name}_host.sp")
+        steps = read_pattern(folder / f"{name}.txt")
+        assert [level for _, level in sources["Venable"][1]] == [1, 1]
+        assert sources["Venable"][1][-1][0] > 20.0 * len(steps)
+        assert centres(sources["Vclk"][1], 1) == pytest.approx(
+            [10.0 + 20.0 * edge for edge in range(len(steps))])
+
+
+# Each deck must run through every pattern line, and the search and energy patterns
+# must end with two idle lines, so that the host takes the answer of the last request.
+@pytest.mark.parametrize("name", ["search", "wakeup", "energy"])
+def test_deck_length(folder, name):
+    deck = (ROOT / "bench" / f"{name}.sp").read_text()
+    stop = re.search(r"^\.tran\s+\S+\s+(\d+(?:\.\d+)?)n", deck, re.MULTILINE)
+    assert stop, f"no .tran in bench/{name}.sp"
+    steps = read_pattern(folder / f"{name}.txt")
+    edges = centres(read_sources(folder / f"{name}_host.sp")["Vclk"][1], 1)
+    print(f"{name}: last edge at {edges[-1]} ns, run ends at {stop[1]} ns")
+    assert len(edges) == len(steps)
+    assert edges[-1] < float(stop[1])
+    if name != "wakeup":
+        assert not any(step.search or step.write for step in steps[-2:])
+    assert f"../build/patterns/{name}_host.sp" in deck
+    assert f"+pattern:$ROOT/build/patterns/{name}.txt" in deck
+
+
+def test_enable_must_alternate():
+    schedule = generator.Schedule.clock(3)
+    schedule.rise(1.0)
+    schedule.rise(5.0)
+    with pytest.raises(generator.MeasureError, match="already 1"):
+        schedule.enable_points()
+
+    schedule = generator.Schedule.clock(3, awake=1)
+    schedule.rise(1.0)
+    with pytest.raises(generator.MeasureError, match="already 1"):
+        schedule.enable_points()
 
 
 def test_energy_pattern(folder):
-    text = (folder / "energy.txt").read_text()
-    assert "\n# first_search_edge 4\n" in text
     steps = read_pattern(folder / "energy.txt")
     searches = [step for step in steps if step.search]
-    assert [step.edge for step in searches] == list(range(4, 36))
-    assert len(steps) == 38
+    assert [step.edge for step in searches] == list(range(3, 35))
+    assert len(steps) == 37
     draw = random.Random(2026)
     assert [step.key for step in searches] == [draw.randrange(1 << 16) for _ in range(32)]
 

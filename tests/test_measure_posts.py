@@ -1,75 +1,19 @@
 # Post-script tests
 
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from measure.reference import parse_pattern, read_contents, read_pattern
-from measure.wakeup import wake_edges
-from posts import NS, ROOT, failed, figures, post, rewrite, write_table
+from measure import patterns as generator
+from measure.reference import read_contents, read_pattern
+from posts import NS, ROOT, failed, figures, post, rewrite
 
+# The row bench's tests import these from this module.
+from posts import write_table  # noqa: F401
 
-# Energy
+HEADER = "# edge time_ns ready hit index clash"
 
-def energy_signals(sign=-1):
-    # 1 mA delivered from 100 ns to 740 ns, with 50 mA spikes just outside that window.
-    milli = sign * 1e-3
-    return {"i(vmacro)": [
-        (0, 0), (80 * NS, 0), (90 * NS, 50 * milli), (99 * NS, 50 * milli), (100 * NS, milli),
-        (740 * NS, milli), (741 * NS, 50 * milli), (760 * NS, 50 * milli), (770 * NS, 0),
-        (800 * NS, 0)]}
-
-
-ENERGY_ARGUMENTS = ["--start", "100e-9", "--period", "20e-9", "--searches", "32"]
-
-
-def test_energy(tmp_path):
-    write_table(tmp_path / "energy.dat", energy_signals(), 800 * NS, 1 * NS)
-    values = figures(post("energy", ENERGY_ARGUMENTS, tmp_path))
-    assert values["search_pj"] == pytest.approx(1.2 * 1e-3 * 640e-9 / 32 * 1e12, rel=1e-6)
-
-    values = figures(post("energy", ENERGY_ARGUMENTS, tmp_path, vdd="1.08"))
-    assert values["search_pj"] == pytest.approx(21.6, rel=1e-6)
-
-
-def test_energy_sign(tmp_path):
-    write_table(tmp_path / "energy.dat", energy_signals(sign=1), 800 * NS, 1 * NS)
-    failed(post("energy", ENERGY_ARGUMENTS, tmp_path), "check the sign of i(vmacro)")
-
-
-def test_energy_with_ngspice(tmp_path):
-    # 1.2 V across 1.2 kohm delivers 1 mA, so 32 cycles of 20 ns hold 24 pJ each.
-    deck = tmp_path / "supply.sp"
-    deck.write_text("supply sign\nvmacro vdd 0 1.2\nrload vdd 0 1.2k\n.control\n"
-                    "set wr_singlescale\nset wr_vecnames\ntran 10n 700n\n"
-                    "wrdata energy.dat i(vmacro)\n.endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    values = figures(post("energy", ["--start", "0", "--period", "20e-9", "--searches", "32"],
-                          tmp_path))
-    assert values["search_pj"] == pytest.approx(24, rel=1e-6)
-
-
-def test_energy_bad_inputs(tmp_path):
-    failed(post("energy", ENERGY_ARGUMENTS, tmp_path), "energy.dat: no such file")
-
-    write_table(tmp_path / "energy.dat", energy_signals(), 600 * NS, 1 * NS)
-    failed(post("energy", ENERGY_ARGUMENTS, tmp_path), "outside the table")
-
-    write_table(tmp_path / "energy.dat", {"i(vdd)": [(0, -1e-3)]}, 800 * NS, 1 * NS)
-    failed(post("energy", ENERGY_ARGUMENTS, tmp_path), "no column i(vmacro)")
-
-    write_table(tmp_path / "energy.dat", energy_signals(), 800 * NS, 1 * NS)
-    rewrite(tmp_path / "energy.dat", "e-07", "e-07e")
-    failed(post("energy", ENERGY_ARGUMENTS, tmp_path), "is not a finite number")
-
-    write_table(tmp_path / "energy.dat", energy_signals(), 800 * NS, 1 * NS)
-    failed(post("energy", ENERGY_ARGUMENTS, tmp_path, vdd="-1"), "must be positive")
-
-
-# Search and wake-up
 
 @pytest.fixture(scope="module")
 def patterns(tmp_path_factory):
@@ -80,44 +24,43 @@ def patterns(tmp_path_factory):
     return folder
 
 
-# Log the answers of a sequencer that behaves as documented
-# ready_after gives, for each wake-up, the edges from the wake edge to ready.
-def ideal_log(steps, contents=None, ready_after=(1, 1)):
+# Log what a host register takes from a sequencer that behaves as documented
+# Each wake is (F, drop): pg is captured at edge F and falls just after edge drop
+# (None for never). The line for an edge holds the state registered at the edge before.
+def ideal_log(steps, contents=None, wakes=((2, None),), times=None):
     stored = list(contents) if contents else [None] * 16
-    ready, hit, index, clash = 0, 0, 0, 0
-    asleep, draining, countdown, wakes, pending = True, False, 0, 0, None
-    lines = ["# edge ready hit index clash"]
+    ready = hit = index = clash = 0
+    pending = None
+    lines = [HEADER]
     for step in steps:
+        edge = step.edge
+        time = times[edge] if times else 10 + 20 * edge
+        lines.append(f"{edge} {time:.4f} {ready} {hit} {index} {clash}")
+
+        awake = step.reset_n and any(
+            capture <= edge and (drop is None or edge < drop) for capture, drop in wakes)
+        if not awake or any(edge == capture for capture, _ in wakes):
+            ready, hit, index, clash, pending = int(bool(awake)), 0, 0, 0, None
+            continue
         accepted = ready == 1
         if pending is not None:
             hit, index = pending
             pending = None
-        if not step.reset_n:
-            ready, hit, index, clash = 0, 0, 0, 0
-            asleep, draining = True, False
-        else:
-            if (step.search or step.write) and not accepted:
+        wrote = False
+        if step.search or step.write:
+            if not accepted:
                 clash = 1
-            elif step.search:
-                match = next((entry for entry, word in enumerate(stored) if word == step.key), None)
-                pending = (0, 0) if step.write or match is None else (1, match)
-                clash |= step.write
-            if step.write and accepted:
-                stored[step.address] = step.data
-
-            if asleep:
-                if step.enable:
-                    asleep, countdown = False, ready_after[wakes]
-                    wakes += 1
-                ready = 0
-            elif draining:
-                asleep, draining, ready = True, False, 0
-            elif not step.enable:
-                draining, ready = True, 0
             else:
-                countdown = max(countdown - 1, 0)
-                ready = 0 if countdown or (accepted and step.write) else 1
-        lines.append(f"{step.edge} {ready} {hit} {index} {clash}")
+                if step.write:
+                    stored[step.address] = step.data
+                    wrote = True
+                if step.search and step.write:
+                    clash, pending = 1, (0, 0)
+                elif step.search:
+                    match = next((entry for entry, word in enumerate(stored)
+                                  if word == step.key), None)
+                    pending = (0, 0) if match is None else (1, match)
+        ready = 0 if wrote else 1
     return lines
 
 
@@ -125,139 +68,388 @@ def save_log(folder, lines):
     (folder / "answers.txt").write_text("\n".join(lines) + "\n")
 
 
+def change(lines, edge, old, new):
+    fields = lines[edge + 1].split()
+    assert fields[0] == str(edge) and " ".join(fields[2:]) == old, lines[edge + 1]
+    lines[edge + 1] = " ".join(fields[:2] + [new])
+
+
+# Write a table from piecewise-linear signals, with a row at every corner point
+def write_points(path, signals):
+    times = sorted({time for points in signals.values() for time, _ in points})
+    rows = [" ".join(["time"] + list(signals))]
+    for when in times:
+        values = [interpolate(points, when) for points in signals.values()]
+        rows.append(" ".join(f"{value:.12e}" for value in [when] + values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def interpolate(points, when):
+    if when <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if when <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def scaled(points, vdd, end):
+    return [(time * NS, level * vdd) for time, level in points] + [(end, points[-1][1] * vdd)]
+
+
+# Energy
+
+ENERGY_ARGUMENTS = ["--period", "20e-9"]
+
+
+def energy_arguments(patterns):
+    return [str(patterns / "energy.txt"), "--contents", str(patterns / "contents.txt"),
+            *ENERGY_ARGUMENTS]
+
+
+def energy_log(patterns, **options):
+    steps = read_pattern(patterns / "energy.txt")
+    return ideal_log(steps, read_contents(patterns / "contents.txt"), **options)
+
+
+def energy_signals(sign=1, standin_sign=1):
+    # 1 mA from the supply from 80 ns to 720 ns, a quarter of it to the stand-in cells,
+    # with 50 mA spikes just outside that window.
+    milli = -sign * 1e-3
+    quarter = standin_sign * 0.25e-3
+    return {
+        "i(vmacro)": [(0, 0), (60 * NS, 0), (70 * NS, 50 * milli), (79 * NS, 50 * milli),
+                      (80 * NS, milli), (720 * NS, milli), (721 * NS, 50 * milli),
+                      (735 * NS, 50 * milli), (740 * NS, 0)],
+        "i(vseq)": [(0, 0), (60 * NS, 0), (70 * NS, 40 * quarter), (79 * NS, 40 * quarter),
+                    (80 * NS, quarter), (720 * NS, quarter), (721 * NS, 40 * quarter),
+                    (735 * NS, 40 * quarter), (740 * NS, 0)],
+    }
+
+
+def test_energy(tmp_path, patterns):
+    save_log(tmp_path, energy_log(patterns))
+    write_points(tmp_path / "energy.dat", energy_signals())
+    values = figures(post("energy", energy_arguments(patterns), tmp_path))
+    assert values["search_pj"] == pytest.approx(1.2 * 0.75e-3 * 640e-9 / 32 * 1e12, rel=1e-6)
+    assert values["standin_pj"] == pytest.approx(1.2 * 0.25e-3 * 640e-9 / 32 * 1e12, rel=1e-6)
+
+    values = figures(post("energy", energy_arguments(patterns), tmp_path, vdd="1.08"))
+    assert values["search_pj"] == pytest.approx(16.2, rel=1e-6)
+    assert values["standin_pj"] == pytest.approx(5.4, rel=1e-6)
+
+
+def test_energy_window_follows_the_log(tmp_path, patterns):
+    steps = read_pattern(patterns / "energy.txt")
+
+    # A host clock two periods late asks for a window past the end of the table
+    save_log(tmp_path, energy_log(patterns, times=[50 + 20 * edge for edge in range(len(steps))]))
+    write_points(tmp_path / "energy.dat", energy_signals())
+    failed(post("energy", energy_arguments(patterns), tmp_path), "lies outside the table")
+
+    # One period late moves the window onto the spikes after 720 ns
+    save_log(tmp_path, energy_log(patterns, times=[30 + 20 * edge for edge in range(len(steps))]))
+    signals = {name: points + [(800 * NS, 0)] for name, points in energy_signals().items()}
+    write_points(tmp_path / "energy.dat", signals)
+    values = figures(post("energy", energy_arguments(patterns), tmp_path))
+    assert values["search_pj"] > 30
+
+
+@pytest.mark.parametrize("signs, message", [
+    ((-1, 1), "check the sign of i(vmacro)"),
+    ((1, -1), "check the sign of i(vseq)"),
+])
+def test_energy_sign(tmp_path, patterns, signs, message):
+    save_log(tmp_path, energy_log(patterns))
+    write_points(tmp_path / "energy.dat", energy_signals(*signs))
+    failed(post("energy", energy_arguments(patterns), tmp_path), message)
+
+
+def test_energy_with_ngspice(tmp_path, patterns):
+    # 1.2 V across 1.2 kohm on the macro and 4.8 kohm behind the sequencer meter deliver
+    # 1 mA and 0.25 mA, so 32 cycles of 20 ns hold 24 pJ and 6 pJ a search.
+    deck = tmp_path / "supply.sp"
+    deck.write_text("supply sign\nvmacro vdd 0 1.2\nrload vdd 0 1.2k\nvseq vdd vddl_seq 0\n"
+                    "rseq vddl_seq 0 4.8k\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                    "tran 10n 800n\nwrdata energy.dat i(vmacro) i(vseq)\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    save_log(tmp_path, energy_log(patterns))
+    values = figures(post("energy", energy_arguments(patterns), tmp_path))
+    assert values["search_pj"] == pytest.approx(24, rel=1e-6)
+    assert values["standin_pj"] == pytest.approx(6, rel=1e-6)
+
+
+def test_energy_needs_every_search(tmp_path, patterns):
+    write_points(tmp_path / "energy.dat", energy_signals())
+
+    # Ready one edge late refuses the first search
+    save_log(tmp_path, energy_log(patterns, wakes=((3, None),)))
+    failed(post("energy", energy_arguments(patterns), tmp_path),
+           "edge 3: search rejected (ready low at edge 3)")
+
+    # A wrong answer
+    lines = energy_log(patterns)
+    fields = lines[20 + 1].split()
+    fields[3] = "1"
+    lines[20 + 1] = " ".join(fields)
+    save_log(tmp_path, lines)
+    failed(post("energy", energy_arguments(patterns), tmp_path), "(wrong hit)")
+
+
+def test_energy_bad_inputs(tmp_path, patterns):
+    failed(post("energy", energy_arguments(patterns), tmp_path), "no such answer log file")
+
+    save_log(tmp_path, energy_log(patterns))
+    failed(post("energy", energy_arguments(patterns), tmp_path), "energy.dat: no such file")
+
+    write_points(tmp_path / "energy.dat", {"i(vmacro)": [(0, -1e-3), (800 * NS, -1e-3)]})
+    failed(post("energy", energy_arguments(patterns), tmp_path), "no column i(vseq)")
+
+    write_points(tmp_path / "energy.dat", energy_signals())
+    rewrite(tmp_path / "energy.dat", "e-07", "e-07e")
+    failed(post("energy", energy_arguments(patterns), tmp_path), "is not a finite number")
+
+    write_points(tmp_path / "energy.dat", energy_signals())
+    failed(post("energy", energy_arguments(patterns), tmp_path, vdd="-1"), "must be positive")
+
+    arguments = energy_arguments(patterns)
+    arguments[-1] = "0"
+    failed(post("energy", arguments, tmp_path), "--period must be positive")
+
+    # Searches with a gap between them
+    word = read_contents(patterns / "contents.txt")[4]
+    lines = ["0 0 0000 0 0 0000"] * 2 + ["1 0 0000 0 0 0000"]
+    lines += [f"1 1 {word:04x} 0 0 0000", "1 0 0000 0 0 0000", f"1 1 {word:04x} 0 0 0000"]
+    lines += ["1 0 0000 0 0 0000"] * 2
+    pattern = tmp_path / "gap.txt"
+    pattern.write_text("\n".join(lines) + "\n")
+    save_log(tmp_path, ideal_log(read_pattern(pattern), read_contents(patterns / "contents.txt")))
+    arguments = [str(pattern), *energy_arguments(patterns)[1:]]
+    failed(post("energy", arguments, tmp_path), "consecutive edges")
+
+
+# Search
+
+def search_log(patterns, **options):
+    return ideal_log(read_pattern(patterns / "search.txt"), **options)
+
+
+def search(folder, patterns):
+    return post("search", [str(patterns / "search.txt")], folder)
+
+
 def test_search_clean(tmp_path, patterns):
-    steps = read_pattern(patterns / "search.txt")
-    save_log(tmp_path, ideal_log(steps))
-    values = figures(post("search", [str(patterns / "search.txt")], tmp_path))
-    assert values == {"errors": 0, "searches": 33}
+    save_log(tmp_path, search_log(patterns))
+    assert figures(search(tmp_path, patterns)) == {"errors": 0, "searches": 33}
 
 
 def test_search_wrong_answers(tmp_path, patterns):
-    steps = read_pattern(patterns / "search.txt")
-    lines = ideal_log(steps)
-
     # Answer the duplicate with its own index, and the absent key with a hit
-    assert lines[53] == "52 1 1 6 0" and lines[70] == "69 1 0 0 0"
-    lines[53] = "52 1 1 15 0"
-    lines[70] = "69 1 1 3 0"
+    lines = search_log(patterns)
+    change(lines, 52, "1 1 6 0", "1 1 15 0")
+    change(lines, 69, "1 0 0 0", "1 1 3 0")
     save_log(tmp_path, lines)
-    done = post("search", [str(patterns / "search.txt")], tmp_path)
+    done = search(tmp_path, patterns)
     assert figures(done) == {"errors": 2, "searches": 33}
-    assert "expected hit 6, observed hit 15 (wrong index)" in done.stderr
-    assert "expected miss, observed hit 3 (wrong hit)" in done.stderr
+    assert "edge 50: key " in done.stderr
+    assert "expected hit 6, observed hit 15 at edge 52 (wrong index)" in done.stderr
+    assert "expected miss, observed hit 3 at edge 69 (wrong hit)" in done.stderr
 
 
 def test_search_rejected_and_missing(tmp_path, patterns):
-    steps = read_pattern(patterns / "search.txt")
-
-    # Wake one cycle late, so the first write is rejected and the search for entry 0 misses
-    save_log(tmp_path, ideal_log(steps, ready_after=(2,)))
-    done = post("search", [str(patterns / "search.txt")], tmp_path)
+    # Wake one edge late, so the first write is rejected and the search for entry 0 misses
+    save_log(tmp_path, search_log(patterns, wakes=((3, None),)))
+    done = search(tmp_path, patterns)
     assert figures(done) == {"errors": 2, "searches": 33}
-    assert "edge 4: write rejected (ready low at edge 3)" in done.stderr
-    assert "edge 36: key 0000 expected hit 0, observed miss (wrong hit)" in done.stderr
+    assert "edge 3: write rejected (ready low at edge 3)" in done.stderr
+    assert "edge 35: key 0000 expected hit 0, observed miss at edge 37 (wrong hit)" in done.stderr
 
-    # Stop the log after edge 50, which leaves the searches from edge 50 to 68 unanswered
-    save_log(tmp_path, ideal_log(steps)[:-20])
-    assert figures(post("search", [str(patterns / "search.txt")], tmp_path))["errors"] == 19
+    # Stop the log after edge 49: 18 requests from edge 50 cannot be read, and the
+    # searches at edges 48 and 49 are not answered
+    save_log(tmp_path, search_log(patterns)[:-20])
+    assert figures(search(tmp_path, patterns))["errors"] == 20
+
+
+def test_search_clash(tmp_path, patterns):
+    lines = search_log(patterns)
+    for edge in range(40, 70):
+        fields = lines[edge + 1].split()
+        fields[-1] = "1"
+        lines[edge + 1] = " ".join(fields)
+    save_log(tmp_path, lines)
+    done = search(tmp_path, patterns)
+    assert figures(done) == {"errors": 1, "searches": 33}
+    assert "edge 40: clash set" in done.stderr
 
 
 def test_search_bad_inputs(tmp_path, patterns):
-    failed(post("search", [str(patterns / "search.txt")], tmp_path), "no such answer log file")
-    save_log(tmp_path, ideal_log(read_pattern(patterns / "search.txt")))
+    failed(search(tmp_path, patterns), "no such answer log file")
+    save_log(tmp_path, search_log(patterns))
     failed(post("search", [str(tmp_path / "absent.txt")], tmp_path), "no such pattern file")
 
-    (tmp_path / "idle.txt").write_text("0 0 0 0000 0 0 0000\n1 1 0 0000 0 0 0000\n")
+    (tmp_path / "idle.txt").write_text("0 0 0000 0 0 0000\n1 0 0000 0 0 0000\n")
     failed(post("search", [str(tmp_path / "idle.txt")], tmp_path), "holds no search")
 
-    lines = ideal_log(read_pattern(patterns / "search.txt"))
+    lines = search_log(patterns)
     lines[40] = lines[40] + " 1"
     save_log(tmp_path, lines)
-    failed(post("search", [str(patterns / "search.txt")], tmp_path), "line 41: 6 fields")
+    failed(search(tmp_path, patterns), "line 41: 7 fields")
 
-    save_log(tmp_path, ["# edge ready hit"])
-    failed(post("search", [str(patterns / "search.txt")], tmp_path), "first line must be")
+    save_log(tmp_path, ["# edge ready hit index clash", "0 0 0 0 0"])
+    failed(search(tmp_path, patterns), "first line must be")
 
+
+# Wake-up
 
 def wakeup(folder, patterns):
     return post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
-                           str(patterns / "contents.txt")], folder)
+                           str(patterns / "contents.txt"), "--period", "20e-9"], folder)
 
 
-def wake_log(patterns, ready_after=(1, 1)):
+NORMAL = ((4, 7), (12, 15))
+
+
+def wake_log(patterns, wakes=NORMAL):
     steps = read_pattern(patterns / "wakeup.txt")
-    return ideal_log(steps, read_contents(patterns / "contents.txt"), ready_after)
+    schedule = generator.wakeup_schedule()
+    return ideal_log(steps, read_contents(patterns / "contents.txt"), wakes, schedule.edges)
 
 
-@pytest.mark.parametrize("ready_after, cycles", [((1, 1), 3), ((3, 1), 5), ((1, 3), 5), ((2, 4), 6)])
-def test_wakeup(tmp_path, patterns, ready_after, cycles):
-    save_log(tmp_path, wake_log(patterns, ready_after))
-    assert figures(wakeup(tmp_path, patterns)) == {"cycles": cycles}
+def wake_table(folder, vdd=1.2, schedule=None):
+    schedule = schedule or generator.wakeup_schedule()
+    end = 420 * NS
+    write_points(folder / "wakeup.dat", {
+        "v(clk)": scaled(schedule.clock_points(), vdd, end),
+        "v(enable)": scaled(schedule.enable_points(), vdd, end)})
 
 
-def test_wake_edges():
-    # Reset, wake at 2, enable low at 4 and high again at 5, which still sleeps at 5 and wakes at 6
-    lines = ["0 0", "0 1", "1 1", "1 1", "1 0", "1 1", "1 1", "1 1"]
-    steps = parse_pattern("".join(f"{line} 0 0000 0 0 0000\n" for line in lines))
-    assert wake_edges(steps) == [2, 6]
+# Enable rises 5 ns before edge 3 (65 ns) and 0.1 ns before edge 11 (269.9 ns). With pg
+# captured at F, the first search is accepted at F + 1 and answered at F + 2.
+@pytest.mark.parametrize("wakes, cycles", [
+    (NORMAL, (130 - 65) / 20),
+    (((3, 7), (12, 15)), (330 - 269.9) / 20),
+    (((4, 7), (11, 15)), (130 - 65) / 20),
+    (((3, 7), (11, 15)), (110 - 65) / 20),
+])
+def test_wakeup(tmp_path, patterns, wakes, cycles):
+    save_log(tmp_path, wake_log(patterns, wakes))
+    wake_table(tmp_path)
+    done = wakeup(tmp_path, patterns)
+    assert figures(done)["cycles"] == pytest.approx(cycles, abs=1e-4)
+    assert "answer lost because enable fell before edge 8, not checked" in done.stderr
 
-    # Enable high without a reset or a sleep first is no wake-up
-    steps = parse_pattern("1 1 0 0000 0 0 0000\n" * 3)
-    assert wake_edges(steps) == []
+
+def test_wakeup_supply_scales_levels(tmp_path, patterns):
+    save_log(tmp_path, wake_log(patterns))
+    wake_table(tmp_path, vdd=1.08)
+    done = post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
+                           str(patterns / "contents.txt"), "--period", "20e-9"], tmp_path,
+                vdd="1.08")
+    assert figures(done)["cycles"] == pytest.approx(3.25, abs=1e-4)
+
+    # Read at 2.5 V, a 1.2 V enable never rises
+    wake_table(tmp_path)
+    failed(post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
+                           str(patterns / "contents.txt"), "--period", "20e-9"], tmp_path,
+                vdd="2.5"), "never rises")
 
 
 def test_wakeup_wrong_answers(tmp_path, patterns):
-    # Miss the first search after the first wake, answered at edge 5
+    wake_table(tmp_path)
+
+    # Answer the search for the copied entry with its own index, at edge 7
     lines = wake_log(patterns)
-    assert lines[6] == "5 1 1 9 1"
-    lines[6] = "5 1 0 9 1"
+    change(lines, 7, "1 1 5 0", "1 1 11 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 4: key 8230 expected hit 9, observed miss (wrong hit)")
+    failed(wakeup(tmp_path, patterns), "expected hit 5, observed hit 11 at edge 7 (wrong index)")
 
-    # Hit on the flipped key after the second wake, answered at edge 19
+    # Miss the first search after the first wake
     lines = wake_log(patterns)
-    assert lines[20] == "19 1 0 0 1"
-    lines[20] = "19 1 1 9 1"
+    change(lines, 7, "1 1 5 0", "1 0 0 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 18: key 8220 expected miss, observed hit 9")
+    failed(wakeup(tmp_path, patterns), "expected hit 5, observed miss at edge 7 (wrong hit)")
 
-    # Answer the search that enable falls on wrongly
+    # Hit on the key one bit away after the second wake
     lines = wake_log(patterns)
-    assert lines[14] == "13 0 1 12 1"
-    lines[14] = "13 0 1 11 1"
+    change(lines, 15, "1 0 0 0", "1 1 5 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 12: key 739e expected hit 12, observed hit 11")
+    failed(wakeup(tmp_path, patterns), "expected miss, observed hit 5 at edge 15 (wrong hit)")
 
 
-def test_wakeup_never_ready(tmp_path, patterns):
-    save_log(tmp_path, wake_log(patterns, ready_after=(1, 100)))
-    failed(wakeup(tmp_path, patterns), "the wake-up at edge 16 never gets a search accepted")
+def test_wakeup_answer_not_taken(tmp_path, patterns):
+    wake_table(tmp_path)
+
+    # pg captured one edge late in either wake leaves no answer taken while enable is high
+    for wakes, at in ((((5, 7), (12, 15)), "65.000"), (((4, 7), (13, 15)), "269.900")):
+        save_log(tmp_path, wake_log(patterns, wakes))
+        failed(wakeup(tmp_path, patterns), f"wake at {at} ns: the answer to its first "
+                                           f"accepted search")
+
+    # Never ready in the second wake
+    save_log(tmp_path, wake_log(patterns, ((4, 7),)))
+    failed(wakeup(tmp_path, patterns), "wake at 269.900 ns: no search accepted")
 
 
-def test_wakeup_ready_falls_early(tmp_path, patterns):
-    # Drop ready one edge before enable falls, so the search at edge 12 is rejected
+def test_wakeup_outputs_in_sleep(tmp_path, patterns):
+    wake_table(tmp_path)
     lines = wake_log(patterns)
-    assert lines[12] == "11 1 1 0 1"
-    lines[12] = "11 0 1 0 1"
+    change(lines, 9, "0 0 0 0", "1 0 0 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 12: the search where enable falls was rejected")
+    failed(wakeup(tmp_path, patterns), "edge 9: ready 1 hit 0 index 0 clash 0 with enable low")
+
+    lines = wake_log(patterns)
+    change(lines, 16, "0 0 0 0", "0 1 3 0")
+    save_log(tmp_path, lines)
+    failed(wakeup(tmp_path, patterns), "edge 16: ready 0 hit 1 index 3")
+
+    lines = wake_log(patterns)
+    change(lines, 13, "1 0 0 0", "1 0 0 1")
+    save_log(tmp_path, lines)
+    failed(wakeup(tmp_path, patterns), "edge 13: clash set")
+
+
+def test_wakeup_edges_match_the_clock(tmp_path, patterns):
+    wake_table(tmp_path)
+    lines = wake_log(patterns)
+    fields = lines[5 + 1].split()
+    fields[1] = "111.0000"
+    lines[5 + 1] = " ".join(fields)
+    save_log(tmp_path, lines)
+    failed(wakeup(tmp_path, patterns), "edge 5 is logged at 111.000 ns, but the clock rises "
+                                       "at 110.000 ns")
+
+    # A host clock without the stop puts edge 10 at 210 ns
+    save_log(tmp_path, wake_log(patterns))
+    wake_table(tmp_path, schedule=generator.Schedule(
+        [10.0 + 20.0 * edge for edge in range(18)], generator.wakeup_schedule().enable))
+    failed(wakeup(tmp_path, patterns), "edge 10 is logged at 250.000 ns")
 
 
 def test_wakeup_bad_inputs(tmp_path, patterns):
     failed(wakeup(tmp_path, patterns), "no such answer log file")
 
-    save_log(tmp_path, wake_log(patterns)[:-3])
-    failed(wakeup(tmp_path, patterns), "no log line at edge 24")
+    save_log(tmp_path, wake_log(patterns))
+    failed(wakeup(tmp_path, patterns), "wakeup.dat: no such file")
+
+    write_points(tmp_path / "wakeup.dat", {"v(clk)": [(0, 0), (400 * NS, 0)]})
+    failed(wakeup(tmp_path, patterns), "no column v(enable)")
+
+    wake_table(tmp_path)
+    rewrite(tmp_path / "wakeup.dat", "e-07", "e-07e")
+    failed(wakeup(tmp_path, patterns), "is not a finite number")
+
+    # A log that stops before the answer of the second wake is taken
+    wake_table(tmp_path)
+    save_log(tmp_path, wake_log(patterns)[:15])
+    failed(wakeup(tmp_path, patterns), "no log line at edge 14")
 
     save_log(tmp_path, wake_log(patterns))
     contents = tmp_path / "contents.txt"
-    shutil.copy(patterns / "contents.txt", contents)
-    rewrite(contents, "\n", "\nzzzz\n")
-    failed(post("wakeup", [str(patterns / "wakeup.txt"), "--contents", str(contents)], tmp_path),
-           "word 'zzzz' is not a number")
+    contents.write_text((patterns / "contents.txt").read_text().replace("\n", "\nzzzz\n", 3))
+    failed(post("wakeup", [str(patterns / "wakeup.txt"), "--contents", str(contents),
+                           "--period", "20e-9"], tmp_path), "word 'zzzz' is not a number")
 
-    # A pattern with no sleep before enable holds no wake-up.
-    pattern = tmp_path / "awake.txt"
-    pattern.write_text("1 1 0 0000 0 0 0000\n1 1 1 0000 0 0 0000\n")
-    failed(post("wakeup", [str(pattern), "--contents", str(patterns / "contents.txt")], tmp_path),
-           "holds no wake-up")
+    failed(post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
+                           str(patterns / "contents.txt"), "--period=-2e-8"], tmp_path),
+           "--period must be positive")

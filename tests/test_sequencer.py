@@ -11,12 +11,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-SOURCES = [
-    ROOT / "tests" / "seq_tb.sv",
-    ROOT / "rtl" / "ninta_seq.sv",
-    CELLS / "sg13g2_udp.v",
-    CELLS / "sg13g2_stdcell.v",
-]
+KIT_MODELS = [CELLS / "sg13g2_udp.v", CELLS / "sg13g2_stdcell.v"]
+
+# The same test runs on the RTL and on the synthesised netlist that the transistor
+# benches use, which `make build` writes.
+DESIGNS = {
+    "rtl": ROOT / "rtl" / "ninta_seq.sv",
+    "netlist": ROOT / "build" / "seq" / "ninta_seq.v",
+}
 
 
 def tool(name):
@@ -26,17 +28,20 @@ def tool(name):
     return path
 
 
-def test_sequencer(tmp_path):
+@pytest.mark.parametrize("design", DESIGNS)
+def test_sequencer(tmp_path, design):
     iverilog = tool("iverilog")
     vvp = tool("vvp")
-    for source in SOURCES:
+    sources = [ROOT / "tests" / "seq_tb.sv", DESIGNS[design], *KIT_MODELS]
+    for source in sources:
         if not source.is_file():
-            pytest.fail(f"missing source {source}")
+            hint = " (run make build)" if design == "netlist" else ""
+            pytest.fail(f"missing source {source}{hint}")
 
     # Compile into the temporary folder
     image = tmp_path / "seq_tb.vvp"
     command = [iverilog, "-g2012", "-o", str(image), "-s", "seq_tb"]
-    command += [str(source) for source in SOURCES]
+    command += [str(source) for source in sources]
     print("compiling:", " ".join(command), flush=True)
     built = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
 
@@ -50,7 +55,7 @@ def test_sequencer(tmp_path):
     assert built.returncode == 0, "iverilog failed"
 
     # Run and read the final count
-    print("running seq_tb", flush=True)
+    print(f"running seq_tb on the {design}", flush=True)
     run = subprocess.run([vvp, "-n", str(image)], cwd=tmp_path, capture_output=True, text=True)
     log = run.stdout + run.stderr
     print(log, flush=True)

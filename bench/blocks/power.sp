@@ -1,0 +1,138 @@
+Ninta power control block bench: sleep current, wake and sleep entry
+.include ../../spice/ninta_power.spice
+.include ../../spice/ninta_header.spice
+.include ../../spice/ninta_decap.spice
+.include ../../spice/ninta_write.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* block on its own metered supply, loads and host on theirs
+Vpower vpower 0 {vdd}
+Vdd vdd 0 {vdd}
+Vhost vhost 0 {vdd}
+
+* asleep from discharged rails, awake at 200 ns, asleep again at 230 ns
+.ic v(vddv)=0 v(vddl)=0
+Venable q_enable 0 pwl(0 0 200n 0 200.1n {vdd} 230n {vdd} 230.1n 0)
+Xbuf_enable enable q_enable vhost 0 sg13g2_buf_2
+
+* block under test
+Xpower enable vddv vddl sleep clamp pg hit index0 index1 index2 index3 ready clash vpower 0
++ ninta_power
+
+* header slices of both rails on sleep
+XheaderV0 sleep vddv vdd 0 ninta_header
+XheaderV1 sleep vddv vdd 0 ninta_header
+XheaderV2 sleep vddv vdd 0 ninta_header
+XheaderV3 sleep vddv vdd 0 ninta_header
+XheaderV4 sleep vddv vdd 0 ninta_header
+XheaderV5 sleep vddv vdd 0 ninta_header
+XheaderV6 sleep vddv vdd 0 ninta_header
+XheaderV7 sleep vddv vdd 0 ninta_header
+XheaderV8 sleep vddv vdd 0 ninta_header
+XheaderV9 sleep vddv vdd 0 ninta_header
+XheaderV10 sleep vddv vdd 0 ninta_header
+XheaderV11 sleep vddv vdd 0 ninta_header
+XheaderV12 sleep vddv vdd 0 ninta_header
+XheaderV13 sleep vddv vdd 0 ninta_header
+XheaderV14 sleep vddv vdd 0 ninta_header
+XheaderV15 sleep vddv vdd 0 ninta_header
+XheaderV16 sleep vddv vdd 0 ninta_header
+XheaderV17 sleep vddv vdd 0 ninta_header
+XheaderV18 sleep vddv vdd 0 ninta_header
+XheaderV19 sleep vddv vdd 0 ninta_header
+XheaderV20 sleep vddv vdd 0 ninta_header
+XheaderV21 sleep vddv vdd 0 ninta_header
+XheaderV22 sleep vddv vdd 0 ninta_header
+XheaderV23 sleep vddv vdd 0 ninta_header
+XheaderL0 sleep vddl vdd 0 ninta_header
+XheaderL1 sleep vddl vdd 0 ninta_header
+XheaderL2 sleep vddl vdd 0 ninta_header
+XheaderL3 sleep vddl vdd 0 ninta_header
+XheaderL4 sleep vddl vdd 0 ninta_header
+XheaderL5 sleep vddl vdd 0 ninta_header
+XheaderL6 sleep vddl vdd 0 ninta_header
+XheaderL7 sleep vddl vdd 0 ninta_header
+XheaderL8 sleep vddl vdd 0 ninta_header
+XheaderL9 sleep vddl vdd 0 ninta_header
+
+* sequencer rail decoupling
+XdecapL0 vddl 0 ninta_decap
+XdecapL1 vddl 0 ninta_decap
+XdecapL2 vddl 0 ninta_decap
+XdecapL3 vddl 0 ninta_decap
+XdecapL4 vddl 0 ninta_decap
+XdecapL5 vddl 0 ninta_decap
+
+* wordline clamps on clamp, with the write block idle on its rail
+Xwrite 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clamp
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ vddv vdd 0 ninta_write
+
+* sequencer cells behind the answer pins and on pg
+Xout_hit hit 0 vddl 0 sg13g2_buf_1
+Xout_index0 index0 0 vddl 0 sg13g2_buf_1
+Xout_index1 index1 0 vddl 0 sg13g2_buf_1
+Xout_index2 index2 0 vddl 0 sg13g2_buf_1
+Xout_index3 index3 0 vddl 0 sg13g2_buf_1
+Xout_ready ready 0 vddl 0 sg13g2_buf_1
+Xout_clash clash 0 vddl 0 sg13g2_buf_1
+Xin_pg in_pg pg vddl 0 sg13g2_buf_1
+
+.options method=gear reltol=1e-4
+
+.control
+save vdd vpower#branch enable sleep clamp pg vddv vddl
+echo "running power bench: 200 ns asleep, wake, sleep entry"
+tran 0.1n 240n 0 1n
+rusage time
+echo "measuring"
+let supply = v(vdd)[0]
+let half = supply/2
+let high = 0.9*supply
+let low = 0.1*supply
+
+* preset each figure to a failing value, because a failed measure keeps the old one
+let sleep_current = -1
+let enable_rise = 1
+let enable_fall = 1
+let sleep_fall = 1
+let sleep_up = 1
+let clamp_up = 1
+let pg_rise = 1
+let pg_down = 1
+
+* average the sleep current once every node has settled
+meas tran sleep_current avg i(vpower) from=100n to=200n
+let leakage_na = -1e9*sleep_current
+
+* time wake-up from enable
+meas tran enable_rise when v(enable)=$&half rise=1
+meas tran sleep_fall when v(sleep)=$&half fall=1
+meas tran pg_rise when v(pg)=$&half rise=1
+let sleep_fall_ns = 1e9*(sleep_fall - enable_rise)
+let pg_delay_ns = 1e9*(pg_rise - enable_rise)
+
+* time sleep entry to the last of sleep, clamp and pg at its level
+meas tran enable_fall when v(enable)=$&half fall=1
+meas tran sleep_up when v(sleep)=$&high rise=1
+meas tran clamp_up when v(clamp)=$&high rise=1
+meas tran pg_down when v(pg)=$&low fall=1
+let settle_ns = 1e9*(max(max(sleep_up, clamp_up), pg_down) - enable_fall)
+
+* fail every figure if the transient stopped short
+if vecmax(time) < 239.9e-9
+  echo "transient stopped short"
+  let leakage_na = 1e3
+  let sleep_fall_ns = 1e3
+  let pg_delay_ns = 1e3
+  let settle_ns = 1e3
+end
+
+print leakage_na
+print sleep_fall_ns
+print pg_delay_ns
+print settle_ns
+.endc
+.end

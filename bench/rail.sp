@@ -1,0 +1,103 @@
+Ninta rail bench: wake by enable and run the transistor sequencer on VDDL
+.include ninta_harness.spice
+.include ../build/seq/ninta_seq.spice
+.include ../build/patterns/contents.ic
+
+* sequencer at transistor level on its metered rail
+Xseq clk rst_n pg search key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11
++ key12 key13 key14 key15 write waddr0 waddr1 waddr2 waddr3 wdata0 wdata1 wdata2 wdata3
++ wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
++ m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 hit index0 index1 index2 index3
++ ready clash k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 eval wl_en a0 a1 a2
++ a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddl_seq 0 ninta_seq
+
+* asleep with both rails discharged, then enable at 1 ns
+.ic v(xmacro.vddv)=0 v(vddl)=0
+Venable q_enable 0 pwl(0 0 1n 0 1.1n {vdd})
+
+* clock and reset from host cells, rising edges at 15 ns and every 20 ns after
+Vclk q_clk 0 pulse(0 {vdd} 14.95n 0.1n 0.1n 9.9n 20n)
+Vrst_n q_rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
+Xhost_clk clk q_clk vhost 0 sg13g2_buf_8
+Xhost_rst_n rst_n q_rst_n vhost 0 sg13g2_buf_1
+
+* Requests change 2 ns after a rising edge and are taken at the next one:
+* 35 ns write entry 2 with 5a3c, 55 ns idle in the pause, 75 ns search 5a3c,
+* 95 ns search a5c3, 115 ns search 7c85 and write entry 12 with 0f0f together.
+* The run ends just after the edge at 135 ns, before which the last answer is read.
+Vsearch q_search 0 pwl(0 0 57n 0 57.1n {vdd} 117n {vdd} 117.1n 0)
+Vwrite q_write 0 pwl(0 0 17n 0 17.1n {vdd} 37n {vdd} 37.1n 0 97n 0 97.1n {vdd} 117n {vdd} 117.1n 0)
+Xhost_search search q_search vhost 0 sg13g2_buf_1
+Xhost_write write q_write vhost 0 sg13g2_buf_1
+
+* key bits by their values in the three searches (5a3c, a5c3, 7c85)
+Vkey_010 q_key_010 0 pwl(0 0 77n 0 77.1n {vdd} 97n {vdd} 97.1n 0)
+Vkey_011 q_key_011 0 pwl(0 0 77n 0 77.1n {vdd} 117n {vdd} 117.1n 0)
+Vkey_100 q_key_100 0 pwl(0 0 57n 0 57.1n {vdd} 77n {vdd} 77.1n 0)
+Vkey_101 q_key_101 0 pwl(0 0 57n 0 57.1n {vdd} 77n {vdd} 77.1n 0 97n 0 97.1n {vdd} 117n {vdd} 117.1n 0)
+Xhost_key0 key0 q_key_011 vhost 0 sg13g2_buf_1
+Xhost_key1 key1 q_key_010 vhost 0 sg13g2_buf_1
+Xhost_key2 key2 q_key_101 vhost 0 sg13g2_buf_1
+Xhost_key3 key3 q_key_100 vhost 0 sg13g2_buf_1
+Xhost_key4 key4 q_key_100 vhost 0 sg13g2_buf_1
+Xhost_key5 key5 q_key_100 vhost 0 sg13g2_buf_1
+Xhost_key6 key6 q_key_010 vhost 0 sg13g2_buf_1
+Xhost_key7 key7 q_key_011 vhost 0 sg13g2_buf_1
+Xhost_key8 key8 q_key_010 vhost 0 sg13g2_buf_1
+Xhost_key9 key9 q_key_100 vhost 0 sg13g2_buf_1
+Xhost_key10 key10 q_key_011 vhost 0 sg13g2_buf_1
+Xhost_key11 key11 q_key_101 vhost 0 sg13g2_buf_1
+Xhost_key12 key12 q_key_101 vhost 0 sg13g2_buf_1
+Xhost_key13 key13 q_key_011 vhost 0 sg13g2_buf_1
+Xhost_key14 key14 q_key_101 vhost 0 sg13g2_buf_1
+Xhost_key15 key15 q_key_010 vhost 0 sg13g2_buf_1
+
+* write address and data by their values in the two writes (2 and 5a3c, 12 and 0f0f)
+Vwrite_01 q_write_01 0 pwl(0 0 97n 0 97.1n {vdd} 117n {vdd} 117.1n 0)
+Vwrite_10 q_write_10 0 pwl(0 0 17n 0 17.1n {vdd} 37n {vdd} 37.1n 0)
+Xhost_waddr0 waddr0 0 vhost 0 sg13g2_buf_1
+Xhost_waddr1 waddr1 q_write_10 vhost 0 sg13g2_buf_1
+Xhost_waddr2 waddr2 q_write_01 vhost 0 sg13g2_buf_1
+Xhost_waddr3 waddr3 q_write_01 vhost 0 sg13g2_buf_1
+Xhost_wdata0 wdata0 q_write_01 vhost 0 sg13g2_buf_1
+Xhost_wdata1 wdata1 q_write_01 vhost 0 sg13g2_buf_1
+Xhost_wdata2 wdata2 q_write vhost 0 sg13g2_buf_1
+Xhost_wdata3 wdata3 q_write vhost 0 sg13g2_buf_1
+Xhost_wdata4 wdata4 q_write_10 vhost 0 sg13g2_buf_1
+Xhost_wdata5 wdata5 q_write_10 vhost 0 sg13g2_buf_1
+Xhost_wdata6 wdata6 0 vhost 0 sg13g2_buf_1
+Xhost_wdata7 wdata7 0 vhost 0 sg13g2_buf_1
+Xhost_wdata8 wdata8 q_write_01 vhost 0 sg13g2_buf_1
+Xhost_wdata9 wdata9 q_write vhost 0 sg13g2_buf_1
+Xhost_wdata10 wdata10 q_write_01 vhost 0 sg13g2_buf_1
+Xhost_wdata11 wdata11 q_write vhost 0 sg13g2_buf_1
+Xhost_wdata12 wdata12 q_write_10 vhost 0 sg13g2_buf_1
+Xhost_wdata13 wdata13 0 vhost 0 sg13g2_buf_1
+Xhost_wdata14 wdata14 q_write_10 vhost 0 sg13g2_buf_1
+Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
+
+* Gear with reltol 1e-4 is needed here, because the default tolerance stopped with a time
+* step too small while VDDL ramped. The shunt resistance lets the operating point solve the
+* floating nodes of the unpowered sequencer at -40 C, and draws about 1 pA a node.
+.options klu method=gear reltol=1e-4 rshunt=1e12
+.save v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
++ v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)
++ v(key10) v(key11) v(key12) v(key13) v(key14) v(key15) v(waddr0) v(waddr1) v(waddr2)
++ v(waddr3) v(wdata0) v(wdata1) v(wdata2) v(wdata3) v(wdata4) v(wdata5) v(wdata6)
++ v(wdata7) v(wdata8) v(wdata9) v(wdata10) v(wdata11) v(wdata12) v(wdata13) v(wdata14)
++ v(wdata15) v(hit) v(index0) v(index1) v(index2) v(index3) v(ready) v(clash)
+.tran 0.1n 135.5n 0 0.5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage time
+wrdata rail.dat v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
++ v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)
++ v(key10) v(key11) v(key12) v(key13) v(key14) v(key15) v(waddr0) v(waddr1) v(waddr2)
++ v(waddr3) v(wdata0) v(wdata1) v(wdata2) v(wdata3) v(wdata4) v(wdata5) v(wdata6)
++ v(wdata7) v(wdata8) v(wdata9) v(wdata10) v(wdata11) v(wdata12) v(wdata13) v(wdata14)
++ v(wdata15) v(hit) v(index0) v(index1) v(index2) v(index3) v(ready) v(clash)
+.endc
+.end

@@ -28,3 +28,21 @@ The search-line bench first printed nothing, because `.param vdd` is not visible
 
 ## Write bench too slow
 The first write bench took 18 CPU-minutes at tt with all 256 cells and 5 ps output steps. Only the two written entries keep full cells now, and the bench takes about one minute.
+
+## Power-good rose before the sequencer rail was up
+The first cut of ninta_power raised pg 0.53 ns before VDDL reached 95% at tt. Its rail detectors tripped near half the supply and the delay behind them was short. A later cut with a longer delay still gave margins of 0.02 ns at ss_cold and -0.16 ns at ff_hot. A long PMOS (0.15/1 um) charging a MOS capacitor then gave at least 1.8 ns at every corner, but its current falls in the heat much faster than the header's, so pg came 8.00 ns after enable at ss 1.08 V 85 C, on the 8 ns limit, while the margin at ff 1.32 V -40 C was 1.28 ns. The detectors now trip at 57 to 70% of the supply and the charging PMOS has the header's channel length, which gives 7.49 ns and 1.28 ns at those two crossings.
+
+## Sequencer rail drooped 10% at its clock edges
+With eight header slices and only their own decoupling, VDDL dipped by 11.0% of the supply at tt and 10.15% at ss_cold, deepest at the falling clock edges. Ten slices and six PMOS capacitors of 0.2 pF (ninta_decap) hold it near 7% at ss_cold. PMOS capacitors were chosen because their gate current at ff_hot is a tenth of an NMOS capacitor's.
+
+## Sleep current of ninta_power was mostly its loads' gate current
+The 16 wordline clamp gates take about 6 nA of the block's 12 nA at ff_hot. Every device that is off in sleep is therefore small or stacked, and the sleep driver's pull-down is two stacked 4 um devices (2.2 nA against 7.5 nA for one).
+
+## Transient stopped while the gated rails ramped
+Every deck that wakes the macro stopped with a time step too small about 1.4 ns after enable at ss_cold and fs_cold, as both rails passed mid-supply, on the damped trapezoidal rule. The rail deck with the transistor sequencer also failed its operating point at -40 C with reltol 1e-4, on the floating nodes of the unpowered sequencer. The wake-up and rail decks now integrate with Gear, and the rail deck adds a shunt of 1 TOhm on each node (about 1 pA). Gear costs about 1.5 times the CPU time, so the search and energy decks start awake with both rails at VDD by .ic and keep the trapezoidal rule. Their operating point from the rails-off start had also failed at ss_cold.
+
+## Wake-up measurement counted answers lost to sleep
+The first wake-up post failed on answers that sleep had already cleared, because the reference compare reported them before the check of enable. An answer now counts only if enable stayed high from its request edge to the edge at which the host took it. Lost answers are printed and not checked.
+
+## CI stopped on an externally managed Python
+.ci/run installed pytest with the system pip, which the distribution's python3 refuses. The test packages now live in build/venv, made by `make venv`, and .ci/run installs python3-venv from the distribution when a trial virtual environment cannot be made.
