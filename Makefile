@@ -53,8 +53,11 @@ signoff: build
 	signoff run $(CONFIG)
 
 # Redraw the datasheet plots from the last sign-off run
-plots:
-	$(PYTHON) doc/plots.py build/signoff/ninta
+PLOT_PACKAGES := matplotlib
+
+plots: venv
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PLOT_PACKAGES)
+	$(VENV)/bin/python doc/plots.py build/signoff/ninta
 
 # Run each block's shortest bench once at the corner crossings, outside CI
 CROSSING_CONFIG := crossings/ninta_crossings.toml

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, in three independent passes that each
 received only the specification and the plan. A second set of cases came later from a reading
-of the plan and the specification, with nothing simulated. The tables below keep what each
-case showed, how the design answers it, and the run or test that covers it. Every figure quoted
-here comes from the schematic.
+of the plan and the specification, with nothing simulated. The first whole circuit and the
+change that put the sequencer on its own gated rail were reviewed once more. The tables below
+keep what each case showed, how the design answers it, and the run or test that covers it.
+Where a fix was later replaced, the row says by what. Every figure quoted here comes from the
+schematic, in the ``signoff run`` of ``.ci/run`` on a clean clone on 2026-12-22 unless the row
+names another run.
 
 Plan review
 -----------
@@ -33,10 +36,11 @@ Plan review
      - critical
      - With ready rising at edge 3 after the edge that samples enable, the first search is
        answered at edge 5, past the four-cycle limit.
-     - Sleep falls at edge 0; clamp falls and ready rises at edge 1, so the first search is
-       sampled at edge 2 and answered at edge 3. The gated rail reaches 95% in 1.56 ns at
-       ss_cold.
-     - ``wakeup`` bench at every corner; ``vddv_wake`` row; ``tests/test_sequencer.py``
+     - Replaced by R14. Ready rises at the edge that captures pg, the first search is sampled
+       at the next edge and answered at the one after. Both gated rails reach 95% within 3.4 ns
+       of enable at ss_cold.
+     - ``wakeup`` bench at every corner; ``vddv_ramp`` and ``vddl_ramp`` rows;
+       ``tests/test_sequencer.py``
    * - R3
      - critical
      - A single mismatched bit at fs_cold: a slow PMOS branch against a fast NMOS keeper stalls
@@ -49,35 +53,37 @@ Plan review
      - critical
      - The stock fill uses decap cells, whose gate-oxide leakage alone can use most of the
        sleep budget, and the final netlist drops fill cells from any sum.
-     - Fill with sg13g2_fill only and sum over every placed instance. The flow is not built
-       yet, so this stays open.
-     - pending: ``flow``, ``sequencer_leakage``
+     - The sequencer's cells, fill among them, now sit behind the VDDL headers and draw no
+       current in sleep (R12). The flow will still fill with sg13g2_fill only, because decap
+       cells break rule M1.b and would add to the awake current. The flow is not built yet.
+     - pending: ``flow``
    * - R5
      - major
      - The fast Liberty is characterised at -40 C and hides the rise of flip-flop leakage
        toward 85 C.
-     - The binding figure keeps the Liberty sum. The routed sequencer simulated at ff_hot is
-       not built yet.
-     - ``leakage`` bench (Liberty part); pending: ``sequencer_leakage``
+     - Replaced by R12 and R16. The synthesised sequencer is simulated at ff_hot at transistor
+       level, asleep behind its headers and awake, and the Liberty sum is printed beside it.
+     - ``leakage`` bench; pending: ``flow`` for the routed netlist
    * - R6
      - major
      - The flow buffers every input port, and the buffer then sees a floating match net in
        sleep.
-     - Every match input goes through its own kept sg13g2_and2_1 in the RTL; DONT_BUFFER_PORTS
-       comes with the flow.
-     - synthesis keeps the 16 isolation cells; pending: ``flow``
+     - Replaced by R12. The sequencer is unpowered whenever the match lines float, so the
+       isolation cells are gone and the flow may buffer the match inputs.
+     - ``leakage`` bench (sequencer at transistor level beside the sleeping array); pending:
+       ``flow``
    * - R7
      - major
      - A search arrives on the edge that samples enable low, and sleep asserted on that edge
        answers it as a miss.
-     - Only ready falls on that edge; sleep, clamp and isolation rise one edge later.
-     - ``wakeup`` bench (a stored key searched on the sleep-entry edge);
-       ``tests/test_sequencer.py``
+     - Replaced by the sleep-entry rule of R15. Enable may fall only after the edge that
+       follows the one registering the last answer, so no search is in flight when it falls.
+     - ``wakeup`` bench (enable dropped 0.5 ns after the host takes an answer)
    * - R8
      - major
      - A 60 mV droop target needs a header whose off-current breaks the leakage split.
      - 24 slices of 4 um at L = 0.3 um (96 um) with MOS decoupling behind them; droop is held to
-       100 mV. The delay bench reads 39 mV at ss_cold.
+       100 mV. The delay bench reads 39.4 mV at ss_cold.
      - ``vddv_droop`` row; ``leakage`` bench
    * - R9
      - major
@@ -117,11 +123,11 @@ Second review
      - major
      - A clock left running in sleep draws microamperes in the register clock pins, and a
        clock stopped right after the edge that samples enable low never reaches the sleep edge.
-     - The datasheet requires clk to stop low in sleep after at least two rising edges with
-       enable low, and to restart for wake-up. The logic never needs the clock in sleep, and the
-       leakage bench holds every sequencer output static.
-     - ``tests/test_sequencer.py`` (clock stopped and restarted); ``leakage`` bench; pending:
-       ``logic`` and ``sequencer_leakage`` for the routed netlist in that state
+     - Fixed by R12. The sequencer is unpowered in sleep, so no register is clocked from VDD
+       and the clock may run or stop at any level while enable is low. With the clock running
+       at 50 MHz in sleep the macro draws 307.8 nA at ff_hot against 295.5 nA with it stopped.
+     - ``leakage`` bench (both figures); ``tests/test_sequencer.py`` (clock stopped low while pg
+       is low, then restarted); pending: ``flow`` for the routed netlist
    * - 2
      - major
      - With ready low only in the cycle after the write, a write presented at the edge where
@@ -140,7 +146,87 @@ Second review
      - major
      - The wake-up figure counted cycles to the first correct answer, so a wrong first answer
        followed by a right one still passed.
-     - The bench reports the answer edge of the first search accepted after wake-up, and the
-       run fails if that answer or any later accepted answer is wrong. It wakes twice, first
-       with a stored key and then with a key one bit away from it.
+     - The bench wakes twice from discharged rails, with enable 5 ns and 0.1 ns before an
+       edge, first searching a stored key and then a key one bit away from one. A host register
+       takes each answer at the edge after it, and the run fails if any answer taken while enable
+       was high is wrong. The figure is the time from enable to the edge that registers the first
+       accepted answer.
      - ``wakeup`` bench at every corner
+
+Review of the power-gating change
+---------------------------------
+
+The first whole circuit was read and its CI run once on a clean clone, and the change of plan
+that answers the first case below was read by a reviewer who had no part in it. The figures in
+the failing cases are the review's own (single operating points of the kit's cell netlists).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R12
+     - critical
+     - Sleep at ff 1.32 V 85 C with the sequencer on the always-on rail. The leakage row added
+       72.3 nA from the fast Liberty, which is characterised at -40 C, while the synthesised
+       sequencer simulated whole at ff_hot draws 1.74 uA, so the macro drew about 2.0 uA.
+     - The sequencer sits on its own gated rail VDDL behind ten header slices (40 um) with
+       1.2 pF of PMOS decoupling and is unpowered in sleep. ninta_power makes sleep, pg and
+       clamp from a level enable and clamps the outputs. The isolation cells are gone. The macro
+       draws 295.5 nA asleep at ff_hot, 13.1 nA of it through the sequencer's headers.
+     - ``leakage`` bench (``sleep_leakage`` row)
+   * - R13
+     - major
+     - CI installed pytest with the system pip, which a distribution's externally managed
+       python3 refuses, so CI stopped at its first step.
+     - The Makefile keeps pytest in a virtual environment under build/, and .ci/run installs
+       python3-venv when a trial environment cannot be made.
+     - ``.ci/run`` on a clean clone with /usr/bin/python3 (3.13) first on PATH and an empty
+       HOME
+   * - R14
+     - critical
+     - Enable rises 5 ns before an edge and pg 3 ns after it. With two synchronising stages,
+       or with ready one register behind one stage, the first answer comes 85 ns after enable,
+       past four cycles.
+     - One flip-flop, cleared at once by pg or rst_n low, synchronises pg and is the reset of
+       every other register; ready is taken from it. The first answer is registered 3.00 to
+       3.25 cycles after enable over the five corners.
+     - ``wakeup`` bench at every corner (``wakeup`` row); ``tests/test_sequencer.py`` (pg rising
+       at several phases of the clock)
+   * - R15
+     - major
+     - A search answered at one edge and enable dropped 1 ns later. The output clamps clear
+       hit and index, so a host register at the next edge reads a miss.
+     - Enable may fall only after the rising edge that follows the one registering the last
+       answer, and only after the last write window has closed. The datasheet states the rule.
+     - ``wakeup`` bench (each answer taken by a host register, enable dropped 0.5 ns after it)
+   * - R16
+     - major
+     - The sleep row named the sequencer's Liberty leakage without saying why it applies while
+       the sequencer is unpowered.
+     - The binding figure is the current drawn asleep, with the synthesised sequencer at
+       transistor level behind its off headers. The awake sequencer's leakage is printed beside
+       it, 62.6 nA from the fast Liberty and 1456 nA from the same netlist at ff_hot, and the
+       datasheet gives the awake idle current of the whole macro.
+     - ``leakage`` bench
+   * - R17
+     - minor
+     - VDDV was allowed 10 ns to reach 95% while pg had to rise within 8 ns and after both
+       rails, and VDDL had no ramp rule. At fs_cold the headers are as slow as at ss_cold while a
+       plain delay chain is fast.
+     - Both rails reach 95% within 6 ns of enable at ss_cold and fs_cold, and pg rises at least
+       1 ns after the later rail and within 8 ns of enable at every corner. Pg waits for rail
+       detectors on both rails and then for a delay whose charging device has the header's
+       channel length.
+     - ``rail`` bench: ``vddv_ramp``, ``vddl_ramp``, ``pg_margin`` and ``pg_delay`` rows; the
+       crossings in doc/crossings.md
+   * - R18
+     - minor
+     - VDD ramps with enable high. Pg follows VDD, so the sequencer is never reset and clash
+       may start set.
+     - Rst_n, or enable, must be low while VDD ramps, as the datasheet states.
+     - pending: ``logic`` (the reset test with every flip-flop starting unknown)

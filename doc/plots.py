@@ -24,12 +24,12 @@ SEARCH = {
 }
 
 WAKE = {
-    "table": ("delay", "ss_cold", "delay.dat"),
-    "window": (0, 42e-9),
-    "traces": [("v(sleep)", "sleep"), ("v(xmacro.vddv)", "VDDV"), ("v(eval)", "eval"),
-               ("v(m3)", "match, row 3 (matched)"), ("v(m6)", "match, row 6 (one bit off)")],
-    "title": "Wake-up and one search, ss_cold (schematic, delay bench)",
-    "legend": "center left",
+    "table": ("rail", "ss_cold", "rail.dat"),
+    "window": (0, 20e-9),
+    "traces": [("v(enable)", "enable"), ("v(xmacro.vddv)", "VDDV"), ("v(vddl)", "VDDL"),
+               ("v(pg)", "pg"), ("v(clk)", "clk")],
+    "title": "Wake-up from sleep, ss_cold (schematic, rail bench)",
+    "legend": "center right",
     "output": "wake_ss_cold.png",
 }
 

@@ -49,12 +49,22 @@ def write_table(path, signals, stop, step):
     path.write_text("\n".join(rows) + "\n")
 
 
+# Write a table with a row at every corner point, so that steps stay sharp
+def write_points(path, signals):
+    times = sorted({time for points in signals.values() for time, _ in points})
+    rows = [" ".join(["time"] + list(signals))]
+    for when in times:
+        values = [linear(points, when) for points in signals.values()]
+        rows.append(" ".join(f"{value:.12e}" for value in [when] + values))
+    path.write_text("\n".join(rows) + "\n")
+
+
 def linear(points, when):
     if when <= points[0][0]:
         return points[0][1]
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if when <= t1:
-            return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
     return points[-1][1]
 
 

@@ -7,10 +7,7 @@ import pytest
 
 from measure import patterns as generator
 from measure.reference import read_contents, read_pattern
-from posts import NS, ROOT, failed, figures, post, rewrite
-
-# The row bench's tests import these from this module.
-from posts import write_table  # noqa: F401
+from posts import NS, ROOT, failed, figures, post, rewrite, write_points
 
 HEADER = "# edge time_ns ready hit index clash"
 
@@ -72,25 +69,6 @@ def change(lines, edge, old, new):
     fields = lines[edge + 1].split()
     assert fields[0] == str(edge) and " ".join(fields[2:]) == old, lines[edge + 1]
     lines[edge + 1] = " ".join(fields[:2] + [new])
-
-
-# Write a table from piecewise-linear signals, with a row at every corner point
-def write_points(path, signals):
-    times = sorted({time for points in signals.values() for time, _ in points})
-    rows = [" ".join(["time"] + list(signals))]
-    for when in times:
-        values = [interpolate(points, when) for points in signals.values()]
-        rows.append(" ".join(f"{value:.12e}" for value in [when] + values))
-    path.write_text("\n".join(rows) + "\n")
-
-
-def interpolate(points, when):
-    if when <= points[0][0]:
-        return points[0][1]
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if when <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def scaled(points, vdd, end):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from test_measure_posts import NS, failed, figures, post, write_table
+from posts import NS, failed, figures, post, write_table
 
 
 # Eval rises through 0.6 V at 1.1 ns and falls through it at 8.1 ns.

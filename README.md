@@ -1,29 +1,32 @@
 # Ninta
 
-Ninta is a 16-entry by 16-bit binary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V) that filters IEEE 802.15.4 short addresses in the receive path of a low-power radio. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching 4-bit index at the next rising edge. The contents are held in sleep, and the first search after enable is answered three cycles after the edge that samples enable.
+Ninta is a 16-entry by 16-bit binary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V) that filters IEEE 802.15.4 short addresses in the receive path of a low-power radio. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching 4-bit index at the next rising edge. The contents are held in sleep at 296 nA at the fast corner in the heat, and the first search after enable is answered within 3.25 cycles of enable rising.
 
 The match lines use P-domino evaluation. Each match line is held at VSS in the first half-cycle. In the second, series-PMOS compare branches pull a mismatched line up to the gated rail, while a long NMOS half-keeper holds a matched line low. Idle and sleeping match lines sit at VSS, and search lines that rest high turn every compare branch off.
+
+Only the storage cells, the wordline clamps and a small power controller stay on the always-on supply. The search and write periphery sits on the gated rail VDDV and the sequencer on a second gated rail VDDL, each behind PMOS header slices that are off in sleep.
 
 ## Block diagram
 
 ```
- clk rst_n enable search key write waddr wdata            hit index ready clash
-  |                                                          ^
-+-v----------------------------------------------------------+--------------+
-| ninta_seq (SystemVerilog on sg13g2_stdcell, always-on VDD)                 |
-| registers, eval and wl_en windows, wake-up, match isolation, priority encode|
-+---+-------------+---------------+-----------------+-------------^---------+
-    | sl_key[15:0]| eval          | addr, data,     | sleep, clamp | match[15:0]
-    v             v               v wl_en           v              |
-+------------------+   +------------------------+   +--------------+------+
-| ninta_sldrv x16  |   | ninta_write            |   | ninta_row x16        |
-| both lines rest  |   | NAND decoder, wordline |   |  16 x ninta_cell     |
-| high             |   | drivers and clamps,    |   |  ninta_mlsa          |
-|                  |   | bitline drivers        |   |  ninta_header slice  |
-+--------+---------+   +-----------+------------+   +----------------------+
-         | 16 search-line pairs    | 16 wordlines, 16 bitline pairs
-         +-------------------------+--------------------> array
- ninta_header slices (24 x 4 um): VDD to the gated rail VDDV, off in sleep
+ enable              clk rst_n search key write waddr wdata      hit index ready clash
+   |                  |                                               ^ (clamped in sleep)
+ +-v-------------+  +-v-----------------------------------------------+---------------+
+ | ninta_power   |pg| ninta_seq (SystemVerilog on sg13g2_stdcell, gated rail VDDL)    |
+ | always-on VDD |->| pg synchroniser, registers, eval and wl_en windows, ready and   |
+ | sleep, clamp, |  | clash, priority encode                                          |
+ | pg, clamps    |  +--+--------------+---------------+-----------------^------------+
+ +--+-------+----+     | sl_key[15:0] | eval          | addr, data,     | match[15:0]
+    | sleep | clamp    v              v               v wl_en           |
+    |       |   +------------------+   +------------------------+   +--+-------------------+
+    |       +-->| ninta_write      |   | ninta_sldrv x16        |   | ninta_row x16        |
+    |           | NAND decoder, WL |   | both lines rest high   |   |  16 x ninta_cell     |
+    |           | drivers, clamps, |   +-----------+------------+   |  ninta_mlsa          |
+    |           | bitline drivers  |               | 16 SL pairs    |  ninta_header slice  |
+    |           +--------+---------+               |                +----------------------+
+    |                    | 16 WL, 16 BL pairs      |
+    |                    +-------------------------+--------------------> array
+    +--> ninta_header slices: 24 x 4 um VDD to VDDV, 10 x 4 um VDD to VDDL with ninta_decap
 ```
 
 | block | file | contents |
@@ -33,31 +36,33 @@ The match lines use P-domino evaluation. Each match line is held at VSS in the f
 | ninta_sldrv | spice/ninta_sldrv.spice | SL1 = NAND(key, eval) and SL0 = NAND(!key, eval), buffered |
 | ninta_write | spice/ninta_write.spice | predecoded NAND/NOR wordline decoder gated by wl_en, always-on wordline clamps, bitline drivers |
 | ninta_header | spice/ninta_header.spice | PMOS header slice with MOS decoupling behind it |
+| ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF for the sequencer rail |
+| ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, rail detectors and a delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
 | ninta_row | spice/ninta_row.spice | one entry: 16 cells, sense, header slice and the estimated wire of one row |
-| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block and 8 periphery header slices |
+| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 10 slices with 6 decoupling cells on VDDL |
 | ninta_seq | rtl/ninta_seq.sv | the sequencer |
 
-The ports, the cycle table and the power modes are in [doc/datasheet.md](doc/datasheet.md).
+The ports, the cycle table, the power modes and the supply currents are in [doc/datasheet.md](doc/datasheet.md). In short, enable is a level, the clock may stop at any level while enable is low, enable may fall only after the rising edge that follows the one registering the last answer, and rst_n must be low while VDD ramps.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads). None comes from an extracted layout or from the model, which are not built yet. Each names the bench and corner that printed it in the `signoff run` of `.ci/run` on a clean clone.
+Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads). None comes from an extracted layout or from the model, which are not built yet. Each names the bench and corner that printed it in the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN with every transistor row met. Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its synthesised netlist at transistor level from the kit's cell SPICE.
 
 Rows of the specification (the limits are the specification's):
 
 | row | limit | result | run |
 |---|---|---|---|
 | functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | search bench, each corner |
-| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.53 ns | delay bench, ss_cold |
-| search delay at tt, extracted (stretch) | at most 3 ns | 1.39 ns, schematic only | delay bench, tt |
+| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.44 ns | delay bench, ss_cold |
+| search delay at tt, extracted (stretch) | at most 3 ns | 1.34 ns, schematic only | delay bench, tt |
 | keeper noise rule | below 264 mV at ff_hot | 210.5 mV in the worst of 30 mismatch samples (169.6 to 210.5) | keeper bench, ff_hot |
-| sleep leakage | at most 600 nA at ff_hot | 336.5 nA: macro 264.2, sequencer Liberty 72.3 | leakage bench, ff_hot |
-| sleep leakage (stretch) | at most 350 nA | 336.5 nA | leakage bench, ff_hot |
-| wake-up | within 4 cycles | 3 cycles at every corner | wakeup bench, each corner |
-| search energy, random keys | at most 4 pJ at tt | 2.16 pJ | energy bench, tt |
+| sleep leakage | at most 600 nA at ff_hot | 295.5 nA | leakage bench, ff_hot |
+| sleep leakage (stretch) | at most 350 nA | 295.5 nA | leakage bench, ff_hot |
+| wake-up, enable to the first answer | within 4 cycles | 3.00 to 3.25 cycles, worst at ss_cold | wakeup bench, each corner |
+| search energy, random keys | at most 4 pJ at tt | 2.19 pJ | energy bench, tt |
 | model agreement | within 15% | not measured, the model is not built | |
 
-The sequencer's part of the sleep leakage is the fast Liberty's leakage summed over the synthesised netlist, not yet over the placed and routed one.
+The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped: the array, the power controller, both rails' headers and the sequencer's netlist behind its off headers (13.1 nA flows through those). With the clock running at 50 MHz in sleep the macro draws 307.8 nA. Awake and idle with the clock stopped it draws 5.19 uA, of which the sequencer takes 1.46 uA; the fast Liberty, characterised at -40 C, sums the same netlist to 62.6 nA. The locked row's own wording adds the sequencer's Liberty leakage to the sleep current. Read that way the figure is 358.1 nA, under the 600 nA limit and over the 350 nA stretch, but that Liberty leakage does not flow in sleep, because the sequencer's cells then have no supply. The energy figure is the analog macro's alone; the kit cells that stand for the sequencer's output stage take another 0.70 pJ a search.
 
 Rows of the project's own, from the plan's sizing rules and its review:
 
@@ -67,22 +72,31 @@ Rows of the project's own, from the plan's sizing rules and its review:
 | sense trip | at least 0.3 VDD at ff_hot | 0.46 VDD | row bench, ff_hot |
 | discharge released after the search lines | margin at least 0 | 0.24 to 0.30 ns over the five corners | row bench, each corner |
 | one mismatched bit with mismatch, 20 samples | at most 6 ns | worst 2.90 ns at ss_cold, 2.20 ns at fs_cold | row bench, ss_cold and fs_cold |
-| cell leakage, mean of a column on floating bitlines | at most 1 nA at ff_hot | 0.86 nA (1.23 nA with both bitlines held at VSS) | cell bench, ff_hot |
+| cell leakage, mean of a column on floating bitlines | at most 1 nA at ff_hot | 0.86 nA | cell bench, ff_hot |
 | search-line fall into 16 rows | at most 0.6 ns at ss_cold | 0.26 ns | sldrv bench, ss_cold |
 | wordline rise | at most 1 ns at ss_cold | 0.61 ns | write bench, ss_cold |
-| cell written | within 4 ns at sf_cold | 0.77 ns | write bench, sf_cold |
+| cell written | within 4 ns at sf_cold and ss_cold | 0.77 ns and 1.04 ns | write bench, sf_cold and ss_cold |
 | wordline under the clamp while the rail ramps | below 100 mV | 57 mV at ff_hot | write bench, ff_hot |
 | unaddressed wordline during writes | below 100 mV | 16 mV at ff_hot | write bench, ff_hot |
-| gated rail at 95% after sleep falls | within 10 ns at ss_cold | 1.56 ns | delay bench, ss_cold |
 | gated-rail droop in evaluation | at most 100 mV at ss_cold | 39 mV | delay bench, ss_cold |
+| VDDV at 95% after enable | within 6 ns at ss_cold and fs_cold | 2.33 ns and 2.30 ns | rail bench |
+| VDDL at 95% after enable | within 6 ns at ss_cold and fs_cold | 3.34 ns and 3.08 ns | rail bench |
+| pg after the later rail at 95% | at least 1 ns at every corner | 1.85 ns at fs_cold to 2.77 ns at ss_cold | rail bench, each corner |
+| pg after enable | within 8 ns at every corner | 4.53 ns at ff_hot to 6.11 ns at ss_cold | rail bench, each corner |
+| VDDL droop under the sequencer's switching | at most 10% at ss_cold | 7.05% (8.35% at ff_hot) | rail bench, each corner |
+| transistor sequencer's answers at the pins | 0 wrong edges | 0 of 7 at every corner | rail bench, each corner |
+| sleep, clamp and pg settled after enable falls | within 1 ns at ss_cold | 0.53 ns | power bench, ss_cold |
+| ninta_power asleep | at most 15 nA at ff_hot | 12.3 nA | power bench, ff_hot |
 
 ![One row with one mismatched bit at tt](doc/search_tt.png)
 
-![Wake-up and one search at ss_cold](doc/wake_ss_cold.png)
+![Wake-up from sleep at ss_cold](doc/wake_ss_cold.png)
 
-The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt and the delay bench at ss_cold of a `signoff run`.
+The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt and the rail bench at ss_cold of a `signoff run`.
 
-The search deck took 7.6 to 8.1 CPU-minutes of analysis at tt, and at most 8.6 at any corner, as ngspice reported it in two CI runs on an 8-core machine. That is within the plan's 12 CPU-minutes a corner. Each whole CI run took 71 to 76 core-minutes (user and system time of `.ci/run`).
+Each block's shortest bench was also run once at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives). Every row holds there. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 55 CPU-minutes.
+
+The search deck took 9.7 to 10.6 CPU-minutes of analysis a corner, as ngspice reported it, within the plan's 12. The rail deck took about 5.6 CPU-minutes a corner. The whole `.ci/run` took 17.1 minutes of wall time and 115.1 core-minutes (user and system time) on an 8-core machine.
 
 ## Set-up
 
@@ -90,22 +104,22 @@ The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` 
 - ngspice 45 with XSPICE and the Icarus bridge `ivlng` (d_cosim);
 - Icarus Verilog 13 (the vvp image must match ngspice's libvvp);
 - Yosys with read_slang;
-- Python 3.11 with pytest;
+- python3 with the venv module (python3-venv on Debian). The tests' only package, pytest, is installed into build/venv by `make venv`;
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 Run the tests:
 
 ```
-make build && python3 -m pytest -q tests
+make test
 ```
 
-Run the main sign-off (about 75 CPU-minutes, spread over the cores):
+Run the main sign-off (about 115 CPU-minutes, spread over the cores):
 
 ```
 make build && signoff run signoff/ninta.toml
 ```
 
-`.ci/run` does both from a clean tree, prints the simulation time of each bench and the pending list, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
+`.ci/run` does both from a clean tree, installs what is missing, prints the simulation time of each bench, the pending list and the wall and CPU time of the run, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 While you work, run one bench at one corner, for example `make sim BENCH=delay CORNER=ss_cold`.
 
@@ -113,15 +127,16 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 
 | folder | contents |
 |---|---|
-| spice/ | the five blocks and the two levels |
+| spice/ | the seven blocks and the two levels |
 | rtl/ | the sequencer |
-| bench/ | ngspice decks, the macro harness and the d_cosim driver; bench/blocks/ holds the block benches |
+| bench/ | ngspice decks, the macro harness, the sequencer's stand-in cells and the d_cosim host; bench/blocks/ holds the block benches |
 | measure/ | Python measurements run after the decks, and the pattern generator |
-| flow/ | synthesis script for the sequencer's leakage sum |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | datasheet, design review and design failures |
+| flow/ | synthesis of the sequencer and the writer of its transistor netlist |
+| signoff/ | the configuration, the copies of the locked limits and the pending list |
+| crossings/ | the configuration of the corner crossings, run by `make crossings` and never in CI |
+| doc/ | datasheet, design review, crossings, design failures and plots |
 | tests/ | pytest, with tests/cases/ for inputs written here |
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built: the real-number model, the logic bench, the OpenROAD flow, the drawn row with its extraction, and the four planted faults. The sequencer's sleep leakage is summed over the synthesised netlist until the routed one exists.
+`signoff/pending` lists every row not met and every part not built: the real-number model, the logic bench with its reset test, the OpenROAD flow, the drawn row with its extraction, and the four planted faults. Until the flow exists, the leakage and rail benches take the synthesised netlist of the sequencer, not the routed one.

@@ -2,21 +2,23 @@
 
 Ninta is a 16-entry by 16-bit binary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C). It filters IEEE 802.15.4 short addresses in a radio's receive path. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching entry index at the next rising edge.
 
-The macro contains the transistor array with its periphery and the sequencer (`rtl/ninta_seq.sv`), which is synthesised onto sg13g2_stdcell. The 256 storage cells sit on the always-on supply. Everything that searches or writes sits on a gated rail behind PMOS header slices that are off in sleep.
+The macro contains the transistor array with its periphery, a small always-on power controller and the sequencer (`rtl/ninta_seq.sv`), which is synthesised onto sg13g2_stdcell. The 256 storage cells, the wordline clamps and the power controller sit on the always-on supply. Everything that searches or writes sits on the gated rail VDDV, and the sequencer on a second gated rail VDDL, each behind PMOS header slices that are off in sleep.
 
 ## Ports
 
 | port | direction | meaning |
 |---|---|---|
-| clk | in | 50 MHz, 50% duty; stopped low in sleep |
-| rst_n | in | asynchronous reset, active low; leaves the macro asleep and clamped |
-| enable | in | 1 awake, 0 asleep with the contents kept |
+| clk | in | 50 MHz, 50% duty. It must run while enable is high and may stop at any level while enable is low |
+| rst_n | in | asynchronous reset of the sequencer, active low. The contents are kept. Hold it low while VDD ramps |
+| enable | in | level, glitch-free, need not be synchronous to clk: 1 awake, 0 asleep with the contents kept |
 | ready | out | 1 when a request at the next rising edge will be accepted |
 | search, key[15:0] | in | search request and key |
 | write, waddr[3:0], wdata[15:0] | in | write request, entry and data |
-| hit, index[3:0] | out | answer of the last search, registered at the edge that ends its cycle, held until the next answer |
-| clash | out | sticky flag for a refused request, cleared by reset |
+| hit, index[3:0] | out | answer of the last search, registered at the edge that ends its cycle and held until the next answer |
+| clash | out | sticky flag for a refused request, cleared by reset and by sleep |
 | VDD, VSS | supply | 1.2 V always-on |
+
+Ready, hit, index and clash are held at VSS while the macro is asleep or waking.
 
 ## Operation
 
@@ -28,22 +30,43 @@ A cycle is 20 ns. Only one request is accepted at a rising edge, and only while 
 | write | address and data registered, ready falls | addressed wordline writes all 16 bits | wordline closes, ready rises |
 | search and write | write performed, clash set | write as above | hit = 0 |
 
-A request presented while ready is low is ignored and sets clash. This happens at the edge after every write, during wake-up and from the edge that samples enable low onward. Poll ready before each request.
+A request presented while ready is low after a write is ignored and sets clash. Requests made while the macro wakes are ignored without setting clash. Poll ready before each request, and take each answer at the edge after the one that registers it.
 
 There is no valid bit. An entry that holds no address must hold a copy of a live entry, because its contents would otherwise be searched like any other. The lowest matching index is returned, so a copy never changes an answer.
 
 ## Power modes
 
-| edge | enable sampled | what changes |
-|---|---|---|
-| 0 | 1 while asleep | the header turns on, wordlines stay clamped |
-| 1 | 1 | clamp released, match inputs enabled, ready rises |
-| 2 | 1 | first search sampled |
-| 3 | | first answer registered |
-| s | 0 while awake | only ready falls; a request accepted here completes |
-| s+1 | any | sleep, clamp and match isolation asserted |
+Enable is a level. While it is low, the sequencer and every gated block are unpowered, and only the storage latches, the wordline clamps and the power controller draw current.
 
-You must keep clk running until at least two rising edges have sampled enable low, then stop it low. The clock pins of the sequencer's 50 registers would draw microamperes at 50 MHz (about 4.8 uA for 36 of them at 2 fF a pin, an estimate that was not simulated), far above the sleep current. To wake the macro, restart clk with enable high; the first rising edge is edge 0. Nothing in the sequencer needs the clock while it sleeps.
+| event | what happens |
+|---|---|
+| enable rises | both gated rails ramp, while the wordlines and the answer pins stay clamped and the sequencer is held in reset |
+| pg rises, within 8 ns of enable | the clamps release; pg rises at least 1 ns after the later rail reaches 95% |
+| first rising edge after pg (F) | the sequencer leaves reset and ready rises |
+| F+1 | first search sampled |
+| F+2 | first answer registered, at most 68 ns after enable |
+| enable falls | within 1 ns the clamps return, pg falls and the sequencer is reset; hit, index, ready and clash go to VSS and both rails collapse |
+
+You may drop enable only after the rising edge that follows the one registering the last answer you need, because the clamps clear hit and index within 1 ns of enable falling. Drop it only after the last write window has closed as well, that is after the edge that follows an accepted write. A write cut short leaves its own entry undefined and every other entry intact.
+
+Raise enable from a register clocked by clk if you can. Pg then rises well clear of a clock edge. An asynchronous enable also works, because the synchronising flip-flop has a full cycle to settle before anything but ready reads it.
+
+The clock may run, or stop at either level, while enable is low. The macro draws no clock power from VDD in sleep, because the sequencer is unpowered. Restart the clock before or with enable.
+
+While VDD ramps, hold rst_n low, or enable low. Power-good follows VDD, so with both high the sequencer could start without a reset, with clash set.
+
+## Supply current
+
+| state | current | corner | run |
+|---|---|---|---|
+| asleep, clock stopped | 295.5 nA | ff, 1.32 V, 85 C | leakage bench (schematic) |
+| asleep, clock running at 50 MHz | 307.8 nA | ff, 1.32 V, 85 C | leakage bench (schematic) |
+| awake and idle, clock stopped | 5.19 uA | ff, 1.32 V, 85 C | leakage bench (schematic) |
+| sequencer alone, awake and idle | 1.46 uA | ff, 1.32 V, 85 C | leakage bench (schematic) |
+| sequencer alone, fast Liberty sum | 62.6 nA | ff, 1.32 V, -40 C | leakage bench (the kit's Liberty) |
+| search energy, random keys | 2.19 pJ a search | tt | energy bench (schematic) |
+
+Every figure comes from the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, with the synthesised sequencer at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 34 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C.
 
 ## Results
 
