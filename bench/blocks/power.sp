@@ -107,18 +107,18 @@ let pg_down = 1
 meas tran sleep_current avg i(vpower) from=100n to=200n
 let leakage_na = -1e9*sleep_current
 
-* time wake-up from enable
+* time wake-up from enable, each edge searched from the enable edge on
 meas tran enable_rise when v(enable)=$&half rise=1
-meas tran sleep_fall when v(sleep)=$&half fall=1
-meas tran pg_rise when v(pg)=$&half rise=1
+meas tran sleep_fall when v(sleep)=$&half fall=1 td=$&enable_rise
+meas tran pg_rise when v(pg)=$&half rise=1 td=$&enable_rise
 let sleep_fall_ns = 1e9*(sleep_fall - enable_rise)
 let pg_delay_ns = 1e9*(pg_rise - enable_rise)
 
 * time sleep entry to the last of sleep, clamp and pg at its level
 meas tran enable_fall when v(enable)=$&half fall=1
-meas tran sleep_up when v(sleep)=$&high rise=1
-meas tran clamp_up when v(clamp)=$&high rise=1
-meas tran pg_down when v(pg)=$&low fall=1
+meas tran sleep_up when v(sleep)=$&high rise=1 td=$&enable_fall
+meas tran clamp_up when v(clamp)=$&high rise=1 td=$&enable_fall
+meas tran pg_down when v(pg)=$&low fall=1 td=$&enable_fall
 let settle_ns = 1e9*(max(max(sleep_up, clamp_up), pg_down) - enable_fall)
 
 * fail every figure if the transient stopped short

@@ -22,7 +22,7 @@ Run every crossing with:
 make crossings
 ```
 
-The target runs the benches in CROSSING_BENCHES at the corners in CROSSING_CORNERS (the five crossings and tt as a reference) on CROSSING_CORES cores, 2 by default. Each row's figures are written to build/crossings/spec/values.csv and the rows against their limits to build/crossings/spec/table.md. A row with mismatch samples runs them at every crossing, 30 for the keeper noise and 20 for the one-bit delay. The whole run takes about 55 CPU-minutes, 30 of them in the rail bench. It is never run in CI.
+The target runs the benches in CROSSING_BENCHES at the corners in CROSSING_CORNERS (the five crossings and tt as a reference) on CROSSING_CORES cores, 2 by default. Each row's figures are written to build/crossings/spec/values.csv and the rows against their limits to build/crossings/spec/table.md. A row with mismatch samples runs them at every crossing, 30 for the keeper noise and 20 for the one-bit delay. The cell, row, keeper, sldrv and write benches took 25 CPU-minutes over all six corners. The rail bench takes about 5.6 CPU-minutes a corner and was run separately, so the time of one whole `make crossings` has not been measured. It is never run in CI.
 
 To repeat one bench at one crossing, give it its own output folder:
 

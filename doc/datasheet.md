@@ -44,7 +44,7 @@ Enable is a level. While it is low, the sequencer and every gated block are unpo
 | pg rises, within 8 ns of enable | the clamps release; pg rises at least 1 ns after the later rail reaches 95% |
 | first rising edge after pg (F) | the sequencer leaves reset and ready rises |
 | F+1 | first search sampled |
-| F+2 | first answer registered, at most 68 ns after enable |
+| F+2 | first answer registered, 65 ns after enable at worst in the wake-up bench (ss_cold) |
 | enable falls | within 1 ns the clamps return, pg falls and the sequencer is reset; hit, index, ready and clash go to VSS and both rails collapse |
 
 You may drop enable only after the rising edge that follows the one registering the last answer you need, because the clamps clear hit and index within 1 ns of enable falling. Drop it only after the last write window has closed as well, that is after the edge that follows an accepted write. A write cut short leaves its own entry undefined and every other entry intact.
