@@ -96,7 +96,7 @@ The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt and 
 
 Each block's shortest bench was also run once at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives). Every row holds there. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI. The cell, row, keeper, sldrv and write benches took 25 CPU-minutes over all six corners, and the rail bench takes about 5.6 CPU-minutes a corner.
 
-The search deck took 9.7 to 10.6 CPU-minutes of analysis a corner, as ngspice reported it, within the plan's 12. The rail deck took about 5.6 CPU-minutes a corner. The whole `.ci/run` took 17.1 minutes of wall time and 115.1 core-minutes (user and system time) on an 8-core machine.
+The search deck took 9.7 to 10.6 CPU-minutes of analysis a corner, as ngspice reported it, within the plan's 12. The rail deck took about 5.6 CPU-minutes a corner. The whole `.ci/run` took 17.1 and 17.4 minutes of wall time and 115.1 and 118.8 core-minutes (user and system time) in two runs on clean clones on an 8-core machine, with the same figures.
 
 ## Set-up
 
