@@ -7,11 +7,12 @@ CONFIG ?= signoff/ninta.toml
 CORNER ?= tt
 BENCH ?= search
 
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: build sim test signoff plots clean
+.PHONY: build sim test signoff plots layout clean
 
-build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/ninta_seq.spice
+build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/ninta_seq.spice build/layout/ninta_row.gds
 
 # Sequencer and host for d_cosim
 build/sim/ninta_drive.vvp: bench/ninta_drive.sv rtl/ninta_seq.sv
@@ -29,6 +30,15 @@ build/seq/cells.json build/seq/ninta_seq.json &: rtl/ninta_seq.sv flow/synth_seq
 
 build/seq/ninta_seq.spice: build/seq/ninta_seq.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< --library $(CELLS_SPICE) --top ninta_seq --output $@
+
+# Row layout, and its picture for the documents
+LAYOUT_SOURCES := layout/row.py layout/draw.py layout/cell.py layout/periphery.py
+
+build/layout/ninta_row.gds build/layout/ninta_array.gds &: $(LAYOUT_SOURCES)
+	$(KLAYOUT_PYTHON) layout/row.py --out build/layout
+
+layout: $(LAYOUT_SOURCES)
+	$(KLAYOUT_PYTHON) layout/row.py --out build/layout --png doc/row_layout.png
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -11,7 +11,9 @@ Ninta search energy bench: 32 random keys
 .model seq d_cosim simulation="ivlng" delay=150e-12
 + sim_args=["$ROOT/build/sim/ninta_drive.vvp" "+pattern:$ROOT/build/patterns/energy.txt" "+log:answers.txt"]
 
-.options klu
+* Integrate with Gear, because the damped trapezoidal rule stopped with a too-small
+* timestep once the extracted rows' coupling capacitance was in
+.options klu method=gear
 .save i(vmacro) i(vseq)
 .tran 0.1n 740n 0 2n
 

@@ -8,7 +8,8 @@ Vlogic vlogic 0 {vdd}
 * eval from a sequencer output cell
 Veval q_eval 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
 Xbuf_eval eval q_eval vlogic 0 sg13g2_buf_8
-Cother eval 0 55f
+* the other 15 match-line blocks, each 2.9 fF of extracted eval wire and about 3 fF of gate
+Cother eval 0 89f
 
 * key 0000 on a row of zeros: SL0 falls, SL1 rests 20% of VDD toward conduction
 Vsl0 s0 0 pulse({vdd} 0 2.1n 0.1n 0.1n 9.9n 20n)

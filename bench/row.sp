@@ -18,8 +18,8 @@ Xbranch vdd 0 vdd 0 vdd branch vdd vdd 0 ninta_cell
 * eval and key from sequencer output cells
 Veval q_eval 0 pulse(0 {vdd} 3n 0.1n 0.1n 9.9n 20n)
 Xbuf_eval eval q_eval vlogic 0 sg13g2_buf_8
-* the other 15 match-line blocks and the eval wire
-Cother eval 0 55f
+* the other 15 match-line blocks, each 2.9 fF of extracted eval wire and about 3 fF of gate
+Cother eval 0 89f
 Vk0 q_k0 0 0
 Xbuf_k0 k0 q_k0 vlogic 0 sg13g2_buf_1
 Vk1 q_k1 0 0
@@ -53,7 +53,7 @@ Xbuf_k14 k14 q_k14 vlogic 0 sg13g2_buf_1
 Vk15 q_k15 0 {vdd}
 Xbuf_k15 k15 q_k15 vlogic 0 sg13g2_buf_1
 
-* search-line drivers, each line also loaded by 15 more rows
+* search-line drivers, each line also loaded by 15 more rows of 1.2 fF extracted wire and 0.8 fF of gate
 * the periphery header slices of the macro feed the drivers
 Xheader0 0 vddv vdd 0 ninta_header
 Xheader1 0 vddv vdd 0 ninta_header
@@ -64,53 +64,53 @@ Xheader5 0 vddv vdd 0 ninta_header
 Xheader6 0 vddv vdd 0 ninta_header
 Xheader7 0 vddv vdd 0 ninta_header
 Xsldrv0 k0 eval sl1_0 sl0_0 vddv vdd 0 ninta_sldrv
-Cl1_0 sl1_0 0 22f
-Cl0_0 sl0_0 0 22f
+Cl1_0 sl1_0 0 30f
+Cl0_0 sl0_0 0 30f
 Xsldrv1 k1 eval sl1_1 sl0_1 vddv vdd 0 ninta_sldrv
-Cl1_1 sl1_1 0 22f
-Cl0_1 sl0_1 0 22f
+Cl1_1 sl1_1 0 30f
+Cl0_1 sl0_1 0 30f
 Xsldrv2 k2 eval sl1_2 sl0_2 vddv vdd 0 ninta_sldrv
-Cl1_2 sl1_2 0 22f
-Cl0_2 sl0_2 0 22f
+Cl1_2 sl1_2 0 30f
+Cl0_2 sl0_2 0 30f
 Xsldrv3 k3 eval sl1_3 sl0_3 vddv vdd 0 ninta_sldrv
-Cl1_3 sl1_3 0 22f
-Cl0_3 sl0_3 0 22f
+Cl1_3 sl1_3 0 30f
+Cl0_3 sl0_3 0 30f
 Xsldrv4 k4 eval sl1_4 sl0_4 vddv vdd 0 ninta_sldrv
-Cl1_4 sl1_4 0 22f
-Cl0_4 sl0_4 0 22f
+Cl1_4 sl1_4 0 30f
+Cl0_4 sl0_4 0 30f
 Xsldrv5 k5 eval sl1_5 sl0_5 vddv vdd 0 ninta_sldrv
-Cl1_5 sl1_5 0 22f
-Cl0_5 sl0_5 0 22f
+Cl1_5 sl1_5 0 30f
+Cl0_5 sl0_5 0 30f
 Xsldrv6 k6 eval sl1_6 sl0_6 vddv vdd 0 ninta_sldrv
-Cl1_6 sl1_6 0 22f
-Cl0_6 sl0_6 0 22f
+Cl1_6 sl1_6 0 30f
+Cl0_6 sl0_6 0 30f
 Xsldrv7 k7 eval sl1_7 sl0_7 vddv vdd 0 ninta_sldrv
-Cl1_7 sl1_7 0 22f
-Cl0_7 sl0_7 0 22f
+Cl1_7 sl1_7 0 30f
+Cl0_7 sl0_7 0 30f
 Xsldrv8 k8 eval sl1_8 sl0_8 vddv vdd 0 ninta_sldrv
-Cl1_8 sl1_8 0 22f
-Cl0_8 sl0_8 0 22f
+Cl1_8 sl1_8 0 30f
+Cl0_8 sl0_8 0 30f
 Xsldrv9 k9 eval sl1_9 sl0_9 vddv vdd 0 ninta_sldrv
-Cl1_9 sl1_9 0 22f
-Cl0_9 sl0_9 0 22f
+Cl1_9 sl1_9 0 30f
+Cl0_9 sl0_9 0 30f
 Xsldrv10 k10 eval sl1_10 sl0_10 vddv vdd 0 ninta_sldrv
-Cl1_10 sl1_10 0 22f
-Cl0_10 sl0_10 0 22f
+Cl1_10 sl1_10 0 30f
+Cl0_10 sl0_10 0 30f
 Xsldrv11 k11 eval sl1_11 sl0_11 vddv vdd 0 ninta_sldrv
-Cl1_11 sl1_11 0 22f
-Cl0_11 sl0_11 0 22f
+Cl1_11 sl1_11 0 30f
+Cl0_11 sl0_11 0 30f
 Xsldrv12 k12 eval sl1_12 sl0_12 vddv vdd 0 ninta_sldrv
-Cl1_12 sl1_12 0 22f
-Cl0_12 sl0_12 0 22f
+Cl1_12 sl1_12 0 30f
+Cl0_12 sl0_12 0 30f
 Xsldrv13 k13 eval sl1_13 sl0_13 vddv vdd 0 ninta_sldrv
-Cl1_13 sl1_13 0 22f
-Cl0_13 sl0_13 0 22f
+Cl1_13 sl1_13 0 30f
+Cl0_13 sl0_13 0 30f
 Xsldrv14 k14 eval sl1_14 sl0_14 vddv vdd 0 ninta_sldrv
-Cl1_14 sl1_14 0 22f
-Cl0_14 sl0_14 0 22f
+Cl1_14 sl1_14 0 30f
+Cl0_14 sl0_14 0 30f
 Xsldrv15 k15 eval sl1_15 sl0_15 vddv vdd 0 ninta_sldrv
-Cl1_15 sl1_15 0 22f
-Cl0_15 sl0_15 0 22f
+Cl1_15 sl1_15 0 30f
+Cl0_15 sl0_15 0 30f
 
 * the row holds zeros and key 8000 mismatches bit 15 alone
 Xrow 0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12

@@ -11,7 +11,9 @@ Ninta search bench: writes and searches through the sequencer
 .model seq d_cosim simulation="ivlng" delay=150e-12
 + sim_args=["$ROOT/build/sim/ninta_drive.vvp" "+pattern:$ROOT/build/patterns/search.txt" "+log:answers.txt"]
 
-.options klu
+* Integrate with Gear, because the damped trapezoidal rule stopped with a too-small
+* timestep at ss_cold once the extracted rows' coupling capacitance was in
+.options klu method=gear
 .save v(eval) v(m0)
 .tran 0.1n 1400n 0 2n
 

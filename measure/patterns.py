@@ -252,7 +252,12 @@ def contents_text(words, title):
     return "\n".join(lines + [f"{word:04x}" for word in words]) + "\n"
 
 
-# Write .ic lines for every storage node
+# Write .ic lines for every storage node of the extracted rows
+#
+# The extracted row is flat, so the latch node xcell3.d of the schematic is
+# xcell3_d there. signoff renames such probes only for a row instance at the top
+# of a deck, and here the rows sit inside ninta_macro, so the extracted names are
+# written directly. A run on the schematic stops at these lines with an error.
 def ic_text(words, title):
     lines = [f"* {title}, {HEADER}"]
     for entry, word in enumerate(words):
@@ -260,9 +265,9 @@ def ic_text(words, title):
         nodes = []
         for bit in range(16):
             value = (word >> bit) & 1
-            cell = f"v(xmacro.xrow{entry}.xcell{bit}"
-            nodes.append(f"{cell}.d)={'{vdd}' if value else '0'}")
-            nodes.append(f"{cell}.db)={'0' if value else '{vdd}'}")
+            cell = f"v(xmacro.xrow{entry}.xcell{bit}_"
+            nodes.append(f"{cell}d)={'{vdd}' if value else '0'}")
+            nodes.append(f"{cell}db)={'0' if value else '{vdd}'}")
         for start in range(0, len(nodes), 4):
             lines.append(".ic " + " ".join(nodes[start:start + 4]))
     return "\n".join(lines) + "\n"

@@ -35,8 +35,17 @@ class Table:
             if header.lower() == wanted:
                 return index
 
-        # A hierarchical prefix is accepted, so v(m3) also finds v(xmacro.m3).
+        # An extracted cell at the top of a deck is flat, so v(xrow.xmlsa.dis) also finds
+        # v(xrow.xmlsa_dis), the name that signoff gives the probe there
         kind, node = _split_vector(wanted)
+        if kind is not None and node.count(".") > 1:
+            instance, inner = node.split(".", 1)
+            flat = f"{kind}({instance}.{inner.replace('.', '_')})"
+            for index, header in enumerate(self.names):
+                if header.lower() == flat:
+                    return index
+
+        # A hierarchical prefix is accepted, so v(m3) also finds v(xmacro.m3).
         matches = []
         if kind is not None:
             for index, header in enumerate(self.names):

@@ -242,8 +242,8 @@ def read_ic(path):
 def stored(nodes, entry):
     word = 0
     for bit in range(16):
-        cell = f"xmacro.xrow{entry}.xcell{bit}"
-        data, inverse = nodes[f"{cell}.d"], nodes[f"{cell}.db"]
+        cell = f"xmacro.xrow{entry}.xcell{bit}_"
+        data, inverse = nodes[f"{cell}d"], nodes[f"{cell}db"]
         assert {data, inverse} == {"{vdd}", "0"}
         word |= (data == "{vdd}") << bit
     return word

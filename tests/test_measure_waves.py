@@ -59,6 +59,16 @@ def test_column_names(tmp_path):
         table.column("v(m2)")
 
 
+def test_extracted_names(tmp_path):
+    names = ["time", "v(xrow.xmlsa_dis)", "v(xrow.ml)"]
+    table = read_table(write(tmp_path / "row.dat", names, [(0, 0.1, 0.2), (1e-9, 0.3, 0.4)]))
+    print(f"columns {table.names}")
+    assert table.column("v(xrow.xmlsa.dis)") == [0.1, 0.3]
+    assert table.column("v(xrow.ml)") == [0.2, 0.4]
+    with pytest.raises(MeasureError, match="no column"):
+        table.find("v(xrow.xcell0.d)")
+
+
 def test_ngspice_layout(tmp_path):
     path = tmp_path / "spaced.dat"
     path.write_text(" time            v(a)           \n"

@@ -13,10 +13,11 @@ Xbkey keyn keyin vdd 0 sg13g2_buf_1
 Xbkey2 key keyn vdd 0 sg13g2_buf_1
 
 * drive eval from the shared buf_8, loaded by the other 15 drivers and 16 mlsa blocks
+* with 2.9 fF of extracted eval wire each
 Veval evalin 0 pulse(0 {vdd} 2n 50p 50p 2n 5n)
 Xbeval0 evaln evalin vdd 0 sg13g2_buf_2
 Xbeval eval evaln vdd 0 sg13g2_buf_8
-Ceval eval 0 60f
+Ceval eval 0 96f
 
 * connect the driver under test
 Xdut key eval sl1 sl0 vddv vdd 0 ninta_sldrv
@@ -39,9 +40,9 @@ Xc13 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
 Xc14 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
 Xc15 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
 
-* add the row wire, 0.7 fF a row
-Csl1 sl1 0 11.2f
-Csl0 sl0 0 11.2f
+* add the row wire, 1.2 fF a row in the extracted row
+Csl1 sl1 0 19.2f
+Csl0 sl0 0 19.2f
 
 * alternate the stored data, so each line meets eight open and eight blocked branches
 .ic v(xc0.d)=0 v(xc0.db)={vdd} v(xc1.d)={vdd} v(xc1.db)=0

@@ -4,6 +4,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * model one entry of 16 cells with its wordline and bitline wire, holding 0x5555
+* The wire loads are those of the extracted row: 21 fF of wordline and 1.3 fF of each bitline.
 .subckt entry wl bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdd vddv vss
 Xc0 wl bl0 blb0 vddv vddv vss vdd vddv vss ninta_cell
@@ -22,39 +23,39 @@ Xc12 wl bl12 blb12 vddv vddv vss vdd vddv vss ninta_cell
 Xc13 wl bl13 blb13 vddv vddv vss vdd vddv vss ninta_cell
 Xc14 wl bl14 blb14 vddv vddv vss vdd vddv vss ninta_cell
 Xc15 wl bl15 blb15 vddv vddv vss vdd vddv vss ninta_cell
-Cwl wl vss 13f
-Cbl0 bl0 vss 0.7f
-Cblb0 blb0 vss 0.7f
-Cbl1 bl1 vss 0.7f
-Cblb1 blb1 vss 0.7f
-Cbl2 bl2 vss 0.7f
-Cblb2 blb2 vss 0.7f
-Cbl3 bl3 vss 0.7f
-Cblb3 blb3 vss 0.7f
-Cbl4 bl4 vss 0.7f
-Cblb4 blb4 vss 0.7f
-Cbl5 bl5 vss 0.7f
-Cblb5 blb5 vss 0.7f
-Cbl6 bl6 vss 0.7f
-Cblb6 blb6 vss 0.7f
-Cbl7 bl7 vss 0.7f
-Cblb7 blb7 vss 0.7f
-Cbl8 bl8 vss 0.7f
-Cblb8 blb8 vss 0.7f
-Cbl9 bl9 vss 0.7f
-Cblb9 blb9 vss 0.7f
-Cbl10 bl10 vss 0.7f
-Cblb10 blb10 vss 0.7f
-Cbl11 bl11 vss 0.7f
-Cblb11 blb11 vss 0.7f
-Cbl12 bl12 vss 0.7f
-Cblb12 blb12 vss 0.7f
-Cbl13 bl13 vss 0.7f
-Cblb13 blb13 vss 0.7f
-Cbl14 bl14 vss 0.7f
-Cblb14 blb14 vss 0.7f
-Cbl15 bl15 vss 0.7f
-Cblb15 blb15 vss 0.7f
+Cwl wl vss 21f
+Cbl0 bl0 vss 1.3f
+Cblb0 blb0 vss 1.3f
+Cbl1 bl1 vss 1.3f
+Cblb1 blb1 vss 1.3f
+Cbl2 bl2 vss 1.3f
+Cblb2 blb2 vss 1.3f
+Cbl3 bl3 vss 1.3f
+Cblb3 blb3 vss 1.3f
+Cbl4 bl4 vss 1.3f
+Cblb4 blb4 vss 1.3f
+Cbl5 bl5 vss 1.3f
+Cblb5 blb5 vss 1.3f
+Cbl6 bl6 vss 1.3f
+Cblb6 blb6 vss 1.3f
+Cbl7 bl7 vss 1.3f
+Cblb7 blb7 vss 1.3f
+Cbl8 bl8 vss 1.3f
+Cblb8 blb8 vss 1.3f
+Cbl9 bl9 vss 1.3f
+Cblb9 blb9 vss 1.3f
+Cbl10 bl10 vss 1.3f
+Cblb10 blb10 vss 1.3f
+Cbl11 bl11 vss 1.3f
+Cblb11 blb11 vss 1.3f
+Cbl12 bl12 vss 1.3f
+Cblb12 blb12 vss 1.3f
+Cbl13 bl13 vss 1.3f
+Cblb13 blb13 vss 1.3f
+Cbl14 bl14 vss 1.3f
+Cblb14 blb14 vss 1.3f
+Cbl15 bl15 vss 1.3f
+Cblb15 blb15 vss 1.3f
 .ic v(xc0.d)={vdd} v(xc0.db)=0 v(xc1.d)=0 v(xc1.db)={vdd}
 .ic v(xc2.d)={vdd} v(xc2.db)=0 v(xc3.d)=0 v(xc3.db)={vdd}
 .ic v(xc4.d)={vdd} v(xc4.db)=0 v(xc5.d)=0 v(xc5.db)={vdd}
@@ -100,39 +101,39 @@ XMA14 bl14 wl vdd vss sg13_lv_nmos w=0.15u l=0.13u
 XMB14 blb14 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMA15 bl15 wl vdd vss sg13_lv_nmos w=0.15u l=0.13u
 XMB15 blb15 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-Cwl wl vss 13f
-Cbl0 bl0 vss 0.7f
-Cblb0 blb0 vss 0.7f
-Cbl1 bl1 vss 0.7f
-Cblb1 blb1 vss 0.7f
-Cbl2 bl2 vss 0.7f
-Cblb2 blb2 vss 0.7f
-Cbl3 bl3 vss 0.7f
-Cblb3 blb3 vss 0.7f
-Cbl4 bl4 vss 0.7f
-Cblb4 blb4 vss 0.7f
-Cbl5 bl5 vss 0.7f
-Cblb5 blb5 vss 0.7f
-Cbl6 bl6 vss 0.7f
-Cblb6 blb6 vss 0.7f
-Cbl7 bl7 vss 0.7f
-Cblb7 blb7 vss 0.7f
-Cbl8 bl8 vss 0.7f
-Cblb8 blb8 vss 0.7f
-Cbl9 bl9 vss 0.7f
-Cblb9 blb9 vss 0.7f
-Cbl10 bl10 vss 0.7f
-Cblb10 blb10 vss 0.7f
-Cbl11 bl11 vss 0.7f
-Cblb11 blb11 vss 0.7f
-Cbl12 bl12 vss 0.7f
-Cblb12 blb12 vss 0.7f
-Cbl13 bl13 vss 0.7f
-Cblb13 blb13 vss 0.7f
-Cbl14 bl14 vss 0.7f
-Cblb14 blb14 vss 0.7f
-Cbl15 bl15 vss 0.7f
-Cblb15 blb15 vss 0.7f
+Cwl wl vss 21f
+Cbl0 bl0 vss 1.3f
+Cblb0 blb0 vss 1.3f
+Cbl1 bl1 vss 1.3f
+Cblb1 blb1 vss 1.3f
+Cbl2 bl2 vss 1.3f
+Cblb2 blb2 vss 1.3f
+Cbl3 bl3 vss 1.3f
+Cblb3 blb3 vss 1.3f
+Cbl4 bl4 vss 1.3f
+Cblb4 blb4 vss 1.3f
+Cbl5 bl5 vss 1.3f
+Cblb5 blb5 vss 1.3f
+Cbl6 bl6 vss 1.3f
+Cblb6 blb6 vss 1.3f
+Cbl7 bl7 vss 1.3f
+Cblb7 blb7 vss 1.3f
+Cbl8 bl8 vss 1.3f
+Cblb8 blb8 vss 1.3f
+Cbl9 bl9 vss 1.3f
+Cblb9 blb9 vss 1.3f
+Cbl10 bl10 vss 1.3f
+Cblb10 blb10 vss 1.3f
+Cbl11 bl11 vss 1.3f
+Cblb11 blb11 vss 1.3f
+Cbl12 bl12 vss 1.3f
+Cblb12 blb12 vss 1.3f
+Cbl13 bl13 vss 1.3f
+Cblb13 blb13 vss 1.3f
+Cbl14 bl14 vss 1.3f
+Cblb14 blb14 vss 1.3f
+Cbl15 bl15 vss 1.3f
+Cblb15 blb15 vss 1.3f
 .ends entry_load
 
 * supply vdd, and let vddv collapse and ramp back twice at the end

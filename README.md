@@ -38,11 +38,34 @@ Only the storage cells, the wordline clamps and a small power controller stay on
 | ninta_header | spice/ninta_header.spice | PMOS header slice with MOS decoupling behind it |
 | ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF for the sequencer rail |
 | ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, rail detectors and a delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
-| ninta_row | spice/ninta_row.spice | one entry: 16 cells, sense, header slice and the estimated wire of one row |
+| ninta_row | spice/ninta_row.spice | one entry: 16 cells, sense and header slice, drawn by layout/row.py |
+| ninta_array | spice/ninta_array.spice | 16 rows abutted, odd rows mirrored, used only to check the drawn row's pitch and edges |
 | ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 10 slices with 6 decoupling cells on VDDL |
 | ninta_seq | rtl/ninta_seq.sv | the sequencer |
 
 The ports, the cycle table, the power modes and the supply currents are in [doc/datasheet.md](doc/datasheet.md). In short, enable is a level, the clock may stop at any level while enable is low, enable may fall only after the rising edge that follows the one registering the last answer, and rst_n must be low while VDD ramps.
+
+## Drawn row
+
+One entry is drawn by `layout/row.py`, a klayout.db script: the header slice and the sense block at the left, then the 16 cells with bit 0 next to the sense. The cell is drawn once and stepped in one orientation at a pitch of 3.25 um, so every compare branch and latch is the same. Metal1 carries VSS, VDD and VDDV along the row, the match line and the wordline run along it on Metal3, and the search-line and bitline pairs cross it on Metal2 from edge to edge. The keeper and the sense inverter's NMOS sit side by side with their gates in one orientation. The row is 95.07 um by 3.665 um (348.4 um2). Most of its length is the header slice, whose 4u/4u NMOS decoupling device must lie in the 0.8 um high NMOS band, so it is drawn as six gates 4 um long. `make layout` writes the GDS of the row and of the array under build/layout and redraws the picture below.
+
+![The sense block and the first two cells of the drawn row](doc/row_layout.png)
+
+The array of 16 rows, with every odd row mirrored so that neighbours share a VDDV or a VSS rail, is drawn too (ninta_array) and checked beside the row, which shows that rows abut into the macro. The configuration signoff/ninta_row.toml runs the kit's DRC deck, LVS and extraction on both, and a row bench (bench/row_search.sp) that writes the drawn row through ninta_write and searches it through ninta_sldrv drivers. The macro's configuration names the row's layout, so every bench of signoff/ninta.toml simulates the extracted row, with capacitance only.
+
+The extraction replaces the wire loads that the schematic of the row used to carry:
+
+| net of one row | estimated | extracted |
+|---|---|---|
+| match line (ml) | 13 fF | 10.0 fF |
+| wordline (wl) | 13 fF | 20.9 fF |
+| each search line | 0.7 fF | 1.20 fF |
+| each bitline | 0.7 fF | 0.88 to 1.33 fF |
+| eval | 0.7 fF | 2.93 fF |
+| match output | 3 fF | 1.55 fF |
+| all wiring of the row (ninta_row.wiring_fF) | | 128.9 fF |
+
+The extracted figures are the wire capacitance of each net in the extracted netlist, summed over its capacitors by `python3 -m measure.wiring build/signoff/ninta_row/netlists/ninta_row.spice ml wl ...`, and ninta_row.wiring_fF is the figure that `signoff run signoff/ninta_row.toml` records in its report. The benches that stand for other rows (the row, keeper, row search, sldrv and write benches) now load the lines with these extracted figures.
 
 ## Results
 
@@ -104,6 +127,7 @@ The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` 
 - ngspice 45 with XSPICE and the Icarus bridge `ivlng` (d_cosim);
 - Icarus Verilog 13 (the vvp image must match ngspice's libvvp);
 - Yosys with read_slang;
+- KLayout, Magic and Netgen, which `signoff` runs for DRC, LVS and extraction, and a python3 with the klayout module for `layout/row.py` (`$PYTHON_EXE`, or `/opt/eda/bin/python3` when that is unset);
 - python3 with the venv module (python3-venv on Debian). The tests' only package, pytest, is installed into build/venv by `make venv`;
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -127,16 +151,17 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 
 | folder | contents |
 |---|---|
-| spice/ | the seven blocks and the two levels |
+| spice/ | the seven blocks and the levels ninta_row, ninta_array and ninta_macro |
+| layout/ | the klayout.db script of the row (row.py) with its cell, periphery and drawing primitives |
 | rtl/ | the sequencer |
 | bench/ | ngspice decks, the macro harness, the sequencer's stand-in cells and the d_cosim host; bench/blocks/ holds the block benches |
 | measure/ | Python measurements run after the decks, and the pattern generator |
 | flow/ | synthesis of the sequencer and the writer of its transistor netlist |
-| signoff/ | the configuration, the copies of the locked limits and the pending list |
+| signoff/ | the configurations (ninta for the macro, ninta_row for the drawn row), the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, run by `make crossings` and never in CI |
 | doc/ | datasheet, design review, crossings, design failures and plots |
 | tests/ | pytest, with tests/cases/ for inputs written here |
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built: the real-number model, the logic bench with its reset test, the OpenROAD flow, the drawn row with its extraction, and the four planted faults. Until the flow exists, the leakage and rail benches take the synthesised netlist of the sequencer, not the routed one.
+`signoff/pending` lists every row not met and every part not built: the real-number model, the logic bench with its reset test, the OpenROAD flow and the four planted faults. Until the flow exists, the leakage and rail benches take the synthesised netlist of the sequencer, not the routed one.

@@ -46,3 +46,22 @@ The first wake-up post failed on answers that sleep had already cleared, because
 
 ## CI stopped on an externally managed Python
 .ci/run installed pytest with the system pip, which the distribution's python3 refuses. The test packages now live in build/venv, made by `make venv`, and .ci/run installs python3-venv from the distribution when a trial virtual environment cannot be made.
+
+## Row schematic failed LVS on its wire loads
+The first LVS of the drawn row stopped because spice/ninta_row.spice still held the 68 capacitors that stood for the row's wire. A capacitor cannot be drawn, so the schematic cannot match any layout with them. They were removed. The extracted row now carries its own wire, and the benches that stand for other rows take their loads from it.
+
+## Metal1 notch between the substrate tie and VSS
+The first cell layouts failed M1.b, because the substrate tie's contact bar and the VSS rail left a notch under 0.18 um between them. The bar now runs down into the rail as one shape.
+
+## Match-line pad short of the minimum area
+The Metal1 pad on the shared ml contact failed M1.d (0.09 um2) once its centred edges were snapped to the 5 nm grid. Pad lengths are now rounded up to two grid steps, so a centred pad keeps its area.
+
+## Macro benches stopped on the extracted latch names
+With the extracted row in the macro, the delay deck stopped with an .ic syntax error. The extracted row is flat, so the latch node xrow0.xcell0.d is xrow0.xcell0_d there, and signoff renames a probe only for a row instance at the top of a deck, not for rows inside ninta_macro. ngspice skips an .ic on a missing node with a warning when the value is a number, but fails when the value is a parameter such as {vdd}. The pattern generator now writes the extracted names, which the sign-off simulates. A macro deck run on the schematic stops at these lines.
+
+## Row post script missed an extracted probe
+The row bench's post script stopped on the extracted row, because signoff renamed the probe v(xrow.xmlsa.dis) to v(xrow.xmlsa_dis) in the wrdata header. The waveform reader now also finds a schematic name in its flat form.
+
+
+## Search and energy decks stopped on the extracted rows
+With the extracted rows in the macro, the search deck stopped with a too-small timestep at 1013 ns at ss_cold, after 50 correct answers, and the energy deck at 132 ns at tt, both in the second half of a search cycle. The extracted netlist has no floating net, and the delay, row and keeper decks ran through on the same rows. Both decks now integrate with Gear, as the wake-up and rail decks already did.
