@@ -78,7 +78,9 @@ Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 
 * Gear with reltol 1e-4 is needed here, because the default tolerance stopped with a time
 * step too small while VDDL ramped. The shunt resistance lets the operating point solve the
-* floating nodes of the unpowered sequencer at -40 C, and draws about 1 pA a node.
+* floating nodes of the unpowered sequencer at -40 C, and draws about 1 pA a node. The
+* maximum step is 0.2 ns, because with the extracted rows a 0.5 ns step stopped with a time
+* step too small in the evaluation of a search at fs_cold and sf_cold.
 .options klu method=gear reltol=1e-4 rshunt=1e12
 .save v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
 + v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)
@@ -86,7 +88,7 @@ Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 + v(waddr3) v(wdata0) v(wdata1) v(wdata2) v(wdata3) v(wdata4) v(wdata5) v(wdata6)
 + v(wdata7) v(wdata8) v(wdata9) v(wdata10) v(wdata11) v(wdata12) v(wdata13) v(wdata14)
 + v(wdata15) v(hit) v(index0) v(index1) v(index2) v(index3) v(ready) v(clash)
-.tran 0.1n 135.5n 0 0.5n
+.tran 0.1n 135.5n 0 0.2n
 
 .control
 set wr_singlescale

@@ -63,5 +63,5 @@ With the extracted row in the macro, the delay deck stopped with an .ic syntax e
 The row bench's post script stopped on the extracted row, because signoff renamed the probe v(xrow.xmlsa.dis) to v(xrow.xmlsa_dis) in the wrdata header. The waveform reader now also finds a schematic name in its flat form.
 
 
-## Search and energy decks stopped on the extracted rows
-With the extracted rows in the macro, the search deck stopped with a too-small timestep at 1013 ns at ss_cold, after 50 correct answers, and the energy deck at 132 ns at tt, both in the second half of a search cycle. The extracted netlist has no floating net, and the delay, row and keeper decks ran through on the same rows. Both decks now integrate with Gear, as the wake-up and rail decks already did.
+## Search, energy and rail decks stopped on the extracted rows
+With the extracted rows in the macro, the search deck stopped with a too-small timestep at 1013 ns at ss_cold, after 50 correct answers, and the energy deck at 132 ns at tt, both in the second half of a search cycle. The extracted netlist has no floating net, and the delay, row and keeper decks ran through on the same rows. Both decks now integrate with Gear, as the wake-up and rail decks already did. The rail deck, already on Gear, then stopped the same way in the evaluation of a search at fs_cold and sf_cold. Run by hand at fs_cold, it went through with the extracted capacitors left out, with the devices' pre-layout parasitics restored, or with a maximum step of 0.2 ns instead of 0.5 ns, so the failure is a numerical one that any small change moves. The rail deck now takes a maximum step of 0.2 ns, which costs about a tenth more time.
