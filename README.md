@@ -69,47 +69,50 @@ The extracted figures are the wire capacitance of each net in the extracted netl
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with the kit's junction areas and estimated wire loads). None comes from an extracted layout or from the model, which are not built yet. Each names the bench and corner that printed it in the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN with every transistor row met. Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its synthesised netlist at transistor level from the kit's cell SPICE.
+Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN for signoff/ninta.toml, with every transistor row met and only unbuilt parts open, and SIGNOFF PASS for signoff/ninta_row.toml. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its synthesised netlist at transistor level from the kit's cell SPICE. No figure comes from the model, which is not built yet.
 
 Rows of the specification (the limits are the specification's):
 
-| row | limit | result | run |
-|---|---|---|---|
-| functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | search bench, each corner |
-| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.44 ns | delay bench, ss_cold |
-| search delay at tt, extracted (stretch) | at most 3 ns | 1.34 ns, schematic only | delay bench, tt |
-| keeper noise rule | below 264 mV at ff_hot | 210.5 mV in the worst of 30 mismatch samples (169.6 to 210.5) | keeper bench, ff_hot |
-| sleep leakage | at most 600 nA at ff_hot | 295.5 nA | leakage bench, ff_hot |
-| sleep leakage (stretch) | at most 350 nA | 295.5 nA | leakage bench, ff_hot |
-| wake-up, enable to the first answer | within 4 cycles | 3.00 to 3.25 cycles, worst at ss_cold | wakeup bench, each corner |
-| search energy, random keys | at most 4 pJ at tt | 2.19 pJ | energy bench, tt |
-| model agreement | within 15% | not measured, the model is not built | |
+| row | limit | result | netlist | run |
+|---|---|---|---|---|
+| functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row | search bench, each corner |
+| drawn row written, then searched with its word and its 16 one-bit flips | 0 wrong match outputs | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row alone | row bench of ninta_row, each corner |
+| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.55 ns | extracted row | delay bench, ss_cold |
+| search delay at tt, extracted (stretch) | at most 3 ns | 1.05 ns | extracted row | delay bench, tt |
+| keeper noise rule | below 264 mV at ff_hot | 217.3 mV in the worst of 30 mismatch samples (175.5 to 217.3) | extracted row | keeper bench, ff_hot |
+| sleep leakage | at most 600 nA at ff_hot | 293.6 nA | extracted row | leakage bench, ff_hot |
+| sleep leakage (stretch) | at most 350 nA | 293.6 nA | extracted row | leakage bench, ff_hot |
+| wake-up, enable to the first answer | within 4 cycles | 3.00 to 3.25 cycles, worst at ss_cold | extracted row | wakeup bench, each corner |
+| search energy, random keys | at most 4 pJ at tt | 2.17 pJ | extracted row | energy bench, tt |
+| model agreement | within 15% | not measured, the model is not built | | |
 
-The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped: the array, the power controller, both rails' headers and the sequencer's netlist behind its off headers (13.1 nA flows through those). With the clock running at 50 MHz in sleep the macro draws 307.8 nA. Awake and idle with the clock stopped it draws 5.19 uA, of which the sequencer takes 1.46 uA; the fast Liberty, characterised at -40 C, sums the same netlist to 62.6 nA. The locked row's own wording adds the sequencer's Liberty leakage to the sleep current. Read that way the figure is 358.1 nA, under the 600 nA limit and over the 350 nA stretch, but that Liberty leakage does not flow in sleep, because the sequencer's cells then have no supply. The energy figure is the analog macro's alone; the kit cells that stand for the sequencer's output stage take another 0.70 pJ a search.
+The search delay at tt fell from 1.34 ns on the schematic to 1.05 ns on the extracted row, because the drawn match line carries 10.0 fF against the 13 fF estimated, and the kit's post-layout device setting leaves out the fringe capacitance that the extraction now supplies. At ss_cold it rose from 2.44 ns to 2.55 ns, with heavier search lines and eval wire.
+
+The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped: the array, the power controller, both rails' headers and the sequencer's netlist behind its off headers (13.1 nA flows through those). With the clock running at 50 MHz in sleep the macro draws 310.5 nA. Awake and idle with the clock stopped it draws 5.37 uA, of which the sequencer takes 1.45 uA; the fast Liberty, characterised at -40 C, sums the same netlist to 62.6 nA. The locked row's own wording adds the sequencer's Liberty leakage to the sleep current. Read that way the figure is 356.3 nA, under the 600 nA limit and over the 350 nA stretch, but that Liberty leakage does not flow in sleep, because the sequencer's cells then have no supply. The energy figure is the analog macro's alone; the kit cells that stand for the sequencer's output stage take another 0.70 pJ a search.
 
 Rows of the project's own, from the plan's sizing rules and its review:
 
-| row | rule | result | run |
-|---|---|---|---|
-| keeper current over one branch at the sense trip | at most 0.5 | 0.039 at ss_cold, 0.083 at fs_cold | row bench |
-| sense trip | at least 0.3 VDD at ff_hot | 0.46 VDD | row bench, ff_hot |
-| discharge released after the search lines | margin at least 0 | 0.24 to 0.30 ns over the five corners | row bench, each corner |
-| one mismatched bit with mismatch, 20 samples | at most 6 ns | worst 2.90 ns at ss_cold, 2.20 ns at fs_cold | row bench, ss_cold and fs_cold |
-| cell leakage, mean of a column on floating bitlines | at most 1 nA at ff_hot | 0.86 nA | cell bench, ff_hot |
-| search-line fall into 16 rows | at most 0.6 ns at ss_cold | 0.26 ns | sldrv bench, ss_cold |
-| wordline rise | at most 1 ns at ss_cold | 0.61 ns | write bench, ss_cold |
-| cell written | within 4 ns at sf_cold and ss_cold | 0.77 ns and 1.04 ns | write bench, sf_cold and ss_cold |
-| wordline under the clamp while the rail ramps | below 100 mV | 57 mV at ff_hot | write bench, ff_hot |
-| unaddressed wordline during writes | below 100 mV | 16 mV at ff_hot | write bench, ff_hot |
-| gated-rail droop in evaluation | at most 100 mV at ss_cold | 39 mV | delay bench, ss_cold |
-| VDDV at 95% after enable | within 6 ns at ss_cold and fs_cold | 2.33 ns and 2.30 ns | rail bench |
-| VDDL at 95% after enable | within 6 ns at ss_cold and fs_cold | 3.34 ns and 3.08 ns | rail bench |
-| pg after the later rail at 95% | at least 1 ns at every corner | 1.85 ns at fs_cold to 2.77 ns at ss_cold | rail bench, each corner |
-| pg after enable | within 8 ns at every corner | 4.53 ns at ff_hot to 6.11 ns at ss_cold | rail bench, each corner |
-| VDDL droop under the sequencer's switching | at most 10% at ss_cold | 7.05% (8.35% at ff_hot) | rail bench, each corner |
-| transistor sequencer's answers at the pins | 0 wrong edges | 0 of 7 at every corner | rail bench, each corner |
-| sleep, clamp and pg settled after enable falls | within 1 ns at ss_cold | 0.53 ns | power bench, ss_cold |
-| ninta_power asleep | at most 15 nA at ff_hot | 12.3 nA | power bench, ff_hot |
+| row | rule | result | netlist | run |
+|---|---|---|---|---|
+| keeper current over one branch at the sense trip | at most 0.5 | 0.039 at ss_cold, 0.083 at fs_cold | extracted row | row bench |
+| sense trip | at least 0.3 VDD at ff_hot | 0.46 VDD | extracted row | row bench, ff_hot |
+| discharge released after the search lines | margin at least 0 | 0.67 to 0.90 ns over the five corners | extracted row | row bench, each corner |
+| one mismatched bit with mismatch, 20 samples | at most 6 ns | worst 2.85 ns at ss_cold, 2.24 ns at fs_cold | extracted row | row bench, ss_cold and fs_cold |
+| cell leakage, mean of a column on floating bitlines | at most 1 nA at ff_hot | 0.86 nA | schematic | cell bench, ff_hot |
+| search-line fall into 16 rows | at most 0.6 ns at ss_cold | 0.30 ns | schematic, extracted wire loads | sldrv bench, ss_cold |
+| wordline rise | at most 1 ns at ss_cold | 0.74 ns | schematic, extracted wire loads | write bench, ss_cold |
+| cell written | within 4 ns at sf_cold and ss_cold | 0.92 ns and 1.26 ns | schematic, extracted wire loads | write bench, sf_cold and ss_cold |
+| wordline under the clamp while the rail ramps | below 100 mV | 57 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
+| unaddressed wordline during writes | below 100 mV | 14 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
+| gated-rail droop in evaluation | at most 100 mV at ss_cold | 37 mV | extracted row | delay bench, ss_cold |
+| VDDV at 95% after enable | within 6 ns at ss_cold and fs_cold | 2.12 ns and 1.94 ns | extracted row | rail bench |
+| VDDL at 95% after enable | within 6 ns at ss_cold and fs_cold | 3.44 ns and 3.11 ns | extracted row | rail bench |
+| pg after the later rail at 95% | at least 1 ns at every corner | 1.81 ns at tt to 2.71 ns at ss_cold | extracted row | rail bench, each corner |
+| pg after enable | within 8 ns at every corner | 4.57 ns at ff_hot to 6.15 ns at ss_cold | extracted row | rail bench, each corner |
+| VDDL droop under the sequencer's switching | at most 10% at ss_cold | 7.05% (8.36% at ff_hot) | extracted row | rail bench, each corner |
+| transistor sequencer's answers at the pins | 0 wrong edges | 0 of 7 at every corner | extracted row | rail bench, each corner |
+| sleep, clamp and pg settled after enable falls | within 1 ns at ss_cold | 0.53 ns | schematic | power bench, ss_cold |
+| ninta_power asleep | at most 15 nA at ff_hot | 12.3 nA | schematic | power bench, ff_hot |
 
 ![One row with one mismatched bit at tt](doc/search_tt.png)
 
@@ -119,7 +122,7 @@ The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt and 
 
 Each block's shortest bench was also run once at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives). Every row holds there. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI. The cell, row, keeper, sldrv and write benches took 25 CPU-minutes over all six corners, and the rail bench takes about 5.6 CPU-minutes a corner.
 
-The search deck took 9.7 to 10.6 CPU-minutes of analysis a corner, as ngspice reported it, within the plan's 12. The rail deck took about 5.6 CPU-minutes a corner. The whole `.ci/run` took 17.1 and 17.4 minutes of wall time and 115.1 and 118.8 core-minutes (user and system time) in two runs on clean clones on an 8-core machine, with the same figures.
+The search deck took 11.7 to 12.2 CPU-minutes of analysis a corner on the extracted row (704 to 734 s, as ngspice reported it), at the plan's 12. The rail deck took 5.1 to 5.2 CPU-minutes a corner. The whole `.ci/run` took 20.1 minutes of wall time and 131.7 core-minutes (user and system time) on one clean clone on an 8-core machine on 2026-12-22. The crossings above were run on the schematic row before the row was drawn; `make crossings` now simulates the extracted row, and has not been run since.
 
 ## Set-up
 
@@ -137,7 +140,7 @@ Run the tests:
 make test
 ```
 
-Run the main sign-off (about 115 CPU-minutes, spread over the cores):
+Run the main sign-off (about 130 CPU-minutes, spread over the cores):
 
 ```
 make build && signoff run signoff/ninta.toml

@@ -59,14 +59,14 @@ While VDD ramps, hold rst_n low, or enable low. Power-good follows VDD, so with 
 
 | state | current | corner | run |
 |---|---|---|---|
-| asleep, clock stopped | 295.5 nA | ff, 1.32 V, 85 C | leakage bench (schematic) |
-| asleep, clock running at 50 MHz | 307.8 nA | ff, 1.32 V, 85 C | leakage bench (schematic) |
-| awake and idle, clock stopped | 5.19 uA | ff, 1.32 V, 85 C | leakage bench (schematic) |
-| sequencer alone, awake and idle | 1.46 uA | ff, 1.32 V, 85 C | leakage bench (schematic) |
+| asleep, clock stopped | 293.6 nA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| asleep, clock running at 50 MHz | 310.5 nA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| awake and idle, clock stopped | 5.37 uA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| sequencer alone, awake and idle | 1.45 uA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
 | sequencer alone, fast Liberty sum | 62.6 nA | ff, 1.32 V, -40 C | leakage bench (the kit's Liberty) |
-| search energy, random keys | 2.19 pJ a search | tt | energy bench (schematic) |
+| search energy, random keys | 2.17 pJ a search | tt | energy bench (extracted row) |
 
-Every figure comes from the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, with the synthesised sequencer at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 34 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C.
+Every figure comes from the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, with the drawn row extracted (capacitance only; the blocks outside the row and the kit's cells are schematic) and the synthesised sequencer at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 34 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C.
 
 ## Results
 
