@@ -2,17 +2,18 @@
 
 PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
-YOSYS ?= yosys
 CONFIG ?= signoff/ninta.toml
 CORNER ?= tt
 BENCH ?= search
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELLS_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: build sim test signoff plots layout clean
 
-build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/ninta_seq.spice build/layout/ninta_row.gds
+build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/ninta_seq.spice build/seq/ninta_seq.v \
+	build/seq/cells.json build/layout/ninta_row.gds
 
 # Sequencer and host for d_cosim
 build/sim/ninta_drive.vvp: bench/ninta_drive.sv rtl/ninta_seq.sv
@@ -23,13 +24,25 @@ build/sim/ninta_drive.vvp: bench/ninta_drive.sv rtl/ninta_seq.sv
 build/patterns/search.txt: measure/patterns.py measure/reference.py
 	$(PYTHON) -m measure.patterns build/patterns
 
-# Sequencer gate netlist, its cell counts and its transistor netlist
-build/seq/cells.json build/seq/ninta_seq.json &: rtl/ninta_seq.sv flow/synth_seq.tcl
-	mkdir -p $(@D)
-	TMPDIR=/tmp $(YOSYS) -q -c flow/synth_seq.tcl -l build/seq/yosys.log
+# Sequencer through the stock flow, run afresh on any change
+FLOW_CORES ?= 2
+FLOW_REPORTS := build/flow/signoff
+FLOW_SOURCES := rtl/ninta_seq.sv flow/config.mk flow/ninta_seq.sdc flow/run.sh flow/tracks.tcl \
+	flow/fastroute.tcl flow/windows.tcl flow/extract.tcl flow/sta.tcl measure/flow.py
 
-build/seq/ninta_seq.spice: build/seq/ninta_seq.json flow/spice_netlist.py
-	$(PYTHON) flow/spice_netlist.py $< --library $(CELLS_SPICE) --top ninta_seq --output $@
+$(FLOW_REPORTS)/ninta_seq.v $(FLOW_REPORTS)/ninta_seq_synth.v $(FLOW_REPORTS)/cells.json &: $(FLOW_SOURCES)
+	rm -rf build/flow
+	NUM_CORES=$(FLOW_CORES) flow/run.sh build/flow
+
+# Routed gate netlist, placed cell counts and transistor netlist
+build/seq/ninta_seq.v build/seq/cells.json: build/seq/%: $(FLOW_REPORTS)/%
+	mkdir -p $(@D)
+	cp $< $@
+
+build/seq/ninta_seq.spice: $(FLOW_REPORTS)/ninta_seq.v $(FLOW_REPORTS)/ninta_seq_synth.v $(FLOW_REPORTS)/cells.json flow/spice_netlist.py
+	mkdir -p $(@D)
+	$(PYTHON) flow/spice_netlist.py $< --order $(FLOW_REPORTS)/ninta_seq_synth.v --cells $(FLOW_REPORTS)/cells.json \
+	  --library $(CELLS_SPICE) --liberty $(CELLS_LIBERTY) --top ninta_seq --output $@
 
 # Row layout, and its picture for the documents
 LAYOUT_SOURCES := layout/row.py layout/draw.py layout/cell.py layout/periphery.py

@@ -51,7 +51,9 @@ Veval q_eval 0 pulse(0 {vdd} 31n 0.1n 0.1n 9.9n 40n)
 
 .options klu
 .save v(eval) v(xmacro.sleep) v(xmacro.vddv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
-.tran 0.1n 42n 0 0.5n
+* Limit the step to 50 ps. With 0.5 ns steps ngspice crossed a match output's whole fall
+* in one step and read the delay 0.3 ns short at tt.
+.tran 0.01n 42n 0 0.05n
 
 .control
 set wr_singlescale

@@ -126,8 +126,9 @@ Second review
      - Fixed by R12. The sequencer is unpowered in sleep, so no register is clocked from VDD
        and the clock may run or stop at any level while enable is low. With the clock running
        at 50 MHz in sleep the macro draws 307.8 nA at ff_hot against 295.5 nA with it stopped.
-     - ``leakage`` bench (both figures); ``tests/test_sequencer.py`` (clock stopped low while pg
-       is low, then restarted); pending: ``flow`` for the routed netlist
+     - ``leakage`` bench (both figures); ``logic`` bench (clock stopped low and stopped high
+       while asleep, then restarted before or with enable); ``tests/test_sequencer.py``;
+       pending: ``flow`` for the routed netlist
    * - 2
      - major
      - With ready low only in the cycle after the write, a write presented at the edge where
@@ -229,4 +230,5 @@ the failing cases are the review's own (single operating points of the kit's cel
      - VDD ramps with enable high. Pg follows VDD, so the sequencer is never reset and clash
        may start set.
      - Rst_n, or enable, must be low while VDD ramps, as the datasheet states.
-     - pending: ``logic`` (the reset test with every flip-flop starting unknown)
+     - ``logic`` bench: ``logic_reset`` row (every flip-flop and rst_n start unknown, rst_n
+       falls and is held low with requests present, on the RTL and on the gate netlist)

@@ -14,6 +14,9 @@ LINES = [f"v(sl{side}_{bit})" for bit in range(BITS) for side in (1, 0)]
 DISCHARGE_LEVEL = 0.2
 LINE_LEVEL = 0.8
 
+# The match output counts as released once it moves 10% of the supply off its evaluated level
+RELEASE_STEP = 0.1
+
 
 def measure(table, vdd):
     half = vdd / 2
@@ -48,9 +51,19 @@ def measure(table, vdd):
     release = table.crossing("v(xrow.xmlsa.dis)", DISCHARGE_LEVEL * vdd, rising=True, after=fall)
     if release is None:
         raise MeasureError("the discharge gate never rises after eval falls")
+
+    # Time the match output leaving its evaluated level
+    evaluated = table.value_at("v(match)", fall)
+    rising = evaluated <= half
+    level = evaluated + RELEASE_STEP * vdd if rising else evaluated - RELEASE_STEP * vdd
+    leaves = table.crossing("v(match)", level, rising=rising, after=fall)
+    if leaves is None:
+        raise MeasureError(f"v(match) never leaves {evaluated:.4g} V by {RELEASE_STEP * vdd:g} V "
+                           f"after eval falls at {fall * 1e9:.4f} ns")
     note(f"evaluate at {rise * 1e9:.4f} ns, match falls at {sensed * 1e9:.4f} ns, "
-         f"{last_name} back at {last * 1e9:.4f} ns, discharge at {release * 1e9:.4f} ns")
-    return (sensed - rise) * 1e9, (release - last) * 1e9
+         f"{last_name} back at {last * 1e9:.4f} ns, discharge at {release * 1e9:.4f} ns, "
+         f"eval falls at {fall * 1e9:.4f} ns, match leaves its level at {leaves * 1e9:.4f} ns")
+    return (sensed - rise) * 1e9, (release - last) * 1e9, (leaves - fall) * 1e9
 
 
 def main(arguments):
@@ -60,9 +73,10 @@ def main(arguments):
 
     vdd = supply(options.vdd)
     table = read_table(run_folder() / "row.dat", ["v(eval)", "v(match)", "v(xrow.xmlsa.dis)"] + LINES)
-    search_ns, release_ns = measure(table, vdd)
+    search_ns, release_ns, hold_ns = measure(table, vdd)
     figure("search_ns", search_ns)
     figure("release_ns", release_ns)
+    figure("hold_ns", hold_ns)
 
 
 if __name__ == "__main__":

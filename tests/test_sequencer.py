@@ -13,7 +13,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 KIT_MODELS = [CELLS / "sg13g2_udp.v", CELLS / "sg13g2_stdcell.v"]
 
-# The same test runs on the RTL and on the synthesised netlist that the transistor
+# The same test runs on the RTL and on the routed netlist that the transistor
 # benches use, which `make build` writes.
 DESIGNS = {
     "rtl": ROOT / "rtl" / "ninta_seq.sv",

@@ -65,3 +65,18 @@ The row bench's post script stopped on the extracted row, because signoff rename
 
 ## Search, energy and rail decks stopped on the extracted rows
 With the extracted rows in the macro, the search deck stopped with a too-small timestep at 1013 ns at ss_cold, after 50 correct answers, and the energy deck at 132 ns at tt, both in the second half of a search cycle. The extracted netlist has no floating net, and the delay, row and keeper decks ran through on the same rows. Both decks now integrate with Gear, as the wake-up and rail decks already did. The rail deck, already on Gear, then stopped the same way in the evaluation of a search at fs_cold and sf_cold. Run by hand at fs_cold, it went through with the extracted capacitors left out, with the devices' pre-layout parasitics restored, or with a maximum step of 0.2 ns instead of 0.5 ns, so the failure is a numerical one that any small change moves. The rail deck now takes a maximum step of 0.2 ns, which costs about a tenth more time.
+
+## Delay bench read the search delay short
+The delay deck limited its step to 0.5 ns, so ngspice crossed a match output's whole fall in one step and the interpolated crossing came about 0.3 ns early. The model bench, which runs the same case with a 50 ps step, found 1.344 ns at tt against the 1.05 ns that the delay bench had recorded, and a 20 ps step gave 1.345 ns. The delay deck now takes a 50 ps step, and the model bench runs that deck itself.
+
+## Model rows fell all at once or never
+The first model launched one delayed process for each mismatched row from a loop with fork and join_none, passing the row to a task. In Icarus no row fell, which read as a hit in entry 0 for every key, and automatic variables declared inside the fork, the usual way to give each process its own copy, are not supported there. Each row now has its own evaluate process, which waits for its delay or for eval to fall, whichever comes first.
+
+## Model too fast at ff_hot
+The first model took the branch and keeper currents at the sense trip and nothing else, and read 14.1% fast at ff_hot against the 15% limit (3.7 to 7.6% elsewhere). It left out the dip of about 70 mV that the falling search lines couple onto the match line through 2.27 fF of extracted wire, and the droop of the gated rail with 15 branches open. Both are now taken from the block runs, and the worst corner is ff_hot at 10.9%.
+
+## Model fault in the sense inverter moved nothing
+A planted fault that lengthened the sense NMOS from 0.13 to 1.3 um lowered the trip from 0.51 to 0.45 V at ss_cold, so the model's delay fell from 2.64 to 2.49 ns instead of rising, because the long device has a lower threshold in this kit. The extracted rows of the macro do not see a schematic change either. The model's fault now shortens the header PMOS, which raises the modelled sleep current about 2.5 times at ff_hot.
+
+## Reset test saw unknown outputs on the RTL
+The first reset test drove rst_n low from time zero. Icarus then saw no falling edge on the asynchronous clear, so every register of the RTL stayed unknown until the first clock edge, while the gate netlist, whose flip-flops clear on the level, was known at once. The test now starts rst_n unknown, as at power-up, and drives it low 0.5 ns later.
