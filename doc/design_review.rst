@@ -54,24 +54,24 @@ Plan review
      - The stock fill uses decap cells, whose gate-oxide leakage alone can use most of the
        sleep budget, and the final netlist drops fill cells from any sum.
      - The sequencer's cells, fill among them, now sit behind the VDDL headers and draw no
-       current in sleep (R12). The flow will still fill with sg13g2_fill only, because decap
-       cells break rule M1.b and would add to the awake current. The flow is not built yet.
-     - pending: ``flow``
+       current in sleep (R12). The flow still fills with sg13g2_fill only, because decap
+       cells break rule M1.b and would add to the awake current. The leakage bench sums the
+       Liberty leakage over every placed instance of the routed database.
+     - ``flow`` bench: ``flow_decap`` row (0 decap cells); ``leakage`` bench
    * - R5
      - major
      - The fast Liberty is characterised at -40 C and hides the rise of flip-flop leakage
        toward 85 C.
      - Replaced by R12 and R16. The synthesised sequencer is simulated at ff_hot at transistor
        level, asleep behind its headers and awake, and the Liberty sum is printed beside it.
-     - ``leakage`` bench; pending: ``flow`` for the routed netlist
+     - ``leakage`` bench on the routed netlist
    * - R6
      - major
      - The flow buffers every input port, and the buffer then sees a floating match net in
        sleep.
      - Replaced by R12. The sequencer is unpowered whenever the match lines float, so the
        isolation cells are gone and the flow may buffer the match inputs.
-     - ``leakage`` bench (sequencer at transistor level beside the sleeping array); pending:
-       ``flow``
+     - ``leakage`` bench (the routed sequencer at transistor level beside the sleeping array)
    * - R7
      - major
      - A search arrives on the edge that samples enable low, and sleep asserted on that edge
@@ -127,8 +127,7 @@ Second review
        and the clock may run or stop at any level while enable is low. With the clock running
        at 50 MHz in sleep the macro draws 307.8 nA at ff_hot against 295.5 nA with it stopped.
      - ``leakage`` bench (both figures); ``logic`` bench (clock stopped low and stopped high
-       while asleep, then restarted before or with enable); ``tests/test_sequencer.py``;
-       pending: ``flow`` for the routed netlist
+       while asleep, then restarted before or with enable); ``tests/test_sequencer.py``
    * - 2
      - major
      - With ready low only in the cycle after the write, a write presented at the edge where

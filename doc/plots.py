@@ -18,7 +18,7 @@ SEARCH = {
     "window": (2e-9, 16e-9),
     "traces": [("v(eval)", "eval"), ("v(sl1_15)", "SL1 of the mismatched bit"),
                ("v(xrow.xmlsa.dis)", "discharge gate"), ("v(match)", "match")],
-    "title": "One row, one mismatched bit, tt (schematic, row bench)",
+    "title": "One row, one mismatched bit, tt (extracted row, row bench)",
     "legend": "center right",
     "output": "search_tt.png",
 }
@@ -28,10 +28,50 @@ WAKE = {
     "window": (0, 20e-9),
     "traces": [("v(enable)", "enable"), ("v(xmacro.vddv)", "VDDV"), ("v(vddl)", "VDDL"),
                ("v(pg)", "pg"), ("v(clk)", "clk")],
-    "title": "Wake-up from sleep, ss_cold (schematic, rail bench)",
+    "title": "Wake-up from sleep, ss_cold (extracted row, rail bench)",
     "legend": "center right",
     "output": "wake_ss_cold.png",
 }
+
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold"]
+
+DELAY_BY_CORNER = {
+    "bench": "model",
+    "bars": [("transistor_ns", "transistors (extracted row)"), ("search_ns", "model")],
+    "title": "Search delay, one mismatched bit, by corner (model bench)",
+    "output": "delay_corners.png",
+}
+
+
+# Read the figures that a command bench printed at one corner
+def printed(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals and name.isidentifier():
+            values[name] = float(number)
+    return values
+
+
+# Draw figures of one bench against corner
+def draw_corners(folder, plot, here):
+    runs = {corner: printed(folder / "spec" / plot["bench"] / corner / "command.log")
+            for corner in CORNERS}
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    width = 0.8 / len(plot["bars"])
+    for position, (name, label) in enumerate(plot["bars"]):
+        places = [index + (position - (len(plot["bars"]) - 1) / 2) * width
+                  for index in range(len(CORNERS))]
+        axis.bar(places, [runs[corner][name] for corner in CORNERS], width, label=label)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("ns")
+    axis.set_title(plot["title"])
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    output = here / plot["output"]
+    figure.savefig(output)
+    print(f"wrote {output}")
 
 
 # Draw one figure from one run's table
@@ -58,6 +98,7 @@ def main():
     here = Path(__file__).resolve().parent
     for plot in (SEARCH, WAKE):
         draw(folder, plot, here)
+    draw_corners(folder, DELAY_BY_CORNER, here)
 
 
 if __name__ == "__main__":

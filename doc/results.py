@@ -26,7 +26,7 @@ NETLISTS = {
         "sldrv": "schematic, extracted wire loads",
         "write": "schematic, extracted wire loads",
         "power": "schematic",
-        "model": "model, from block runs on the extracted row",
+        "model": "model, from block schematics with the extracted row's wire loads",
         "logic": "RTL and gate netlist in Icarus",
         "flow": "routed netlist in OpenSTA",
     },

@@ -36,9 +36,9 @@ set_output_delay -clock clk -min 0.0 $macro_words
 set_output_delay -clock clk -clock_fall -max 2.0 $macro_windows
 set_output_delay -clock clk -min 0.0 $macro_windows
 
-# Match returns after eval rises at the falling edge. The delay bench gave 2.55 ns at
+# Match returns after eval rises at the falling edge. The delay bench gave 2.62 ns at
 # ss_cold on the extracted row, counted from eval at the macro. The clock-to-eval path
-# takes 0.64 ns at the slow corner with derate, and 0.81 ns is left for the eval and
+# takes 0.64 ns at the slow corner with derate, and 0.74 ns is left for the eval and
 # match wires.
 set_input_delay -clock clk -clock_fall -max 4.0 $match
 

@@ -2,7 +2,7 @@
 
 Ninta is a 16-entry by 16-bit binary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C). It filters IEEE 802.15.4 short addresses in a radio's receive path. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching entry index at the next rising edge.
 
-The macro contains the transistor array with its periphery, a small always-on power controller and the sequencer (`rtl/ninta_seq.sv`), which is synthesised onto sg13g2_stdcell. The 256 storage cells, the wordline clamps and the power controller sit on the always-on supply. Everything that searches or writes sits on the gated rail VDDV, and the sequencer on a second gated rail VDDL, each behind PMOS header slices that are off in sleep.
+The macro contains the transistor array with its periphery, a small always-on power controller and the sequencer (`rtl/ninta_seq.sv`), which is placed and routed on sg13g2_stdcell by the kit's OpenROAD flow. The 256 storage cells, the wordline clamps and the power controller sit on the always-on supply. Everything that searches or writes sits on the gated rail VDDV, and the sequencer on a second gated rail VDDL, each behind PMOS header slices that are off in sleep.
 
 ## Block diagram
 
@@ -69,6 +69,19 @@ A cycle is 20 ns. Only one request is accepted at a rising edge, and only while 
 
 A request presented while ready is low after a write is ignored and sets clash. Requests made while the macro wakes are ignored without setting clash. Poll ready before each request, and take each answer at the edge after the one that registers it.
 
+## Pin timing
+
+| pins | requirement at the macro's pins |
+|---|---|
+| search, key, write, waddr, wdata | stable from 4 ns after a rising edge of clk until 0.2 ns after the next rising edge |
+| hit, index, ready, clash | change no sooner than a rising edge and settle within 16 ns of it |
+| enable | any time, glitch-free |
+| rst_n | asynchronous, at any time; the sequencer leaves reset at the first rising edge after rst_n and pg are both high |
+
+These are the budgets that the sequencer's constraints (flow/ninta_seq.sdc) give the host, and the routed sequencer meets them at the slow and fast Liberty corners with a 5% derate.
+
+## Contents
+
 There is no valid bit. An entry that holds no address must hold a copy of a live entry, because its contents would otherwise be searched like any other. The lowest matching index is returned, so a copy never changes an answer.
 
 ## Power modes
@@ -105,7 +118,31 @@ While VDD ramps, hold rst_n low, or enable low. Power-good follows VDD, so with 
 
 Every figure comes from the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, with the drawn row extracted (capacitance only; the blocks outside the row and the kit's cells are schematic) and the synthesised sequencer at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 34 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C.
 
+## Real-number model
+
+`model/ninta_model.sv` models the array and its periphery as the sequencer sees it, with the ports pg, sl_key[15:0], eval, wl_en, addr[3:0] and data[15:0] in and match[15:0] out. Use it in place of the transistors in a logic simulation of the sequencer. Its contents start unknown, a write follows data while wl_en and pg are high, every match output is unknown while pg is low, and the contents are kept through sleep.
+
+The delay of a row with n mismatched bits, from eval at the macro to its match output, is
+
+t(n) = t_eval + t_sl + C_ml (V_trip + V_kick) / (n I_branch - I_keeper) + t_sense
+
+where t_eval is the search-line driver's gate stage, t_sl the search-line fall into 16 rows, C_ml the match-line capacitance, V_trip the sense trip, V_kick the dip that the falling search lines couple onto the match line, I_branch and I_keeper the currents of one compare branch and of the keeper at the trip, and t_sense the sense inverter and output buffer. A row whose keeper current exceeds its branch current never falls, which the model answers as a hit. The energy of a search is VDD (16 Q_sl + 16 Q_row + r (Q_ml + Q_sense)), where r is the number of match lines that rise, and the sleep current is the sum of 256 cells, 24 VDDV header slices, the wordline clamps, 10 VDDL header slices and the power controller.
+
+The model bench derives every parameter at each corner from simulations of the block schematics, loaded with the wire capacitance of the extracted row, writes them as plusargs of the same names, and runs the model over a sweep in which 16 distinct words are searched exactly and with each bit flipped. It simulates the delay bench's whole-macro case itself and compares the model's delay with it. The parameters are never fitted to that delay. The defaults in the file are the tt values. The rows marked "model" in the results below come from the model, and the model's delay against the transistors is plotted at the end.
+
 ## Results by corner
 
 <!-- results: generated by doc/results.py -->
 <!-- end of results -->
+
+## Plots
+
+![One row with one mismatched bit at tt](search_tt.png)
+
+![Wake-up from sleep at ss_cold](wake_ss_cold.png)
+
+![Search delay of the model and of the transistors by corner](delay_corners.png)
+
+![The sense block and the first two cells of the drawn row](row_layout.png)
+
+`make plots` draws the first three with doc/plots.py from a `signoff run` of signoff/ninta.toml (the row bench at tt, the rail bench at ss_cold and the model bench at every corner), and `make layout` draws the row. The plots here come from the run named in the results above.
