@@ -62,7 +62,7 @@ Plan review
      - major
      - The fast Liberty is characterised at -40 C and hides the rise of flip-flop leakage
        toward 85 C.
-     - Replaced by R12 and R16. The synthesised sequencer is simulated at ff_hot at transistor
+     - Replaced by R12 and R16. The routed sequencer is simulated at ff_hot at transistor
        level, asleep behind its headers and awake, and the Liberty sum is printed beside it.
      - ``leakage`` bench on the routed netlist
    * - R6
@@ -208,9 +208,9 @@ the failing cases are the review's own (single operating points of the kit's cel
      - major
      - The sleep row named the sequencer's Liberty leakage without saying why it applies while
        the sequencer is unpowered.
-     - The binding figure is the current drawn asleep, with the synthesised sequencer at
+     - The binding figure is the current drawn asleep, with the routed sequencer at
        transistor level behind its off headers. The awake sequencer's leakage is printed beside
-       it, 62.6 nA from the fast Liberty and 1456 nA from the same netlist at ff_hot, and the
+       it, 104.3 nA from the fast Liberty and 2511 nA from the same netlist at ff_hot, and the
        datasheet gives the awake idle current of the whole macro.
      - ``leakage`` bench
    * - R17

@@ -39,7 +39,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold"]
 DELAY_BY_CORNER = {
     "bench": "model",
     "bars": [("transistor_ns", "transistors (extracted row)"), ("search_ns", "model")],
-    "title": "Search delay, one mismatched bit, by corner (model bench)",
+    "title": "Search delay by corner, rows with one mismatched bit (model bench)",
     "output": "delay_corners.png",
 }
 

@@ -38,7 +38,7 @@ signoff sim crossings/ninta_crossings.toml row --corner ff_cold --out build/cros
 | ninta_sldrv | sldrv | sl_fall |
 | ninta_write | write | wl_rise, cell_write, wl_clamp, wl_disturb |
 
-The power bench judges ninta_power alone with the header gates of both rails and the wordline clamps as its load. The rail bench wakes the whole macro with the synthesised sequencer at transistor level on VDDL, so it judges ninta_header and ninta_decap on both rails and ninta_power against the real ramps. Both read the netlist that `make build` writes, which the target builds first.
+The power bench judges ninta_power alone with the header gates of both rails and the wordline clamps as its load. The rail bench wakes the whole macro with the sequencer at transistor level on VDDL (its synthesised netlist when the crossings below were run, its routed netlist since), so it judges ninta_header and ninta_decap on both rails and ninta_power against the real ramps. Both read the netlist that `make build` writes, which the target builds first.
 
 | block | bench | rows |
 |---|---|---|
