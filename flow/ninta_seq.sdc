@@ -37,14 +37,14 @@ set_output_delay -clock clk -clock_fall -max 2.0 $macro_windows
 set_output_delay -clock clk -min 0.0 $macro_windows
 
 # Match returns after eval rises at the falling edge. The delay bench gave 2.62 ns at
-# ss_cold on the extracted row, counted from eval at the macro. The clock-to-eval path
-# takes 0.64 ns at the slow corner with derate, and 0.74 ns is left for the eval and
-# match wires.
+# ss_cold on the extracted row, counted from eval at the macro, which leaves 1.38 ns for
+# the clock-to-eval path inside the sequencer and the eval and match wires. OpenSTA takes
+# eval as part of the clock network, so that share is not timed here.
 set_input_delay -clock clk -clock_fall -max 4.0 $match
 
 # Match leaves its evaluated level no sooner than 1.2 ns after eval falls at the rising
-# edge (row bench, hold_ns, ff_hot, 1.33 ns and 1.21 ns in the worst of 20 mismatch
-# samples). The clock-to-eval path is left out, which only shortens the hold budget.
+# edge. The row bench gave 1.33 ns for hold_ns at ff_hot, rounded down here to leave room
+# for mismatch. The clock-to-eval path is left out, which only shortens the hold budget.
 set_input_delay -clock clk -min 1.2 -add_delay $match
 
 # Power-good and reset only clear the synchroniser, asynchronously, and may arrive at any

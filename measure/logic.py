@@ -3,12 +3,11 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 from measure import MeasureError
-from measure.post import figure, note, run, run_folder
+from measure.post import figure, note, run, run_folder, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "ninta_seq.sv"
@@ -22,13 +21,6 @@ WAKE_NS = (8.0, 4.0)
 LOGIC_TOTAL = re.compile(r"^ninta_logic_tb: wake ([0-9.]+) ns, (\d+) searches, (\d+) writes, "
                          r"(\d+) checks, (\d+) failures$", re.MULTILINE)
 RESET_TOTAL = re.compile(r"^ninta_reset_tb: (\d+) samples, (\d+) unknown output bits$", re.MULTILINE)
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise MeasureError(f"{name} not found on PATH (Icarus Verilog is required)")
-    return path
 
 
 def kit_models():

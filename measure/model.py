@@ -5,13 +5,12 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 from pathlib import Path
 
 from measure import MeasureError
 from measure.delay import measure as measure_delay
-from measure.post import figure, note, run, run_folder, supply
+from measure.post import figure, note, run, run_folder, supply, tool
 from measure.waves import read_table
 from measure.wiring import value as capacitance
 
@@ -104,13 +103,6 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {osdi / library}" for library in libraries]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise MeasureError(f"{name} not found on PATH")
-    return path
 
 
 # Run one deck and return its log

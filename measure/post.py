@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -15,6 +16,13 @@ def run_folder():
     path = Path(folder)
     if not path.is_dir():
         raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return path
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise MeasureError(f"{name} not found on PATH")
     return path
 
 

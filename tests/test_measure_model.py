@@ -1,7 +1,6 @@
 # Model bench tests
 
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -323,7 +322,6 @@ def sweep_values(**changes):
     return values
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is required")
 def test_sweep_runs(tmp_path, monkeypatch):
     print("the sweep on a known parameter set")
     found = model.run_sweep(tmp_path, sweep_values())
@@ -334,7 +332,6 @@ def test_sweep_runs(tmp_path, monkeypatch):
     assert "+I_BRANCH_UA=20" in (tmp_path / "model_params.txt").read_text()
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is required")
 def test_sweep_catches_wrong_answers(tmp_path):
     print("a keeper stronger than one branch gives false hits on every one-bit flip")
     found = model.run_sweep(tmp_path, sweep_values(I_KEEPER_UA=25.0))

@@ -91,9 +91,9 @@ Rows of the specification (the limits are the specification's):
 | setup slack, worst of the slow and fast corners with a 5% derate | at least 0 | 5.17 ns (slow) | routed netlist with its SPEF | flow bench |
 | hold slack, worst of the slow and fast corners with a 5% derate | at least 0 | 0.10 ns (fast) | routed netlist with its SPEF | flow bench |
 
-The delay bench now limits its time step to 50 ps. With a limit of 0.5 ns it crossed a match output's whole fall in one step, and it had read 1.05 ns at tt and 2.55 ns at ss_cold on the extracted row, about 0.3 ns short. The model bench found this, because it runs the same case with the finer step.
+The delay bench now limits its time step to 50 ps. With a limit of 0.5 ns it crossed a match output's whole fall in one step, and in the clean CI run recorded before this one it had read 1.05 ns at tt and 2.55 ns at ss_cold on the extracted row, about 0.3 ns short. The model bench found this, because it runs the same case with the finer step.
 
-The model agrees best in the cold and worst at ff_hot, where it is 11% fast. There its match-line rise is about 15% short of the macro's and its sense about 8% short. The likeliest cause is the gated rail's droop, which is 47 mV in the macro's transient and 28.5 mV in the model's DC block run. The plan aims at 7%.
+The model agrees best in the cold and worst at ff_hot, where it is 11% fast. The likeliest cause is the gated rail's droop, which the model takes from a DC block run with 15 branches open (28 mV at ff_hot), while the macro's transient in the same model bench droops by up to 54 mV after the evaluate edge. The plan aims at 7%.
 
 The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped: the array, the power controller, both rails' headers and the routed sequencer behind its off headers (14.9 nA flows through those). With the clock running at 50 MHz in sleep the macro draws 294.7 nA. Awake and idle with the clock stopped it draws 6.43 uA, of which the sequencer takes 2.51 uA; the fast Liberty, characterised at -40 C, sums the same 589 placed instances to 104.3 nA. The routed sequencer has 41 hold buffers and a clock tree that the synthesised one lacked, so its awake figures rose from 1.45 uA and 62.6 nA. The locked row's own wording adds the sequencer's Liberty leakage to the sleep current. Read that way the figure is 398.0 nA, under the 600 nA limit and over the 350 nA stretch, but that Liberty leakage does not flow in sleep, because the sequencer's cells then have no supply. The energy figure is the analog macro's alone; the kit cells that stand for the sequencer's output stage take another 0.70 pJ a search.
 
@@ -204,5 +204,5 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 `signoff/pending` is empty: every row and part of the specification is built and met on the netlists named above. These are known and not judged by any row:
 - The model is 10.9% fast at ff_hot, inside the 15% limit and over the plan's 7% aim.
 - The VDDL droop exceeds 10% at tt and ff_hot, where the row does not judge it.
-- The eval and wl_en windows are clock paths in OpenSTA, so their maximum output delay is not checked; the clock-to-eval time of 0.64 ns at the slow corner was read from a separate timing report.
+- The eval and wl_en windows are clock paths in OpenSTA, so their maximum output delay is not checked, nor is the 1.38 ns that the match input budget leaves for the clock-to-eval path and the wires.
 - The crossings in doc/crossings.md were run on the schematic row and the synthesised sequencer, and have not been run again.

@@ -82,7 +82,7 @@ A planted fault that lengthened the sense NMOS from 0.13 to 1.3 um lowered the t
 The first reset test drove rst_n low from time zero. Icarus then saw no falling edge on the asynchronous clear, so every register of the RTL stayed unknown until the first clock edge, while the gate netlist, whose flip-flops clear on the level, was known at once. The test now starts rst_n unknown, as at power-up, and drives it low 0.5 ns later.
 
 ## Eval rose slowly from the routed sequencer
-In the first routed sequencer, eval rose 1.77 ns after clk fell, with a 1.93 ns edge, at the slow corner. Eval is the clock gated by logic, driven by one sg13g2_nor2_1 into about 150 fF, and neither repair_design nor the clock tree builder sizes such a gate. A set_max_transition did not help. flow/windows.tcl now puts an sg13g2_buf_8 on eval and on wl_en after the floorplan, and eval rises 0.64 ns after clk with a 0.14 ns edge. The first buffers inserted were removed again by remove_buffers before timing-driven placement, so they are now marked do-not-touch, and the script fails if they are missing.
+In a timing report of the first routed sequencer at the slow corner, made while the flow was set up, eval rose 1.77 ns after clk fell, with a 1.93 ns edge. Eval is the clock gated by logic, driven by one sg13g2_nor2_1 into about 150 fF, and neither repair_design nor the clock tree builder sizes such a gate. A set_max_transition did not help. flow/windows.tcl now puts an sg13g2_buf_8 on eval and on wl_en after the floorplan, and the same report then gave 0.64 ns from clk to eval with a 0.14 ns edge. No bench of the sign-off times that path, because OpenSTA takes eval as part of the clock network. The first buffers inserted were removed again by remove_buffers before timing-driven placement, so they are now marked do-not-touch, and the script fails if they are missing.
 
 ## Routed netlist refused by the SPICE writer
 The writer of the sequencer's transistor netlist stopped on the clock tree's dummy loads, whose outputs are unconnected, and the routed netlist lists its ports in alphabetical order, not in the order that the benches wire them. An unconnected pin that the Liberty marks as an output now gets a node of its own, any other unconnected pin still fails, and the port order is taken from the synthesised netlist.
