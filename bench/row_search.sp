@@ -261,8 +261,9 @@ Xrow wl0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_
 .ic v(xrow.xcell8.d)={vdd} v(xrow.xcell8.db)=0 v(xrow.xcell9.d)=0 v(xrow.xcell9.db)={vdd} v(xrow.xcell10.d)={vdd} v(xrow.xcell10.db)=0 v(xrow.xcell11.d)=0 v(xrow.xcell11.db)={vdd}
 .ic v(xrow.xcell12.d)=0 v(xrow.xcell12.db)={vdd} v(xrow.xcell13.d)={vdd} v(xrow.xcell13.db)=0 v(xrow.xcell14.d)=0 v(xrow.xcell14.db)={vdd} v(xrow.xcell15.d)={vdd} v(xrow.xcell15.db)=0
 
-* fix the integration method and tolerance as the block benches do
-.options method=gear reltol=1e-4 noinit
+* Integrate with Gear at the default tolerance. This bench judges only which way each match
+* output settles, and the block benches' reltol of 1e-4 nearly doubled its time.
+.options method=gear noinit
 
 .control
 set wr_singlescale
