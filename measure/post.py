@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -50,9 +51,19 @@ def note(text):
     print(text, file=sys.stderr)
 
 
+# CPU time of this process and of every subprocess that has ended, in seconds
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def run(name, body):
     try:
         body(sys.argv[1:])
     except MeasureError as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    note(f"{name}: CPU time {cpu_seconds():.1f} s, subprocesses included")
