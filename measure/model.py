@@ -2,13 +2,13 @@
 
 import argparse
 import math
-import os
 import re
 import resource
 import subprocess
 from pathlib import Path
 
 from measure import MeasureError
+from measure.decks import ngspice, signoff_file, subcircuits, write_deck, write_spiceinit
 from measure.delay import measure as measure_delay
 from measure.post import figure, note, run, run_folder, supply, tool
 from measure.waves import read_table
@@ -24,120 +24,11 @@ ENTRIES = 16
 BITS = 16
 DELAY_MATCHED = 3
 
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+# Missed rows of the slice: row, the driver node that eval pulls down, the falling line
+SLICE_ROWS = (("a", "v(xdrv10.n1)", "v(sl1_10)"), ("b", "v(xdrv5.n0)", "v(sl0_5)"))
+SLICE_DRIVERS = ("drv10_supply", "drv5_supply")
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
-SPICE_FAILURE = re.compile(r"(^error|\berror:|timestep too small|simulation\(s\) aborted|"
-                           r"no such vector|can't find|not found|\bfailed!)",
-                           re.IGNORECASE | re.MULTILINE)
-
-
-# Names of the subcircuits in a netlist
-def subcircuits(text):
-    return {name.lower() for name in SUBCKT.findall(text)}
-
-
-# Inline a deck's own includes, dropping files whose blocks the netlist provides
-def inline(path, provided, depth=0):
-    path = Path(path)
-    if depth > 8:
-        raise MeasureError(f"{path}: includes nest too deep")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
-
-    lines = []
-    for line in text.splitlines():
-        found = INCLUDE.match(line)
-        if not found:
-            lines.append(line)
-            continue
-        target = Path(os.path.expandvars(found.group(1)))
-        if "$" in str(target):
-            raise MeasureError(f"{path}: unset variable in {line.strip()}")
-        if not target.is_absolute():
-            target = (path.parent / target).resolve()
-        if not target.is_file():
-            raise MeasureError(f"{path}: included file {target} does not exist")
-
-        # Keep kit files as includes, and drop blocks that the signoff netlist provides
-        if not str(target).startswith(str(ROOT)):
-            lines.append(f".include {target}")
-            continue
-        inner = target.read_text()
-        defined = subcircuits(inner)
-        if defined and defined <= provided:
-            lines.append(f"* {target.name} comes from the signoff netlist")
-            continue
-        lines.append(f"* from {target.relative_to(ROOT)}")
-        lines.extend(inline(target, provided, depth + 1).splitlines())
-    return "\n".join(lines)
-
-
-# Write a runnable deck: title, corner header, netlist, then the deck's body
-def write_deck(source, folder, header, netlist, provided, extra=""):
-    body = inline(source, provided).splitlines()
-    if not body or not body[0].strip() or body[0].lstrip().startswith((".", "*")):
-        raise MeasureError(f"{source}: the first line must be a title")
-    text = [body[0], f".include {header}", f".include {netlist}"]
-    if extra:
-        text.append(extra)
-    text.extend(body[1:])
-    deck = folder / Path(source).name
-    deck.write_text("\n".join(text) + "\n")
-    return deck
-
-
-# Give the run folder the kit's device libraries
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise MeasureError("PDK_ROOT is not set")
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    libraries = ["psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi"]
-    for library in libraries:
-        if not (osdi / library).is_file():
-            raise MeasureError(f"missing device library {osdi / library}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / library}" for library in libraries]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-# Run one deck and return its log
-def ngspice(deck):
-    folder = deck.parent
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    note(f"model: running {deck.name}")
-    done = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{deck.stem}.log").write_text(log)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode} on {deck.name}, "
-                           f"see {deck.stem}.log")
-    failure = SPICE_FAILURE.search(log)
-    if failure:
-        line = log[:failure.end()].splitlines()[-1].strip()
-        raise MeasureError(f"{deck.name}: ngspice reported '{line}', see {deck.stem}.log")
-    return log
-
-
-# Read the figures that a deck printed as name = number
-def printed(log, names, source="log"):
-    values = {}
-    for line in log.splitlines():
-        found = PRINTED.match(line)
-        if found and found.group(1).lower() in names:
-            values[found.group(1).lower()] = float(found.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{source} printed no {', '.join(missing)}")
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{source}: {name} is not a finite number")
-    return values
 
 
 # Read an ngspice DC table, swept value first
@@ -226,55 +117,103 @@ def charge(table, name, start, stop, idle=None):
     return drawn
 
 
-def block_figures(path, vdd, trip):
-    names = ["v(q_eval)", "v(eval)", "v(xdrv.n1)", "v(sl1)", "sl_supply", "v(charge)",
-             "charge_current", "v(sense_eval)", "v(miss_ml)", "v(miss_match)", "v(hit_ml)",
-             "v(hit_match)", "miss_cells", "miss_sense", "hit_cells", "hit_sense"]
-    table = read_table(path, names)
+def crossing_or_fail(table, name, level, rising, after, what):
+    found = table.crossing(name, level, rising, after)
+    if found is None:
+        edge = "rises" if rising else "falls"
+        raise MeasureError(f"{table.path}: {name} never {edge} through {level:.4g} V ({what})")
+    return found
+
+
+# Load of one drawn row on a search line and on eval, from the charge that each ramp draws
+def pin_figures(path, vdd):
+    table = read_table(path, ["v(sl1_0)", "sl_current", "v(eval)", "eval_current"])
+    start, stop = table.span()
+    half = vdd / 2
+    loads = {}
+    for name, node, current, rising in (("c_sl_row", "v(sl1_0)", "sl_current", False),
+                                        ("c_eval_row", "v(eval)", "eval_current", True)):
+        edge = crossing_or_fail(table, node, half, rising, start, "pin ramp")
+        idle = (max(start, edge - 0.8e-9), edge - 0.2e-9)
+        window = (edge - 0.2e-9, min(stop, edge + 1.5e-9))
+        if window[1] - edge < 1e-9:
+            raise MeasureError(f"{path}: the run ends {(stop - edge) * 1e9:.3g} ns after the "
+                               f"{node} ramp, too soon to meter its charge")
+        loads[name] = charge(table, current, *window, idle) / vdd
+        if loads[name] <= 0:
+            raise MeasureError(f"{path}: the {node} ramp drew no charge")
+    return loads
+
+
+SLICE_NAMES = ["v(eval)", "v(rail)", "v(xdrv10.n1)", "v(xdrv5.n0)", "v(sl1_10)", "v(sl0_5)",
+               "v(xrowa.ml)", "v(xrowb.ml)", "v(xrowc.ml)", "v(match_a)", "v(match_b)",
+               "v(match_c)", "slice_supply", "drv10_supply", "drv5_supply", "hit_supply"]
+
+
+# Gated rail of the slice while its missed rows rise: mean from the first falling line at
+# half the supply to the last match line at half the supply
+def slice_rail(path, vdd):
+    table = read_table(path, SLICE_NAMES)
+    half = vdd / 2
+    evaluate = crossing_or_fail(table, "v(eval)", half, True, table.time[0], "evaluate edge")
+    starts, stops = [], []
+    for row, _, line in SLICE_ROWS:
+        fall = crossing_or_fail(table, line, half, False, evaluate, "search line")
+        starts.append(fall)
+        stops.append(crossing_or_fail(table, f"v(xrow{row}.ml)", half, True, fall,
+                                      f"row {row}'s match line"))
+    return table.mean("v(rail)", min(starts), max(stops))
+
+
+# Timing, dip and charges of the slice, taken from its slower missed row
+def slice_figures(path, vdd, trip):
+    table = read_table(path, SLICE_NAMES)
     half = vdd / 2
     start, stop = table.span()
+    evaluate = crossing_or_fail(table, "v(eval)", half, True, start, "evaluate edge")
+    close = crossing_or_fail(table, "v(eval)", half, False, evaluate, "evaluate edge closing")
 
-    def cross(name, level, rising, after, what):
-        found = table.crossing(name, level, rising, after)
-        if found is None:
-            edge = "rises" if rising else "falls"
-            raise MeasureError(f"{path}: {name} never {edge} through {level:.4g} V ({what})")
-        return found
+    # Time each missed row: driver gate, line, match line to the trip, sense output
+    rows = []
+    for row, gate_node, line in SLICE_ROWS:
+        line_name, match = f"v(xrow{row}.ml)", f"v(match_{row})"
+        gate = crossing_or_fail(table, gate_node, half, False, evaluate, "driver gate")
+        fall = crossing_or_fail(table, line, half, False, gate, "search line")
+        at_trip = crossing_or_fail(table, line_name, trip, True, fall, f"row {row}'s match line")
+        sensed = crossing_or_fail(table, match, half, False, at_trip, f"row {row}'s output")
+        if sensed > close:
+            raise MeasureError(f"{path}: row {row}'s output falls after eval closes")
+        restored = crossing_or_fail(table, match, half, True, close, f"row {row}'s restore")
+        rows.append({"row": row, "t_eval": gate - evaluate, "t_sl": fall - gate,
+                     "t_rise": at_trip - fall, "t_sense": sensed - at_trip,
+                     "v_kick": max(0.0, -table.value_at(line_name, fall)),
+                     "t_restore": restored - close, "total": sensed - evaluate})
+    slowest = max(rows, key=lambda figures: figures["total"])
+    figures = {name: value for name, value in slowest.items() if name not in ("row", "total")}
+    figures["t_restore"] = max(row["t_restore"] for row in rows)
+    note("model: slice rows " + ", ".join(f"{row['row']} {row['total'] * 1e9:.4f} ns"
+                                         for row in rows) + f", parameters from row {slowest['row']}")
 
-    # Time the driver: eval gate, then buffer and line
-    evaluate = cross("v(eval)", half, True, start, "evaluate edge")
-    gate = cross("v(xdrv.n1)", half, False, evaluate, "eval gate")
-    line = cross("v(sl1)", half, False, gate, "search line")
-    restored = cross("v(sl1)", half, True, line, "search-line restore")
-    figures = {"t_eval": gate - evaluate, "t_sl": line - gate}
-
-    # Charge for one search of the driver
-    idle = (start + 0.1 * (evaluate - start), evaluate - 0.2e-9)
-    figures["q_sl"] = charge(table, "sl_supply", idle[1], stop, idle)
-    if restored > stop - 1e-9:
-        raise MeasureError(f"{path}: the search line is restored too late to meter its charge")
-
-    # Match-line capacitance to the trip and to the supply
-    ramp = cross("v(charge)", 0.01 * vdd, True, start, "match-line ramp")
-    at_trip = cross("v(charge)", trip, True, ramp, "match-line ramp")
-    figures["c_ml"] = charge(table, "charge_current", ramp - 0.1e-9, at_trip) / trip
-
-    # Sense delay on the line's own slope, and the charges of a missed and a matched row
-    sense_edge = cross("v(sense_eval)", half, True, start, "sense block eval")
-    rise = cross("v(miss_ml)", trip, True, sense_edge, "missed row's line")
-    figures["t_sense"] = cross("v(miss_match)", half, False, rise, "missed row's output") - rise
-    figures["v_kick"] = max(0.0, -table.minimum("v(hit_ml)", sense_edge, stop))
-    if table.maximum("v(hit_ml)", sense_edge, stop) >= trip:
+    # Check the matched row
+    if table.maximum("v(xrowc.ml)", evaluate, stop) >= trip:
         raise MeasureError(f"{path}: the matched row's line reaches the trip")
-    if table.minimum("v(hit_match)", sense_edge, stop) <= half:
+    if table.minimum("v(match_c)", evaluate, stop) <= half:
         raise MeasureError(f"{path}: the matched row's output falls")
-    window = (sense_edge - 0.2e-9, stop)
-    idle = (start + 0.1 * (sense_edge - start), sense_edge - 0.2e-9)
-    hit_cells = charge(table, "hit_cells", *window, idle)
-    hit_sense = charge(table, "hit_sense", *window, idle)
-    figures["q_ml"] = charge(table, "miss_cells", *window, idle) - hit_cells
-    figures["q_sense"] = charge(table, "miss_sense", *window, idle) - hit_sense
-    figures["q_row"] = hit_sense
+
+    # Meter one search, from idle to idle
+    if stop - close < figures["t_restore"] + 2e-9:
+        raise MeasureError(f"{path}: the run ends {(stop - close) * 1e9:.3g} ns after eval "
+                           f"closes, too soon to meter the restore")
+    idle = (start + 0.1 * (evaluate - start), evaluate - 0.2e-9)
+    window = (evaluate - 0.2e-9, stop)
+    drivers = [charge(table, name, *window, idle) for name in SLICE_DRIVERS]
+    missed = (charge(table, "slice_supply", *window, idle) - sum(drivers)) / len(SLICE_ROWS)
+    figures["q_sl"] = sum(drivers) / len(drivers)
+    figures["q_row"] = charge(table, "hit_supply", *window, idle)
+    figures["q_ml"] = missed - figures["q_row"]
+    for name in ("q_sl", "q_row", "q_ml"):
+        if figures[name] <= 0:
+            raise MeasureError(f"{path}: {name} is {figures[name]:.4g} C, not a positive charge")
     return figures
 
 
@@ -300,9 +239,9 @@ def sleep_figures(path, vdd):
     }
 
 
-# Wire capacitance of the extracted row's nets, from the signoff netlist
-def row_wiring(netlist):
-    inside, values = False, {}
+# Check that the signoff netlist holds the drawn row, extracted
+def check_extracted(netlist):
+    inside, capacitors = False, 0
     for line in netlist.splitlines():
         fields = line.split()
         if not fields:
@@ -316,50 +255,39 @@ def row_wiring(netlist):
         if inside and fields[0][0] in "cC":
             if len(fields) < 4:
                 raise MeasureError(f"capacitor line {line!r} has no value")
-            pair = (fields[1].lower(), fields[2].lower())
-            values[pair] = values.get(pair, 0.0) + capacitance(fields[3])
-    if not values:
+            capacitance(fields[3])
+            capacitors += 1
+    if not capacitors:
         raise MeasureError("the netlist has no capacitor in ninta_row, so the row is not extracted")
-
-    def total(net):
-        return sum(value for pair, value in values.items() if net in pair)
-
-    lines = [f"sl{side}_{bit}" for side in (0, 1) for bit in range(BITS)]
-    bare = [line for line in lines if total(line) <= 0]
-    if bare:
-        raise MeasureError(f"the extracted row has no wire on {', '.join(bare[:4])}"
-                           + (" and more" if len(bare) > 4 else ""))
-    coupling = sum(value for (a, b), value in values.items()
-                   if (a == "ml" and b in lines) or (b == "ml" and a in lines))
-    wires = {"c_ml_wire": total("ml"), "c_ml_sl": coupling, "c_eval_wire": total("eval"),
-             "c_match_wire": total("match"),
-             "c_sl_wire": sum(total(line) for line in lines) / len(lines)}
-    for name, value in wires.items():
-        if value <= 0:
-            raise MeasureError(f"the extracted row has no wire capacitance for {name}")
-    return wires
+    return capacitors
 
 
 # Model parameters from the block figures
-def parameters(line, blocks, sleep, vdd):
+#
+# The match line's capacitance is the one that the DC currents must charge to rise from
+# its dip to the trip in the time that the slice's row took. It is larger than a forced
+# ramp on the line gives, because the cells whose data device turns on as the line passes
+# its threshold add their inner nodes to it, and no DC run sees that charge.
+def parameters(line, slice_, sleep, vdd):
     net = line["i_branch"] - line["i_keeper"]
     if net <= 0:
         raise MeasureError(f"the keeper ({line['i_keeper'] * 1e6:.4g} uA) outruns one branch "
                            f"({line['i_branch'] * 1e6:.4g} uA), so one mismatched bit never trips")
+    swing = line["v_trip"] + slice_["v_kick"]
     return {
-        "T_EVAL_NS": blocks["t_eval"] * 1e9,
-        "T_SL_NS": blocks["t_sl"] * 1e9,
-        "C_ML_FF": blocks["c_ml"] * 1e15,
+        "T_EVAL_NS": slice_["t_eval"] * 1e9,
+        "T_SL_NS": slice_["t_sl"] * 1e9,
+        "C_ML_FF": net * slice_["t_rise"] / swing * 1e15,
         "V_TRIP": line["v_trip"],
-        "V_KICK": blocks["v_kick"],
+        "V_KICK": slice_["v_kick"],
         "I_BRANCH_UA": line["i_branch"] * 1e6,
         "I_KEEPER_UA": line["i_keeper"] * 1e6,
-        "T_SENSE_NS": blocks["t_sense"] * 1e9,
+        "T_SENSE_NS": slice_["t_sense"] * 1e9,
+        "T_RESTORE_NS": slice_["t_restore"] * 1e9,
         "VDD": vdd,
-        "Q_SL_FC": blocks["q_sl"] * 1e15,
-        "Q_ROW_FC": blocks["q_row"] * 1e15,
-        "Q_ML_FC": blocks["q_ml"] * 1e15,
-        "Q_SENSE_FC": blocks["q_sense"] * 1e15,
+        "Q_SL_FC": slice_["q_sl"] * 1e15,
+        "Q_ROW_FC": slice_["q_row"] * 1e15,
+        "Q_ML_FC": slice_["q_ml"] * 1e15,
         "I_CELL_NA": sleep["i_cell"] * 1e9,
         "I_VDDV_HEADER_NA": sleep["i_vddv_header"] * 1e9,
         "I_CLAMPS_NA": sleep["i_clamps"] * 1e9,
@@ -388,6 +316,7 @@ SWEEP_TOTAL = re.compile(r"^ninta_model_tb: (\d+) searches, (\d+) checks, (\d+) 
 SWEEP_ENERGY = re.compile(rf"^ninta_model_tb: mean energy ({NUMBER}) pJ over (\d+) searches$",
                           re.MULTILINE)
 SWEEP_SLEEP = re.compile(rf"^ninta_model_tb: sleep current ({NUMBER}) nA$", re.MULTILINE)
+SWEEP_GIVEN = re.compile(r"^ninta_model_tb: (\d+) parameters given$", re.MULTILINE)
 SWEEP_SEARCHES = ENTRIES * (BITS + 1)
 
 
@@ -443,21 +372,18 @@ def run_sweep(folder, values):
     for line in log.splitlines():
         if line.startswith("FAIL"):
             note(f"model: {line}")
-    return sweep_results(log)
+    results = sweep_results(log)
+
+    # Check that the model took every parameter, so none is left at its default
+    given = [int(count) for count in SWEEP_GIVEN.findall(log)]
+    if given != [len(values)]:
+        raise MeasureError(f"the model took {given[0] if given else 'no'} parameters "
+                           f"of the {len(values)} given")
+    return results
 
 
 REQUIRED_CELLS = {"ninta_row", "ninta_cell", "ninta_mlsa", "ninta_sldrv", "ninta_write",
                   "ninta_header", "ninta_power", "ninta_decap"}
-
-
-def signoff_file(variable):
-    text = os.environ.get(variable)
-    if not text:
-        raise MeasureError(f"{variable} is not set")
-    path = Path(text)
-    if not path.is_file():
-        raise MeasureError(f"{variable} {text} is not a file")
-    return path
 
 
 def main(arguments):
@@ -476,20 +402,26 @@ def main(arguments):
         raise MeasureError(f"the signoff netlist lacks {', '.join(missing)}")
 
     # Run the blocks at this corner
-    wires = row_wiring(netlist)
-    loads = " ".join(f"{name}={value:.6g}" for name, value in wires.items())
+    check_extracted(netlist)
     write_spiceinit(folder)
-    decks = {name: write_deck(DECKS / f"{name}.sp", folder, header, netlist_path, provided,
-                              extra=f".param {loads}" if name == "blocks" else "")
-             for name in ("blocks", "sleep")}
-    decks["delay"] = write_deck(DELAY_DECK, folder, header, netlist_path, provided)
-    rail = printed(ngspice(decks["blocks"]), ["rail_at_trip"], "blocks.sp")["rail_at_trip"]
-    note(f"model: gated rail at {rail:.4g} V with 15 branches at the sense trip")
-    ngspice(decks["sleep"])
+
+    def deck(source, extra=""):
+        return write_deck(source, folder, header, netlist_path, provided, extra)
+
+    ngspice(deck(DECKS / "pins.sp"), "model")
+    loads = pin_figures(folder / "model_pins.dat", vdd)
+    note(f"model: one row loads a search line with {loads['c_sl_row'] * 1e15:.4g} fF "
+         f"and eval with {loads['c_eval_row'] * 1e15:.4g} fF")
+    ngspice(deck(DECKS / "slice.sp", ".param " + " ".join(
+        f"{name}={value:.6g}" for name, value in loads.items())), "model")
+    rail = slice_rail(folder / "model_slice.dat", vdd)
+    note(f"model: gated rail at {rail:.4g} V while the slice's missed rows rise")
+    ngspice(deck(DECKS / "dc.sp", f".param rail={rail:.6g}"), "model")
+    ngspice(deck(DECKS / "sleep.sp"), "model")
     line = line_figures(folder / "model_dc.dat", vdd)
-    blocks = block_figures(folder / "model_blocks.dat", vdd, line["v_trip"])
+    slice_ = slice_figures(folder / "model_slice.dat", vdd, line["v_trip"])
     sleep = sleep_figures(folder / "model_sleep.dat", vdd)
-    values = parameters(line, blocks, sleep, vdd)
+    values = parameters(line, slice_, sleep, vdd)
     for name, value in values.items():
         note(f"model: {name} = {value:.6g}")
 
@@ -497,7 +429,7 @@ def main(arguments):
     sweep = run_sweep(folder, values)
 
     # Simulate the transistor delay, which no parameter is taken from
-    ngspice(decks["delay"])
+    ngspice(deck(DELAY_DECK), "model")
     table = read_table(folder / "delay.dat", ["v(eval)"])
     transistor_ns, _ = measure_delay(table, vdd, DELAY_MATCHED)
 
@@ -516,6 +448,8 @@ def main(arguments):
     figure("t_sl_ns", values["T_EVAL_NS"] + values["T_SL_NS"])
     figure("rise_ns", expected - values["T_EVAL_NS"] - values["T_SL_NS"] - values["T_SENSE_NS"])
     figure("t_sense_ns", values["T_SENSE_NS"])
+    figure("restore_ns", values["T_RESTORE_NS"])
+    figure("droop_mv", (vdd - rail) * 1e3)
     figure("keeper_share", values["I_KEEPER_UA"] / values["I_BRANCH_UA"])
 
 

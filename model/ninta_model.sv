@@ -17,8 +17,7 @@ module ninta_model #(
     parameter real VDD           = 1.2,
     parameter real Q_SL_FC       = 50.0,
     parameter real Q_ROW_FC      = 13.0,
-    parameter real Q_ML_FC       = 40.0,
-    parameter real Q_SENSE_FC    = 16.0,
+    parameter real Q_ML_FC       = 56.0,
 
     // Sleep current in nA
     parameter real I_CELL_NA     = 0.005,
@@ -58,7 +57,6 @@ module ninta_model #(
     real q_sl_fc = Q_SL_FC;
     real q_row_fc = Q_ROW_FC;
     real q_ml_fc = Q_ML_FC;
-    real q_sense_fc = Q_SENSE_FC;
     real i_cell_na = I_CELL_NA;
     real i_vddv_header_na = I_VDDV_HEADER_NA;
     real i_clamps_na = I_CLAMPS_NA;
@@ -98,7 +96,6 @@ module ninta_model #(
         q_sl_fc = take("Q_SL_FC", q_sl_fc);
         q_row_fc = take("Q_ROW_FC", q_row_fc);
         q_ml_fc = take("Q_ML_FC", q_ml_fc);
-        q_sense_fc = take("Q_SENSE_FC", q_sense_fc);
         i_cell_na = take("I_CELL_NA", i_cell_na);
         i_vddv_header_na = take("I_VDDV_HEADER_NA", i_vddv_header_na);
         i_clamps_na = take("I_CLAMPS_NA", i_clamps_na);
@@ -162,11 +159,11 @@ module ninta_model #(
     endfunction
 
     // Count the charge of each search: every search line that falls is restored, and
-    // every match line that rises is discharged in the next phase 1
+    // every row whose match line rises draws its line, branch and sense charge
     always @(posedge eval)
         if (pg === 1'b1) begin
             energy_pj = 1e-3 * vdd * (BITS * q_sl_fc + ENTRIES * q_row_fc
-                                      + rising_rows(sl_key) * (q_ml_fc + q_sense_fc));
+                                      + rising_rows(sl_key) * q_ml_fc);
             energy_total_pj += energy_pj;
             searches++;
         end

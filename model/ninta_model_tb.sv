@@ -105,6 +105,8 @@ module ninta_model_tb;
         #1;
         if (array.overrides == 0)
             $display("ninta_model_tb: no parameter given, running on the defaults");
+        else
+            $display("ninta_model_tb: %0d parameters given", array.overrides);
 
         // Check that nothing is written while asleep
         #4 addr = 4'd0;

@@ -1,7 +1,6 @@
 # Model bench tests
 
 import math
-from pathlib import Path
 
 import pytest
 
@@ -87,88 +86,149 @@ def test_line_faults(tmp_path):
         model.line_figures(tmp_path / "dc.dat", 1.2)
 
 
-# Block transient
+# Pin loads
 
-def block_signals(line_fall=2.4, sense_fall=4.0, hit_dip=-0.08):
+def pin_signals(stop=5.0):
     vdd = 1.2
-    signals = {
-        "v(q_eval)": [(0, 0), (2.0 * NS, 0), (2.1 * NS, vdd)],
-        # Eval through 0.6 V at 2.1 ns, the gate at 2.16 ns, the line at line_fall + 0.05 ns
-        "v(eval)": [(0, 0), (2.05 * NS, 0), (2.15 * NS, vdd), (12.0 * NS, vdd), (12.1 * NS, 0)],
-        "v(xdrv.n1)": [(0, vdd), (2.11 * NS, vdd), (2.21 * NS, 0), (12.2 * NS, 0), (12.3 * NS, vdd)],
-        "v(sl1)": [(0, vdd), (line_fall * NS, vdd), (line_fall * NS + 0.1 * NS, 0), (12.4 * NS, 0),
-                   (12.6 * NS, vdd)],
-        # 60 uA for 1 ns after eval: 60 fC, on top of 1 uA of idle current
-        "sl_supply": [(0, 1 * UA), (2.2 * NS, 1 * UA), (2.2001 * NS, 61 * UA), (3.2 * NS, 61 * UA),
-                      (3.2001 * NS, 1 * UA)],
-        # Ramp of 0.2 ns to the supply with 120 uA: 20 fF
-        "v(charge)": [(0, 0), (14.0 * NS, 0), (14.2 * NS, vdd)],
-        "charge_current": [(0, 0), (14.0 * NS, 0), (14.0001 * NS, 120 * UA), (14.2 * NS, 120 * UA),
-                           (14.2001 * NS, 0)],
-        "v(sense_eval)": [(0, 0), (1.95 * NS, 0), (2.05 * NS, vdd)],
-        # The missed row's line through the 0.5 V trip at 3.0 ns, its output through 0.6 V after
-        "v(miss_ml)": [(0, 0), (2.5 * NS, 0), (3.0 * NS, 0.5), (3.5 * NS, 1.0), (4.0 * NS, vdd)],
-        "v(miss_match)": [(0, vdd), (sense_fall * NS - 0.1 * NS, vdd), (sense_fall * NS + 0.1 * NS, 0)],
-        "v(hit_ml)": [(0, 0), (2.45 * NS, 0), (2.5 * NS, hit_dip), (2.9 * NS, 0)],
-        "v(hit_match)": [(0, vdd)],
-        # 40 fC more into the missed row's cells, 10 fC more into its sense, 5 fC into each sense
-        "miss_cells": [(0, 0), (2.5 * NS, 0), (2.5001 * NS, 50 * UA), (3.5 * NS, 50 * UA),
-                       (3.5001 * NS, 0)],
-        "miss_sense": [(0, 0), (3.0 * NS, 0), (3.0001 * NS, 15 * UA), (4.0 * NS, 15 * UA),
-                       (4.0001 * NS, 0)],
-        "hit_cells": [(0, 0), (2.5 * NS, 0), (2.5001 * NS, 10 * UA), (3.5 * NS, 10 * UA),
-                      (3.5001 * NS, 0)],
-        "hit_sense": [(0, 0), (3.0 * NS, 0), (3.0001 * NS, 5 * UA), (4.0 * NS, 5 * UA),
-                      (4.0001 * NS, 0)],
+    return {
+        "v(sl1_0)": [(0, vdd), (1.0 * NS, vdd), (1.1 * NS, 0)],
+        # 1.5 fC into the falling line and 7.2 fC into eval, on 0.1 pA of leakage
+        "sl_current": [(0, 1e-13), (1.0 * NS, 1e-13), (1.0001 * NS, 15 * UA), (1.1 * NS, 15 * UA),
+                       (1.1001 * NS, 1e-13)],
+        "v(eval)": [(0, 0), (3.0 * NS, 0), (3.1 * NS, vdd)],
+        "eval_current": [(0, 0), (3.0 * NS, 0), (3.0001 * NS, 72 * UA), (3.1 * NS, 72 * UA),
+                         (3.1001 * NS, 0)],
     }
-    return signals
 
 
-def test_blocks(tmp_path):
-    print("driver, charge ramp, sense and charges on piecewise-linear signals")
-    write_table(tmp_path / "blocks.dat", block_signals(), 16 * NS, 0.001 * NS)
-    found = model.block_figures(tmp_path / "blocks.dat", 1.2, 0.5)
-    assert found["t_eval"] == pytest.approx(0.06 * NS, rel=1e-3)
-    assert found["t_sl"] == pytest.approx((2.45 - 2.16) * NS, rel=1e-3)
-    assert found["q_sl"] == pytest.approx(60 * FF, rel=1e-2)
-    assert found["c_ml"] == pytest.approx(20 * FF, rel=1e-2)
-    assert found["t_sense"] == pytest.approx(1.0 * NS, rel=1e-3)
-    assert found["v_kick"] == pytest.approx(0.08, rel=1e-2)
-    assert found["q_ml"] == pytest.approx(40 * FF, rel=1e-2)
-    assert found["q_sense"] == pytest.approx(10 * FF, rel=1e-2)
-    assert found["q_row"] == pytest.approx(5 * FF, rel=1e-2)
+def test_pins(tmp_path):
+    print("1.5 fC on the search line and 7.2 fC on eval at 1.2 V")
+    write_table(tmp_path / "pins.dat", pin_signals(), 5 * NS, 0.001 * NS)
+    found = model.pin_figures(tmp_path / "pins.dat", 1.2)
+    assert found["c_sl_row"] == pytest.approx(1.25 * FF, rel=1e-2)
+    assert found["c_eval_row"] == pytest.approx(6.0 * FF, rel=1e-2)
 
 
-def test_blocks_order(tmp_path):
-    print("a later line and a later output lengthen their own parts alone")
-    write_table(tmp_path / "blocks.dat", block_signals(line_fall=2.9, sense_fall=4.5),
-                16 * NS, 0.001 * NS)
-    found = model.block_figures(tmp_path / "blocks.dat", 1.2, 0.5)
-    assert found["t_sl"] == pytest.approx((2.95 - 2.16) * NS, rel=1e-3)
-    assert found["t_sense"] == pytest.approx(1.5 * NS, rel=1e-3)
-    assert found["t_eval"] == pytest.approx(0.06 * NS, rel=1e-3)
-
-
-def test_blocks_faults(tmp_path):
-    print("missing table, matched row tripping, output never falling, missing column")
+def test_pins_faults(tmp_path):
+    print("missing table, run cut short after the eval ramp, missing column")
     with pytest.raises(MeasureError, match="no such file"):
-        model.block_figures(tmp_path / "blocks.dat", 1.2, 0.5)
+        model.pin_figures(tmp_path / "pins.dat", 1.2)
+    write_table(tmp_path / "pins.dat", pin_signals(), 3.5 * NS, 0.001 * NS)
+    with pytest.raises(MeasureError, match="too soon"):
+        model.pin_figures(tmp_path / "pins.dat", 1.2)
+    signals = pin_signals()
+    del signals["eval_current"]
+    write_table(tmp_path / "pins.dat", signals, 5 * NS, 0.01 * NS)
+    with pytest.raises(MeasureError, match="no column eval_current"):
+        model.pin_figures(tmp_path / "pins.dat", 1.2)
 
-    signals = block_signals()
-    signals["v(hit_ml)"] = [(0, 0), (3.0 * NS, 0), (3.5 * NS, 0.7)]
-    write_table(tmp_path / "blocks.dat", signals, 16 * NS, 0.01 * NS)
+
+# Evaluation slice
+
+def missed_row(gate, line, dip, trip_at, sensed, restored):
+    vdd = 1.2
+    return {
+        "gate": [(0, vdd), (gate - 0.05 * NS, vdd), (gate + 0.05 * NS, 0), (6.1 * NS, 0),
+                 (6.2 * NS, vdd)],
+        "line": [(0, vdd), (line - 0.05 * NS, vdd), (line + 0.05 * NS, 0), (6.2 * NS, 0),
+                 (6.3 * NS, vdd)],
+        # Through 0.5 V at trip_at and 0.6 V a fifth of the rise later
+        "ml": [(0, 0), (line - 0.05 * NS, 0), (line, -dip), (trip_at, 0.5),
+               (trip_at + 0.2 * (trip_at - line), 0.6), (trip_at + NS, vdd), (7.0 * NS, vdd),
+               (7.5 * NS, 0)],
+        "match": [(0, vdd), (sensed - 0.05 * NS, vdd), (sensed + 0.05 * NS, 0),
+                  (restored - 0.05 * NS, 0), (restored + 0.05 * NS, vdd)],
+    }
+
+
+def slice_signals(a=None, b=None, hit_ml=0.0, hit_match=1.2):
+    vdd = 1.2
+    a = a or missed_row(1.15 * NS, 1.35 * NS, 0.05, 1.75 * NS, 1.95 * NS, 7.35 * NS)
+    b = b or missed_row(1.15 * NS, 1.35 * NS, 0.03, 1.65 * NS, 1.8 * NS, 7.25 * NS)
+
+    def pulse(idle, level):
+        return [(0, idle), (2.0 * NS, idle), (2.0001 * NS, idle + level), (3.0 * NS, idle + level),
+                (3.0001 * NS, idle)]
+    return {
+        # Eval through 0.6 V at 1.05 ns and 6.05 ns
+        "v(eval)": [(0, 0), (1.0 * NS, 0), (1.1 * NS, vdd), (6.0 * NS, vdd), (6.1 * NS, 0)],
+        "v(rail)": [(0, vdd), (1.2 * NS, vdd), (1.2001 * NS, 1.17), (2.6 * NS, 1.17),
+                    (2.6001 * NS, vdd)],
+        "v(xdrv10.n1)": a["gate"], "v(xdrv5.n0)": b["gate"],
+        "v(sl1_10)": a["line"], "v(sl0_5)": b["line"],
+        "v(xrowa.ml)": a["ml"], "v(xrowb.ml)": b["ml"],
+        "v(xrowc.ml)": [(0, 0), (1.4 * NS, 0), (1.5 * NS, hit_ml), (2.0 * NS, 0)],
+        "v(match_a)": a["match"], "v(match_b)": b["match"],
+        "v(match_c)": [(0, vdd), (1.5 * NS, vdd), (1.6 * NS, hit_match), (2.0 * NS, vdd)],
+        # Drivers 50 fC each, the matched row 30 fC, each missed row 60 fC more
+        "slice_supply": pulse(2 * UA, 280 * UA),
+        "drv10_supply": pulse(1 * UA, 50 * UA),
+        "drv5_supply": pulse(1 * UA, 50 * UA),
+        "hit_supply": pulse(0.5 * UA, 30 * UA),
+    }
+
+
+def test_slice_rail(tmp_path):
+    print("rail held at 1.17 V from the first line's fall to the last line at half the supply")
+    write_table(tmp_path / "slice.dat", slice_signals(), 10 * NS, 0.001 * NS)
+    assert model.slice_rail(tmp_path / "slice.dat", 1.2) == pytest.approx(1.17, abs=1e-4)
+
+
+def test_slice(tmp_path):
+    print("row a is slower: 0.10 + 0.20 + 0.40 + 0.20 ns, restore 1.3 ns")
+    write_table(tmp_path / "slice.dat", slice_signals(), 10 * NS, 0.001 * NS)
+    found = model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
+    assert found["t_eval"] == pytest.approx(0.10 * NS, rel=1e-3)
+    assert found["t_sl"] == pytest.approx(0.20 * NS, rel=1e-3)
+    assert found["t_rise"] == pytest.approx(0.40 * NS, rel=1e-3)
+    assert found["t_sense"] == pytest.approx(0.20 * NS, rel=1e-3)
+    assert found["v_kick"] == pytest.approx(0.05, rel=1e-3)
+    assert found["t_restore"] == pytest.approx(1.3 * NS, rel=1e-3)
+    assert found["q_sl"] == pytest.approx(50 * FF, rel=1e-2)
+    assert found["q_row"] == pytest.approx(30 * FF, rel=1e-2)
+    assert found["q_ml"] == pytest.approx(60 * FF, rel=1e-2)
+
+
+def test_slice_order(tmp_path):
+    print("row b made the slower: its figures are taken, and the later restore is kept")
+    b = missed_row(1.25 * NS, 1.5 * NS, 0.03, 2.0 * NS, 2.3 * NS, 7.25 * NS)
+    write_table(tmp_path / "slice.dat", slice_signals(b=b), 10 * NS, 0.001 * NS)
+    found = model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
+    assert found["t_eval"] == pytest.approx(0.20 * NS, rel=1e-3)
+    assert found["t_sl"] == pytest.approx(0.25 * NS, rel=1e-3)
+    assert found["t_rise"] == pytest.approx(0.50 * NS, rel=1e-3)
+    assert found["t_sense"] == pytest.approx(0.30 * NS, rel=1e-3)
+    assert found["v_kick"] == pytest.approx(0.03, rel=1e-3)
+    assert found["t_restore"] == pytest.approx(1.3 * NS, rel=1e-3)
+
+
+def test_slice_faults(tmp_path):
+    print("missing table, matched row tripping or falling, output after eval, run cut short")
+    with pytest.raises(MeasureError, match="no such file"):
+        model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
+
+    write_table(tmp_path / "slice.dat", slice_signals(hit_ml=0.7), 10 * NS, 0.001 * NS)
     with pytest.raises(MeasureError, match="matched row's line"):
-        model.block_figures(tmp_path / "blocks.dat", 1.2, 0.5)
+        model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
 
-    write_table(tmp_path / "blocks.dat", block_signals(sense_fall=17), 16 * NS, 0.01 * NS)
-    with pytest.raises(MeasureError, match="missed row's output"):
-        model.block_figures(tmp_path / "blocks.dat", 1.2, 0.5)
+    write_table(tmp_path / "slice.dat", slice_signals(hit_match=0.3), 10 * NS, 0.001 * NS)
+    with pytest.raises(MeasureError, match="matched row's output"):
+        model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
 
-    signals = block_signals()
-    del signals["hit_sense"]
-    write_table(tmp_path / "blocks.dat", signals, 16 * NS, 0.01 * NS)
-    with pytest.raises(MeasureError, match="no column hit_sense"):
-        model.block_figures(tmp_path / "blocks.dat", 1.2, 0.5)
+    late = missed_row(1.15 * NS, 1.35 * NS, 0.05, 1.75 * NS, 6.5 * NS, 8.0 * NS)
+    write_table(tmp_path / "slice.dat", slice_signals(a=late), 10 * NS, 0.001 * NS)
+    with pytest.raises(MeasureError, match="after eval closes"):
+        model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
+
+    write_table(tmp_path / "slice.dat", slice_signals(), 8.5 * NS, 0.001 * NS)
+    with pytest.raises(MeasureError, match="too soon"):
+        model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
+
+    signals = slice_signals()
+    del signals["hit_supply"]
+    write_table(tmp_path / "slice.dat", signals, 10 * NS, 0.01 * NS)
+    with pytest.raises(MeasureError, match="no column hit_supply"):
+        model.slice_figures(tmp_path / "slice.dat", 1.2, 0.5)
 
 
 # Sleep currents
@@ -206,48 +266,26 @@ def test_sleep_faults(tmp_path):
         model.sleep_figures(tmp_path / "sleep.dat", 1.32)
 
 
-# Wire capacitance of the row
+# Extracted row
 
-def full_row():
-    lines = [".subckt ninta_row ml eval match vss", "Cw0 ml vss 6f", "Cw1 eval vss 3f",
-             "Cw2 match ml 1f", "Cw3 ml sl1_0 0.5f", "Cw4 sl0_0 ml 0.5f"]
-    count = 5
-    for side in (0, 1):
-        for bit in range(16):
-            lines.append(f"Cw{count} sl{side}_{bit} vss 1f")
-            count += 1
-    lines.append(".ends ninta_row")
-    lines.append(".subckt ninta_cell ml vss\nCx ml vss 100f\n.ends ninta_cell")
-    return "\n".join(lines) + "\n"
-
-
-def test_row_wiring():
-    print("match-line total and its coupling to the search lines")
-    wires = model.row_wiring(full_row())
-    assert wires["c_ml_wire"] == pytest.approx(8 * FF)
-    assert wires["c_ml_sl"] == pytest.approx(1 * FF)
-    assert wires["c_eval_wire"] == pytest.approx(3 * FF)
-    assert wires["c_match_wire"] == pytest.approx(1 * FF)
-    assert wires["c_sl_wire"] == pytest.approx((32 + 1) / 32 * FF)
-
-
-def test_row_wiring_faults():
-    print("search lines without wire, a schematic row, a bad value")
-    with pytest.raises(MeasureError, match="no wire on sl0_2, sl0_3, sl0_4, sl0_5 and more"):
-        model.row_wiring((CASES / "model_row.spice").read_text())
+def test_extracted():
+    print("a row with wire capacitors passes, a schematic row and a bad value fail")
+    row = ".subckt ninta_row ml eval vss\nCw0 ml vss 6f\nXm ml eval vss vss sg13_lv_nmos\n.ends\n"
+    assert model.check_extracted(row + ".subckt ninta_cell a b\nCx a b 1f\n.ends\n") == 1
     with pytest.raises(MeasureError, match="not extracted"):
-        model.row_wiring(".subckt ninta_row ml vss\nXm ml vss vss vss sg13_lv_nmos\n.ends\n")
+        model.check_extracted(".subckt ninta_row ml vss\nXm ml vss vss vss sg13_lv_nmos\n.ends\n"
+                              ".subckt ninta_cell a b\nCx a b 1f\n.ends\n")
     with pytest.raises(MeasureError, match="cannot be read"):
-        model.row_wiring(full_row().replace("Cw0 ml vss 6f", "Cw0 ml vss six"))
+        model.check_extracted(row.replace("6f", "six"))
 
 
 # Parameters and delay arithmetic
 
 def block_set(**changes):
     line = {"v_trip": 0.5, "i_branch": 20 * UA, "i_keeper": 2 * UA}
-    blocks = {"t_eval": 0.1 * NS, "t_sl": 0.2 * NS, "c_ml": 18 * FF, "v_kick": 0.04,
-              "t_sense": 0.3 * NS, "q_sl": 50 * FF, "q_row": 10 * FF, "q_ml": 40 * FF,
-              "q_sense": 15 * FF}
+    blocks = {"t_eval": 0.1 * NS, "t_sl": 0.2 * NS, "t_rise": 0.54 * NS, "v_kick": 0.04,
+              "t_sense": 0.3 * NS, "t_restore": 1.2 * NS, "q_sl": 50 * FF, "q_row": 10 * FF,
+              "q_ml": 55 * FF}
     sleep = {"i_cell": 1e-9, "i_vddv_header": 2e-9, "i_clamps": 3e-9, "i_vddl_header": 2e-9,
              "i_power": 12e-9}
     for name, value in changes.items():
@@ -258,9 +296,11 @@ def block_set(**changes):
 
 
 def test_parameters_and_delay():
-    print("one mismatched bit: 18 fF over 0.54 V at 18 uA is 0.54 ns")
+    print("one mismatched bit: 18 uA takes 0.54 ns over 0.54 V, so 18 fF")
     values = model.parameters(*block_set(), 1.2)
     assert values["C_ML_FF"] == pytest.approx(18)
+    assert values["T_RESTORE_NS"] == pytest.approx(1.2)
+    assert values["Q_ML_FC"] == pytest.approx(55)
     assert values["I_BRANCH_UA"] == pytest.approx(20)
     assert values["Q_SL_FC"] == pytest.approx(50)
     assert values["I_CELL_NA"] == pytest.approx(1)
@@ -317,7 +357,7 @@ def test_sweep_log_faults():
 
 def sweep_values(**changes):
     values = model.parameters(*block_set(), 1.2)
-    values.update(Q_ML_FC=0.0, Q_SENSE_FC=0.0)
+    values.update(Q_ML_FC=0.0)
     values.update(changes)
     return values
 
@@ -330,6 +370,15 @@ def test_sweep_runs(tmp_path, monkeypatch):
     assert found["energy_pj"] == pytest.approx(1e-3 * 1.2 * 16 * (50 + 10), rel=1e-6)
     assert found["sleep_na"] == pytest.approx(256 * 1 + 24 * 2 + 3 + 10 * 2 + 12, rel=1e-6)
     assert "+I_BRANCH_UA=20" in (tmp_path / "model_params.txt").read_text()
+    assert f"{len(sweep_values())} parameters given" in (tmp_path / "ninta_model_tb.log").read_text()
+
+
+def test_sweep_counts_parameters(tmp_path):
+    print("a parameter that the model does not know is not taken, and the sweep fails")
+    values = sweep_values()
+    values["Q_SENSE_FC"] = 16.0
+    with pytest.raises(MeasureError, match="took 18 parameters of the 19 given"):
+        model.run_sweep(tmp_path, values)
 
 
 def test_sweep_catches_wrong_answers(tmp_path):
@@ -340,41 +389,3 @@ def test_sweep_catches_wrong_answers(tmp_path):
     print("a search slower than the evaluate window gives misses read as hits")
     found = model.run_sweep(tmp_path, sweep_values(T_SENSE_NS=12.0))
     assert found["errors"] > 0
-
-
-# Deck writing
-
-def test_inline(tmp_path, monkeypatch):
-    print("project blocks from the netlist are dropped, others inlined, kit files kept")
-    monkeypatch.setattr(model, "ROOT", tmp_path)
-    (tmp_path / "kit").mkdir()
-    root = tmp_path / "project"
-    (root / "spice").mkdir(parents=True)
-    (root / "bench").mkdir()
-    monkeypatch.setattr(model, "ROOT", root)
-    (root / "spice" / "block.spice").write_text("* block\n.subckt block a\n.ends block\n")
-    (root / "spice" / "top.spice").write_text(
-        "* top\n.include block.spice\n.subckt top a\nXb a block\n.ends top\n")
-    (tmp_path / "kit" / "cells.spice").write_text("* kit\n")
-    (root / "bench" / "deck.sp").write_text(
-        f"Title of the deck\n.include ../spice/top.spice\n.include {tmp_path}/kit/cells.spice\n"
-        "V1 a 0 1\n.end\n")
-    deck = model.write_deck(root / "bench" / "deck.sp", tmp_path, Path("/h.spice"),
-                            Path("/n.spice"), {"block"})
-    text = deck.read_text().splitlines()
-    assert text[:3] == ["Title of the deck", ".include /h.spice", ".include /n.spice"]
-    assert ".subckt top a" in text
-    assert ".subckt block a" not in text
-    assert f".include {tmp_path}/kit/cells.spice" in text
-
-    print("a missing include fails")
-    (root / "bench" / "deck.sp").write_text("Title\n.include ../spice/gone.spice\n.end\n")
-    with pytest.raises(MeasureError, match="does not exist"):
-        model.write_deck(root / "bench" / "deck.sp", tmp_path, Path("/h"), Path("/n"), set())
-
-
-def test_printed():
-    log = "trip = 5.1e-01\nrail_at_trip        =  1.2915e+00\nnoise line\n"
-    assert model.printed(log, ["trip", "rail_at_trip"]) == {"trip": 0.51, "rail_at_trip": 1.2915}
-    with pytest.raises(MeasureError, match="printed no gain"):
-        model.printed(log, ["trip", "gain"])
