@@ -23,19 +23,27 @@ PERIOD = 20.0
 FIRST_EDGE = 10.0
 TRANSITION = 0.1
 
-# Wake-up schedule: the wake edge and how long before it enable rises
-WAKES = ((3, 5.0), (11, 0.1))
+# Wake-up schedule: the edge that each wake aims at and how long before it enable rises.
+# The first wake starts from discharged rails, and its lead is set at run time from the
+# corner's pg delay, so that pg lands just after its edge and that edge misses it.
+WAKES = ((0, None), (6, 5.0), (12, 0.1))
 
-# Enable falls just after the fourth edge from each wake edge. With pg captured at the
-# wake edge or at the one after it, the host has just taken an accepted answer there.
+# Enable falls just after the fourth edge from each wake edge but the last. With pg
+# captured at the wake edge or at the one after it, the host has just taken an accepted
+# answer there, and the run ends with the last wake's answer taken.
 SLEEP_AFTER = 4
 SLEEP_DELAY = 0.5
-CLOCK_STOP_AFTER = 9
-CLOCK_STOP_PERIODS = 2
-WAKEUP_EDGES = 18
 
-# Entries searched in each wake, one an edge from edge 2; entry 11 copies entry 5
+# One edge in each sleep shows the answer pins clamped, then the clock stops low
+CLOCK_STOP_PERIODS = 1
+WAKEUP_EDGES = 17
+
+# Entries searched at a wake's edge and the two after it, stored keys in the first two
+# wakes and keys one bit away in the third. Only these answers can be taken before enable
+# falls, so the edges after them stay idle. Entry 11 copies entry 5, and the first wake's
+# only accepted search, at edge 2, asks for it.
 WAKE_ENTRIES = (9, 14, 12, 11, 7, 3, 13, 10)
+WAKE_SEARCHES = ((9, 11), (3, 13, 10), (7, 3, 11))
 COPIED_ENTRY = 11
 COPY_SOURCE = 5
 
@@ -76,16 +84,15 @@ class Schedule:
     enable: list
     awake: int = 0
 
-    # Keep the clock low for whole periods after one edge
+    # Keep the clock low for whole periods after the edges given
     @classmethod
-    def clock(cls, count, stop_after=None, stop_periods=0, awake=0):
+    def clock(cls, count, stops=None, awake=0):
         edges = []
         time = FIRST_EDGE
         for edge in range(count):
             edges.append(time)
             time += PERIOD
-            if edge == stop_after:
-                time += stop_periods * PERIOD
+            time += (stops or {}).get(edge, 0) * PERIOD
         return cls(edges, [], awake)
 
     def rise(self, time):
@@ -134,11 +141,25 @@ def awake_schedule(count):
     return Schedule.clock(count, awake=1)
 
 
-def wakeup_schedule():
-    schedule = Schedule.clock(WAKEUP_EDGES, CLOCK_STOP_AFTER, CLOCK_STOP_PERIODS)
+# Lead the first wake's edge by first_ahead ns
+def wakeup_schedule(first_ahead):
+    stops = {edge + SLEEP_AFTER + 1: CLOCK_STOP_PERIODS for edge, _ in WAKES[:-1]}
+    schedule = Schedule.clock(WAKEUP_EDGES, stops)
     for edge, ahead in WAKES:
+        ahead = first_ahead if ahead is None else ahead
+        if not 0 < ahead < schedule.edges[edge]:
+            raise MeasureError(f"enable cannot rise {ahead:g} ns before the edge at "
+                               f"{schedule.edges[edge]:g} ns")
         schedule.rise(schedule.edges[edge] - ahead)
-        schedule.fall(schedule.edges[edge + SLEEP_AFTER] + SLEEP_DELAY)
+        if edge != WAKES[-1][0]:
+            schedule.fall(schedule.edges[edge + SLEEP_AFTER] + SLEEP_DELAY)
+    return schedule
+
+
+# Raise enable once and keep it high, to time pg from discharged rails
+def probe_schedule(at):
+    schedule = Schedule.clock(1)
+    schedule.rise(at)
     return schedule
 
 
@@ -208,30 +229,32 @@ def search_pattern(words, absent):
     return pattern
 
 
-def wakeup_pattern(words, schedule):
+def wakeup_pattern(words):
     pattern = Pattern("wake-up bench")
-    pattern.reset()
-    (first, first_ahead), (second, second_ahead) = WAKES
+    pattern.comment("reset while asleep")
+    pattern.add(reset_n=0)
 
-    # Search stored keys at every edge through the first wake
-    pattern.comment(f"first wake, enable rises {first_ahead:g} ns before edge {first} "
-                    f"and falls after edge {first + SLEEP_AFTER}")
-    for entry in WAKE_ENTRIES:
-        key = words[entry]
-        pattern.add(search=1, key=key, remark=f"entry {entry}, {expect(words, key)}")
+    # Search up to two edges after each wake edge, then idle through the sleep edge
+    flipped = flips(words)
+    for number, ((edge, ahead), entries) in enumerate(zip(WAKES, WAKE_SEARCHES)):
+        when = "at a lead set from pg" if ahead is None else f"{ahead:g} ns"
+        falls = "" if number == len(WAKES) - 1 else f" and falls after edge {edge + SLEEP_AFTER}"
+        pattern.comment(f"wake {number + 1}, enable rises {when} before edge {edge}{falls}")
+        if pattern.edge + len(entries) != edge + 3:
+            raise MeasureError(f"wake {number + 1}'s searches do not end two edges after "
+                               f"edge {edge}")
+        for entry in entries:
+            if number < 2:
+                key, remark = words[entry], f"entry {entry}"
+            else:
+                key, remark = flipped[entry], f"entry {entry} bit {entry}"
+            pattern.add(search=1, key=key, remark=f"{remark}, {expect(words, key)}")
+        while pattern.edge < min(edge + SLEEP_AFTER + 2, WAKEUP_EDGES):
+            pattern.add()
 
-    # Search one bit away from stored keys through the second wake
-    pattern.comment(f"clock stopped low for {CLOCK_STOP_PERIODS} periods after edge "
-                    f"{CLOCK_STOP_AFTER}")
-    pattern.comment(f"second wake, enable rises {second_ahead:g} ns before edge {second} "
-                    f"and falls after edge {second + SLEEP_AFTER}")
-    for entry in WAKE_ENTRIES:
-        key = flips(words)[entry]
-        pattern.add(search=1, key=key, remark=f"entry {entry} bit {entry}, {expect(words, key)}")
-
-    if pattern.edge != len(schedule.edges):
+    if pattern.edge != WAKEUP_EDGES:
         raise MeasureError(f"the wake-up pattern has {pattern.edge} edges, "
-                           f"its clock {len(schedule.edges)}")
+                           f"its clock {WAKEUP_EDGES}")
     return pattern
 
 
@@ -303,9 +326,7 @@ def main(arguments):
     contents = ic_words(random.Random(WAKEUP_SEED))
     write(folder, "contents.txt", contents_text(contents, "contents set by .ic"))
     write(folder, "contents.ic", ic_text(contents, "contents of contents.txt"))
-    schedule = wakeup_schedule()
-    write(folder, "wakeup.txt", wakeup_pattern(contents, schedule).text())
-    write(folder, "wakeup_host.sp", host_text("wake-up bench", schedule))
+    write(folder, "wakeup.txt", wakeup_pattern(contents).text())
 
     energy, first = energy_pattern(random.Random(ENERGY_SEED))
     write(folder, "energy.txt", energy.text())

@@ -12,8 +12,8 @@ from measure import patterns as generator
 from measure.reference import lookup, read_contents, read_pattern
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["search.txt", "search_host.sp", "search.ic", "wakeup.txt", "wakeup_host.sp",
-         "energy.txt", "energy_host.sp", "contents.txt", "contents.ic", "delay.ic"]
+FILES = ["search.txt", "search_host.sp", "search.ic", "wakeup.txt", "energy.txt",
+         "energy_host.sp", "contents.txt", "contents.ic", "delay.ic"]
 
 
 def generate(folder):
@@ -82,52 +82,69 @@ def test_wakeup_pattern(folder):
     contents = read_contents(folder / "contents.txt")
     searches = [step.edge for step in steps if step.search]
 
-    # Reset, then a search at every edge
-    assert [step.reset_n for step in steps[:3]] == [0, 0, 1]
-    assert searches == list(range(2, 18))
-    assert len(steps) == 18
+    # Reset at edge 0, then searches at each wake's edge and the two after it
+    assert [step.reset_n for step in steps[:2]] == [0, 1]
+    assert all(step.reset_n for step in steps[1:])
+    assert searches == [1, 2, 6, 7, 8, 12, 13, 14]
+    assert len(steps) == 17
     assert not any(step.write for step in steps)
 
-    # Stored keys through the first wake, each from its own entry, and one bit away after it
-    first = [steps[edge].key for edge in range(2, 10)]
-    second = [steps[edge].key for edge in range(10, 18)]
-    assert len(set(first)) == 8
-    assert [lookup(contents, key)[0] for key in first] == [1] * 8
-    assert [lookup(contents, key) for key in second] == [(0, None)] * 8
-    assert all(bin(old ^ new).count("1") == 1 for old, new in zip(first, second))
+    # Stored keys through the first two wakes, keys one bit away through the third
+    first = [steps[edge].key for edge in (1, 2, 6, 7, 8)]
+    third = [steps[edge].key for edge in (12, 13, 14)]
+    assert len(set(first)) == 5
+    assert [lookup(contents, key)[0] for key in first] == [1] * 5
+    assert [lookup(contents, key) for key in third] == [(0, None)] * 3
+    assert all(any(bin(key ^ word).count("1") == 1 for word in contents) for key in third)
 
-    # The copied entry answers with the lower index
+    # The first wake's only accepted search asks for the copied entry, which answers with
+    # the lower index
+    assert steps[2].key == contents[11]
     assert lookup(contents, contents[11]) == (1, 5)
-    assert contents[11] in first
 
 
 def test_wakeup_schedule():
-    schedule = generator.wakeup_schedule()
+    schedule = generator.wakeup_schedule(5.75)
     edges = schedule.edges
     print("edges:", edges)
     print("enable:", schedule.enable)
 
-    # Clock stopped low for two periods after edge 9
-    assert edges[:10] == [10.0 + 20.0 * edge for edge in range(10)]
-    assert edges[10:] == [250.0 + 20.0 * edge for edge in range(8)]
+    # Clock stopped low for a period after edges 5 and 11, the edges asleep
+    assert edges == [10.0 + 20.0 * edge for edge in range(6)] \
+        + [150.0 + 20.0 * edge for edge in range(6)] + [290.0 + 20.0 * edge for edge in range(5)]
 
-    # Enable 5 ns before edge 3 and 0.1 ns before edge 11, falling 0.5 ns after edges 7 and 15
+    # Enable 5.75 ns before edge 0, 5 ns before edge 6 and 0.1 ns before edge 12, falling
+    # 0.5 ns after edges 4 and 10 and staying high through the last edge
     rises = [time for time, level in schedule.enable if level]
     falls = [time for time, level in schedule.enable if not level]
-    assert rises == pytest.approx([65.0, 269.9])
-    assert falls == pytest.approx([150.5, 350.5])
+    assert rises == pytest.approx([4.25, 145.0, 289.9])
+    assert falls == pytest.approx([90.5, 230.5])
 
     # With pg captured at the wake edge or the one after it (F), the host takes the
-    # answer of the search at F + 1 at F + 3, no later than the edge before enable falls.
-    for (wake, _), fall in zip(generator.WAKES, falls):
+    # answer of the search at F + 1 at F + 3, no later than the edge before enable falls,
+    # or the last edge.
+    for (wake, _), fall in zip(generator.WAKES, falls + [edges[-1] + 0.5]):
         last = wake + generator.SLEEP_AFTER
         assert edges[last] < fall < edges[last] + 1
         assert all(capture + 3 <= last for capture in (wake, wake + 1))
 
-    # Enable stays low at least two periods between the wakes, and the clock runs while it is high
-    assert rises[1] - falls[0] >= 2 * generator.PERIOD
-    assert edges[9] < falls[0] + 2 * generator.PERIOD
-    assert max(edge for edge in edges if edge < rises[1]) == edges[10]
+    # One edge falls in each sleep, enable stays low at least two periods between wakes,
+    # and the clock runs while it is high
+    for fall, rise in zip(falls, rises[1:]):
+        assert rise - fall >= 2 * generator.PERIOD
+        assert len([edge for edge in edges if fall < edge < rise]) == 1
+
+    print("a lead past the first edge cannot be met")
+    with pytest.raises(generator.MeasureError, match="cannot rise 10.5 ns before"):
+        generator.wakeup_schedule(10.5)
+    with pytest.raises(generator.MeasureError, match="cannot rise -1 ns before"):
+        generator.wakeup_schedule(-1.0)
+
+
+def test_probe_schedule():
+    schedule = generator.probe_schedule(2.0)
+    assert schedule.edges == [10.0]
+    assert schedule.enable_points() == [(0.0, 0), (1.95, 0), (2.05, 1), (30.0, 1)]
 
 
 # Read the sources of a host file back as corner points in ns and levels
@@ -160,15 +177,17 @@ def centres(points, level):
     return found
 
 
-def test_host_sources(folder):
-    schedule = generator.wakeup_schedule()
-    sources = read_sources(folder / "wakeup_host.sp")
+def test_host_sources(folder, tmp_path):
+    schedule = generator.wakeup_schedule(5.75)
+    path = tmp_path / "wakeup_host.sp"
+    path.write_text(generator.host_text("wake-up bench", schedule))
+    sources = read_sources(path)
     assert sorted(sources) == ["Vclk", "Venable"]
     assert sources["Vclk"][0] == "q_clk" and sources["Venable"][0] == "q_enable"
     assert centres(sources["Vclk"][1], 1) == pytest.approx(schedule.edges)
     assert centres(sources["Vclk"][1], 0) == pytest.approx([edge + 10 for edge in schedule.edges])
-    assert centres(sources["Venable"][1], 1) == pytest.approx([65.0, 269.9])
-    assert centres(sources["Venable"][1], 0) == pytest.approx([150.5, 350.5])
+    assert centres(sources["Venable"][1], 1) == pytest.approx([4.25, 145.0, 289.9])
+    assert centres(sources["Venable"][1], 0) == pytest.approx([90.5, 230.5])
 
     # Search and energy: enable high from the start, a clock edge for every pattern line
     for name in ("search", "energy"):
@@ -182,20 +201,23 @@ def test_host_sources(folder):
 
 # Each deck must run through every pattern line, and the search and energy patterns
 # must end with two idle lines, so that the host takes the answer of the last request.
+# The wake-up deck's host sources come from its run, with the stop time that it is run to.
 @pytest.mark.parametrize("name", ["search", "wakeup", "energy"])
 def test_deck_length(folder, name):
     deck = (ROOT / "bench" / f"{name}.sp").read_text()
     stop = re.search(r"^\.tran\s+\S+\s+(\d+(?:\.\d+)?)n", deck, re.MULTILINE)
     assert stop, f"no .tran in bench/{name}.sp"
     steps = read_pattern(folder / f"{name}.txt")
-    edges = centres(read_sources(folder / f"{name}_host.sp")["Vclk"][1], 1)
+    if name == "wakeup":
+        edges = generator.wakeup_schedule(5.75).edges
+    else:
+        edges = centres(read_sources(folder / f"{name}_host.sp")["Vclk"][1], 1)
+        assert not any(step.search or step.write for step in steps[-2:])
+        assert f"../build/patterns/{name}_host.sp" in deck
+        assert f"+pattern:$ROOT/build/patterns/{name}.txt" in deck
     print(f"{name}: last edge at {edges[-1]} ns, run ends at {stop[1]} ns")
     assert len(edges) == len(steps)
     assert edges[-1] < float(stop[1])
-    if name != "wakeup":
-        assert not any(step.search or step.write for step in steps[-2:])
-    assert f"../build/patterns/{name}_host.sp" in deck
-    assert f"+pattern:$ROOT/build/patterns/{name}.txt" in deck
 
 
 def test_enable_must_alternate():

@@ -2,11 +2,18 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
+from measure import MeasureError
 from measure import patterns as generator
 from measure.reference import read_contents, read_pattern
+from measure.wakeup import check as wake_check
+from measure.wakeup import nodeset_text
+from measure.wakeup import operating_point as from_log
+from measure.wakeup import pg_delay as wake_delay
+from measure.wakeup import prepare as wake_prepare
 from posts import NS, ROOT, failed, figures, post, rewrite, write_points
 
 HEADER = "# edge time_ns ready hit index clash"
@@ -280,111 +287,158 @@ def test_search_bad_inputs(tmp_path, patterns):
 
 # Wake-up
 
-def wakeup(folder, patterns):
-    return post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
-                           str(patterns / "contents.txt"), "--period", "20e-9"], folder)
+WAKE_LEAD = 5.75
 
 
-NORMAL = ((4, 7), (12, 15))
+def wakeup(folder, patterns, vdd=1.2):
+    return wake_check(folder, patterns / "wakeup.txt", patterns / "contents.txt", vdd, 20e-9)
 
 
-def wake_log(patterns, wakes=NORMAL):
+# pg captured at edge F, enable falling just after edge drop, for each wake
+NORMAL = ((1, 4), (6, 10), (13, None))
+
+# pg of each wake in ns: 0.25 ns after edge 0, 3 ns after enable, 3.1 ns after enable
+NORMAL_PG = (10.25, 148.0, 293.0)
+
+
+def wake_log(patterns, wakes=NORMAL, schedule=None):
     steps = read_pattern(patterns / "wakeup.txt")
-    schedule = generator.wakeup_schedule()
+    schedule = schedule or generator.wakeup_schedule(WAKE_LEAD)
     return ideal_log(steps, read_contents(patterns / "contents.txt"), wakes, schedule.edges)
 
 
-def wake_table(folder, vdd=1.2, schedule=None):
-    schedule = schedule or generator.wakeup_schedule()
-    end = 420 * NS
+def wake_table(folder, vdd=1.2, schedule=None, pg=NORMAL_PG):
+    schedule = schedule or generator.wakeup_schedule(WAKE_LEAD)
+    end = 371 * NS
+    enable = scaled(schedule.enable_points(), vdd, end)
+    falls = [time for time, level in schedule.enable if not level] + [400.0]
+    power_good = [(0, 0)]
+    for rise, fall in zip(pg, falls):
+        if rise is not None:
+            power_good += [((rise - 0.05) * NS, 0), ((rise + 0.05) * NS, vdd),
+                           ((fall - 0.05) * NS, vdd), ((fall + 0.05) * NS, 0)]
     write_points(folder / "wakeup.dat", {
-        "v(clk)": scaled(schedule.clock_points(), vdd, end),
-        "v(enable)": scaled(schedule.enable_points(), vdd, end)})
+        "v(clk)": scaled(schedule.clock_points(), vdd, end), "v(enable)": enable,
+        "v(pg)": power_good + [(end, 0)]})
 
 
-# Enable rises 5 ns before edge 3 (65 ns) and 0.1 ns before edge 11 (269.9 ns). With pg
-# captured at F, the first search is accepted at F + 1 and answered at F + 2.
-@pytest.mark.parametrize("wakes, cycles", [
-    (NORMAL, (130 - 65) / 20),
-    (((3, 7), (12, 15)), (330 - 269.9) / 20),
-    (((4, 7), (11, 15)), (130 - 65) / 20),
-    (((3, 7), (11, 15)), (110 - 65) / 20),
-])
-def test_wakeup(tmp_path, patterns, wakes, cycles):
-    save_log(tmp_path, wake_log(patterns, wakes))
+def test_wakeup(tmp_path, patterns):
+    print("enable 5.75 ns before edge 0, 5 ns before edge 6 and 0.1 ns before edge 12")
+    save_log(tmp_path, wake_log(patterns))
     wake_table(tmp_path)
-    done = wakeup(tmp_path, patterns)
-    assert figures(done)["cycles"] == pytest.approx(cycles, abs=1e-4)
-    assert "answer lost because enable fell before edge 8, not checked" in done.stderr
+    wakes = wakeup(tmp_path, patterns)
+    assert [wake["cycles"] for wake in wakes] == pytest.approx(
+        [(70 - 4.25) / 20, (190 - 145) / 20, (350 - 289.9) / 20], abs=1e-4)
+    assert wakes[0]["late"] == pytest.approx(0.25 * NS, abs=1e-12)
+
+
+def test_wakeup_slowest_in_either_order(tmp_path, patterns):
+    print("the first wake led by 2 ns and pg late in the second: the second is the slowest")
+    schedule = generator.wakeup_schedule(2.0)
+    save_log(tmp_path, wake_log(patterns, ((1, 4), (7, 10), (13, None)), schedule))
+    wake_table(tmp_path, schedule=schedule, pg=(10.25, 151.0, 293.0))
+    wakes = wakeup(tmp_path, patterns)
+    assert [wake["cycles"] for wake in wakes] == pytest.approx(
+        [(70 - 8) / 20, (210 - 145) / 20, (350 - 289.9) / 20], abs=1e-4)
 
 
 def test_wakeup_supply_scales_levels(tmp_path, patterns):
     save_log(tmp_path, wake_log(patterns))
     wake_table(tmp_path, vdd=1.08)
-    done = post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
-                           str(patterns / "contents.txt"), "--period", "20e-9"], tmp_path,
-                vdd="1.08")
-    assert figures(done)["cycles"] == pytest.approx(3.25, abs=1e-4)
+    wakes = wakeup(tmp_path, patterns, vdd=1.08)
+    assert wakes[0]["cycles"] == pytest.approx(3.2875, abs=1e-4)
 
     # Read at 2.5 V, a 1.2 V enable never rises
     wake_table(tmp_path)
-    failed(post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
-                           str(patterns / "contents.txt"), "--period", "20e-9"], tmp_path,
-                vdd="2.5"), "never rises")
+    with pytest.raises(MeasureError, match="never rises"):
+        wakeup(tmp_path, patterns, vdd=2.5)
+
+
+def test_wakeup_pg_landing(tmp_path, patterns):
+    save_log(tmp_path, wake_log(patterns))
+
+    print("pg 0.9 ns after edge 0, too late to be the slowest case")
+    wake_table(tmp_path, pg=(10.9, 148.0, 293.0))
+    with pytest.raises(MeasureError, match="0.900 ns after edge 0, 19.100 ns before edge 1, "
+                                           "not within 0.6 ns after an edge"):
+        wakeup(tmp_path, patterns)
+
+    print("pg just before edge 0, so that edge takes it")
+    wake_table(tmp_path, pg=(9.9, 148.0, 293.0))
+    with pytest.raises(MeasureError, match="0.100 ns before edge 0, not within"):
+        wakeup(tmp_path, patterns)
+
+    print("pg never rises in the third wake")
+    wake_table(tmp_path, pg=(10.25, 148.0, None))
+    with pytest.raises(MeasureError, match="wake at 289.900 ns: pg never rises"):
+        wakeup(tmp_path, patterns)
 
 
 def test_wakeup_wrong_answers(tmp_path, patterns):
     wake_table(tmp_path)
 
-    # Answer the search for the copied entry with its own index, at edge 7
+    # Answer the search for the copied entry with its own index, taken at edge 4
     lines = wake_log(patterns)
-    change(lines, 7, "1 1 5 0", "1 1 11 0")
+    change(lines, 4, "1 1 5 0", "1 1 11 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "expected hit 5, observed hit 11 at edge 7 (wrong index)")
+    with pytest.raises(MeasureError, match=r"expected hit 5, observed hit 11 at edge 4 \(wrong index\)"):
+        wakeup(tmp_path, patterns)
 
     # Miss the first search after the first wake
     lines = wake_log(patterns)
-    change(lines, 7, "1 1 5 0", "1 0 0 0")
+    change(lines, 4, "1 1 5 0", "1 0 0 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "expected hit 5, observed miss at edge 7 (wrong hit)")
+    with pytest.raises(MeasureError, match=r"expected hit 5, observed miss at edge 4 \(wrong hit\)"):
+        wakeup(tmp_path, patterns)
 
-    # Hit on the key one bit away after the second wake
+    # Hit on the key one bit away after the third wake
     lines = wake_log(patterns)
-    change(lines, 15, "1 0 0 0", "1 1 5 0")
+    change(lines, 16, "1 0 0 0", "1 1 5 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "expected miss, observed hit 5 at edge 15 (wrong hit)")
+    with pytest.raises(MeasureError, match=r"expected miss, observed hit 5 at edge 16 \(wrong hit\)"):
+        wakeup(tmp_path, patterns)
 
 
 def test_wakeup_answer_not_taken(tmp_path, patterns):
     wake_table(tmp_path)
 
-    # pg captured one edge late in either wake leaves no answer taken while enable is high
-    for wakes, at in ((((5, 7), (12, 15)), "65.000"), (((4, 7), (13, 15)), "269.900")):
+    # pg captured one edge late leaves no search accepted while enable is high
+    for wakes, at in ((((2, 4), (6, 10), (13, None)), "4.250"),
+                      (((1, 4), (8, 10), (13, None)), "145.000"),
+                      (((1, 4), (6, 10), (14, None)), "289.900")):
         save_log(tmp_path, wake_log(patterns, wakes))
-        failed(wakeup(tmp_path, patterns), f"wake at {at} ns: the answer to its first "
-                                           f"accepted search")
+        with pytest.raises(MeasureError, match=f"wake at {at} ns: no search accepted"):
+            wakeup(tmp_path, patterns)
 
-    # Never ready in the second wake
-    save_log(tmp_path, wake_log(patterns, ((4, 7),)))
-    failed(wakeup(tmp_path, patterns), "wake at 269.900 ns: no search accepted")
+    # Enable falling after edge 3 loses the first wake's only answer
+    schedule = generator.wakeup_schedule(WAKE_LEAD)
+    schedule.enable[1] = (schedule.edges[3] + 0.5, 0)
+    wake_table(tmp_path, schedule=schedule)
+    save_log(tmp_path, wake_log(patterns, ((1, 3), (6, 10), (13, None))))
+    with pytest.raises(MeasureError, match="wake at 4.250 ns: the answer to its first accepted "
+                                           "search"):
+        wakeup(tmp_path, patterns)
 
 
 def test_wakeup_outputs_in_sleep(tmp_path, patterns):
     wake_table(tmp_path)
     lines = wake_log(patterns)
-    change(lines, 9, "0 0 0 0", "1 0 0 0")
+    change(lines, 5, "0 0 0 0", "1 0 0 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 9: ready 1 hit 0 index 0 clash 0 with enable low")
+    with pytest.raises(MeasureError, match="edge 5: ready 1 hit 0 index 0 clash 0 with enable low"):
+        wakeup(tmp_path, patterns)
 
     lines = wake_log(patterns)
-    change(lines, 16, "0 0 0 0", "0 1 3 0")
+    change(lines, 11, "0 0 0 0", "0 1 3 0")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 16: ready 0 hit 1 index 3")
+    with pytest.raises(MeasureError, match="edge 11: ready 0 hit 1 index 3"):
+        wakeup(tmp_path, patterns)
 
     lines = wake_log(patterns)
-    change(lines, 13, "1 0 0 0", "1 0 0 1")
+    change(lines, 9, "1 1 13 0", "1 1 13 1")
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 13: clash set")
+    with pytest.raises(MeasureError, match="edge 9: clash set"):
+        wakeup(tmp_path, patterns)
 
 
 def test_wakeup_edges_match_the_clock(tmp_path, patterns):
@@ -394,40 +448,103 @@ def test_wakeup_edges_match_the_clock(tmp_path, patterns):
     fields[1] = "111.0000"
     lines[5 + 1] = " ".join(fields)
     save_log(tmp_path, lines)
-    failed(wakeup(tmp_path, patterns), "edge 5 is logged at 111.000 ns, but the clock rises "
-                                       "at 110.000 ns")
+    with pytest.raises(MeasureError, match="edge 5 is logged at 111.000 ns, but the clock rises "
+                                           "at 110.000 ns"):
+        wakeup(tmp_path, patterns)
 
-    # A host clock without the stop puts edge 10 at 210 ns
+    # A host clock without the stops puts edge 6 at 130 ns
     save_log(tmp_path, wake_log(patterns))
+    schedule = generator.wakeup_schedule(WAKE_LEAD)
     wake_table(tmp_path, schedule=generator.Schedule(
-        [10.0 + 20.0 * edge for edge in range(18)], generator.wakeup_schedule().enable))
-    failed(wakeup(tmp_path, patterns), "edge 10 is logged at 250.000 ns")
+        [10.0 + 20.0 * edge for edge in range(17)], schedule.enable))
+    with pytest.raises(MeasureError, match="edge 6 is logged at 150.000 ns"):
+        wakeup(tmp_path, patterns)
 
 
 def test_wakeup_bad_inputs(tmp_path, patterns):
-    failed(wakeup(tmp_path, patterns), "no such answer log file")
+    with pytest.raises(MeasureError, match="no such answer log file"):
+        wakeup(tmp_path, patterns)
 
     save_log(tmp_path, wake_log(patterns))
-    failed(wakeup(tmp_path, patterns), "wakeup.dat: no such file")
+    with pytest.raises(MeasureError, match="wakeup.dat: no such file"):
+        wakeup(tmp_path, patterns)
 
-    write_points(tmp_path / "wakeup.dat", {"v(clk)": [(0, 0), (400 * NS, 0)]})
-    failed(wakeup(tmp_path, patterns), "no column v(enable)")
+    write_points(tmp_path / "wakeup.dat", {"v(clk)": [(0, 0), (371 * NS, 0)],
+                                           "v(enable)": [(0, 0), (371 * NS, 0)]})
+    with pytest.raises(MeasureError, match="no column v\\(pg\\)"):
+        wakeup(tmp_path, patterns)
 
     wake_table(tmp_path)
     rewrite(tmp_path / "wakeup.dat", "e-07", "e-07e")
-    failed(wakeup(tmp_path, patterns), "is not a finite number")
+    with pytest.raises(MeasureError, match="is not a finite number"):
+        wakeup(tmp_path, patterns)
 
-    # A log that stops before the answer of the second wake is taken
+    # A log that stops before the answer of the third wake is taken
     wake_table(tmp_path)
-    save_log(tmp_path, wake_log(patterns)[:15])
-    failed(wakeup(tmp_path, patterns), "no log line at edge 14")
+    save_log(tmp_path, wake_log(patterns)[:16])
+    with pytest.raises(MeasureError, match="no log line at edge 16"):
+        wakeup(tmp_path, patterns)
 
     save_log(tmp_path, wake_log(patterns))
     contents = tmp_path / "contents.txt"
     contents.write_text((patterns / "contents.txt").read_text().replace("\n", "\nzzzz\n", 3))
-    failed(post("wakeup", [str(patterns / "wakeup.txt"), "--contents", str(contents),
-                           "--period", "20e-9"], tmp_path), "word 'zzzz' is not a number")
+    with pytest.raises(MeasureError, match="word 'zzzz' is not a number"):
+        wake_check(tmp_path, patterns / "wakeup.txt", contents, 1.2, 20e-9)
 
-    failed(post("wakeup", [str(patterns / "wakeup.txt"), "--contents",
-                           str(patterns / "contents.txt"), "--period=-2e-8"], tmp_path),
-           "--period must be positive")
+
+# Enable to pg from discharged rails
+
+def test_pg_delay(tmp_path):
+    print("enable source at 2 ns, pg through half the supply at 8.1 ns")
+    write_points(tmp_path / "probe.dat", {
+        "v(enable)": [(0, 0), (2.0 * NS, 0), (2.1 * NS, 1.2)],
+        "v(pg)": [(0, 0), (8.0 * NS, 0), (8.2 * NS, 1.2)]})
+    assert wake_delay(tmp_path / "probe.dat", 1.2, 2e-9) == pytest.approx(6.1 * NS, abs=1e-13)
+
+    write_points(tmp_path / "probe.dat", {
+        "v(enable)": [(0, 0), (2.0 * NS, 0), (2.1 * NS, 1.2)], "v(pg)": [(0, 0), (12 * NS, 0)]})
+    with pytest.raises(MeasureError, match="pg never rises"):
+        wake_delay(tmp_path / "probe.dat", 1.2, 2e-9)
+
+
+def test_wakeup_deck(tmp_path):
+    print("the written deck carries the host sources and the stop time asked for")
+    schedule = generator.wakeup_schedule(WAKE_LEAD)
+    deck = wake_prepare(tmp_path / "run", schedule, 12.5, Path("/header.spice"),
+                        Path("/netlist.spice"), set())
+    text = deck.read_text()
+    assert text.splitlines()[1:3] == [".include /header.spice", ".include /netlist.spice"]
+    assert "Vclk q_clk 0 pwl(" in text and "Venable q_enable 0 pwl(" in text
+    assert "\n.tran 0.1n 12.5n 0 2n\n" in text
+    assert (tmp_path / "run" / "wakeup.txt").resolve() == ROOT / "build" / "patterns" / "wakeup.txt"
+    assert (tmp_path / "run" / "ninta_drive.vvp").is_file()
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+OPERATING_POINT = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.08
+xmacro.vddv                                  0
+vclk#branch                                  0
+xmacro.xrow3.xcell7_d                     1.08
+
+No. of Data Rows : 16
+"""
+
+
+def test_operating_point():
+    print("node voltages of the printed operating point, branch currents left out")
+    nodes = from_log(OPERATING_POINT)
+    assert nodes == [("vdd", 1.08), ("xmacro.vddv", 0.0), ("xmacro.xrow3.xcell7_d", 1.08)]
+    assert nodeset_text(nodes) == (".nodeset v(vdd)=1.08 v(xmacro.vddv)=0 "
+                                   "v(xmacro.xrow3.xcell7_d)=1.08")
+
+    with pytest.raises(MeasureError, match="0 initial transient solutions"):
+        from_log("No. of Data Rows : 16\n")
+    with pytest.raises(MeasureError, match="is not a number"):
+        from_log(OPERATING_POINT.replace("1.08\n", "x1.08\n", 1))
+    with pytest.raises(MeasureError, match="lists no node"):
+        from_log(OPERATING_POINT.split("vdd ")[0])
