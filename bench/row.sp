@@ -144,7 +144,7 @@ echo "trip_frac = $&trip_frac"
 echo "keeper_ratio = $&keeper_ratio"
 
 * one search with a single mismatched bit
-tran 10p 16n 0 0.2n
+tran 10p 19n 0 0.2n
 rusage time
 wrdata row.dat v(eval) v(match) v(xrow.xmlsa.dis) v(sl1_0) v(sl0_0) v(sl1_1) v(sl0_1) v(sl1_2) v(sl0_2) v(sl1_3) v(sl0_3) v(sl1_4) v(sl0_4) v(sl1_5) v(sl0_5) v(sl1_6) v(sl0_6) v(sl1_7) v(sl0_7) v(sl1_8) v(sl0_8) v(sl1_9) v(sl0_9) v(sl1_10) v(sl0_10) v(sl1_11) v(sl0_11) v(sl1_12) v(sl0_12) v(sl1_13) v(sl0_13) v(sl1_14) v(sl0_14) v(sl1_15) v(sl0_15)
 .endc
