@@ -10,9 +10,20 @@ XMSP sleep enable vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMSN1 sleep enable sn vss sg13_lv_nmos w=4u l=0.13u
 XMSN2 sn enable vss vss sg13_lv_nmos w=4u l=0.13u
 
+* rail pull-downs in sleep
+* A floating rail takes microseconds to milliseconds to leak away, and the rail detectors
+* below conduct through both halves while it passes mid-supply (36 uA at 0.92 V at ff_hot).
+* Their gate current (0.7 nA at ff_hot together) flows all through sleep, so they are only
+* as wide as settling both rails within tens of nanoseconds needs.
+XMPV vddv sleep vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMPL vddl sleep vss vss sg13_lv_nmos w=0.75u l=0.13u
+
 * enable complement
+* The pull-down is off in sleep and stacked, because one 0.15 um device leaks 0.5 nA at
+* ff_hot and the rail pull-downs leave little of the block's 15 nA.
 XMEP enb enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMEN enb enable vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMEN1 enb enable ens vss sg13_lv_nmos w=0.15u l=0.13u
+XMEN2 ens enable vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * rail detectors, trip at 57 to 70% of the supply
 * A high trip leaves less of the ramp for the delay below to cover, and that delay drifts
@@ -36,8 +47,10 @@ XMOP2 ok lowl ok1 vdd sg13_lv_pmos w=0.6u l=0.13u
 XMON0 ok enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMON1 ok lowv vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMON2 ok lowl vss vss sg13_lv_nmos w=0.15u l=0.13u
+* okb pull-down stacked, off in sleep
 XMKP okb ok vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMKN okb ok vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMKN1 okb ok okbs vss sg13_lv_nmos w=0.15u l=0.13u
+XMKN2 okbs ok vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * margin delay
 * The pull-up has the header's channel length, so its current follows the header slices
@@ -58,16 +71,19 @@ XMGN2 pg late vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * clamp = NOT pg, onto 16 wordline clamps and the output clamps
 * The gate current of the 16 wordline clamps (6 nA at ff_hot) is nearly half of this
-* block's sleep current, so the pull-down, off in sleep, stays small.
+* block's sleep current, so the pull-down, off in sleep, is small and stacked.
 XMCP clamp pg vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMCN clamp pg vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMCN1 clamp pg clamps vss sg13_lv_nmos w=0.3u l=0.13u
+XMCN2 clamps pg vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * output clamps, for the pins that the unpowered sequencer leaves floating
-XMOH hit clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMOI0 index0 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMOI1 index1 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMOI2 index2 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMOI3 index3 clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMOR ready clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMOC clash clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Minimum width, because pg low clears these pins through the sequencer's own reset before
+* its rail falls, and a clamp then only holds a floating pin.
+XMOH hit clamp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMOI0 index0 clamp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMOI1 index1 clamp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMOI2 index2 clamp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMOI3 index3 clamp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMOR ready clamp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMOC clash clamp vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends ninta_power

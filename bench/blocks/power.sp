@@ -1,4 +1,4 @@
-Ninta power control block bench: sleep current, wake and sleep entry
+Ninta power control block bench: sleep current, wake, sleep entry and mid-supply rails
 .include ../../spice/ninta_power.spice
 .include ../../spice/ninta_header.spice
 .include ../../spice/ninta_decap.spice
@@ -11,7 +11,10 @@ Vdd vdd 0 {vdd}
 Vhost vhost 0 {vdd}
 
 * asleep from discharged rails, awake at 200 ns, asleep again at 230 ns
-.ic v(vddv)=0 v(vddl)=0
+* The second run starts asleep with both rails at half the supply, where a floating rail
+* passes after enable falls.
+.param rail_share=0
+.ic v(vddv)={rail_share*vdd} v(vddl)={rail_share*vdd}
 Venable q_enable 0 pwl(0 0 200n 0 200.1n {vdd} 230n {vdd} 230.1n 0)
 Xbuf_enable enable q_enable vhost 0 sg13g2_buf_2
 
@@ -134,5 +137,38 @@ print leakage_na
 print sleep_fall_ns
 print pg_delay_ns
 print settle_ns
+
+echo "running power bench: asleep from rails at half the supply"
+alterparam rail_share=0.5
+reset
+tran 0.1n 100n 0 1n
+rusage time
+echo "measuring"
+let supply = v(vdd)[0]
+let floor = 0.01*supply
+
+* preset each figure to a failing value
+let midrail_current = -1
+
+* average the block's current once the rails should be down
+meas tran midrail_current avg i(vpower) from=20n to=100n
+let midrail_na = -1e9*midrail_current
+
+* find the last sample with either rail above 1% of the supply
+* This takes no measure, so rails that never fall still give a figure.
+let above = (v(vddv) gt floor) or (v(vddl) gt floor)
+let midrail_settle_ns = 1e9*vecmax(above*time)
+if midrail_settle_ns gt 99.9
+  let midrail_settle_ns = 1e3
+end
+
+if vecmax(time) < 99.9e-9
+  echo "transient stopped short"
+  let midrail_na = 1e3
+  let midrail_settle_ns = 1e3
+end
+
+print midrail_na
+print midrail_settle_ns
 .endc
 .end
