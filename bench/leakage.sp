@@ -1,4 +1,4 @@
-Ninta leakage bench: macro asleep with the transistor sequencer, then awake and idle
+Ninta leakage bench: awake and idle, one search, then asleep with the transistor sequencer
 .include ninta_harness.spice
 .include ../build/seq/ninta_seq.spice
 .include ../build/patterns/contents.ic
@@ -11,41 +11,46 @@ Xseq clk rst_n pg search key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10
 + ready clash k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 eval wl_en a0 a1 a2
 + a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddl_seq 0 ninta_seq
 
-* asleep from discharged rails, which gives each header its full off-state bias
-.ic v(xmacro.vddv)=0 v(vddl)=0
-Venable q_enable 0 pwl(0 0 300n 0 300.1n {vdd})
+* awake from the operating point, reset released at 1 ns
+* Enable falls 1 ns after the edge at 105 ns, at which the host takes the answer that was
+* registered at 85 ns for the search sampled at 65 ns.
+Venable q_enable 0 pwl(0 {vdd} 106n {vdd} 106.1n 0)
+Vrst_n q_rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* clock stopped low, then running while still asleep, then two edges once awake after
-* reset is released, then stopped low again
+* One edge at 3 ns wakes the sequencer, and the clock then stops low for the idle window,
+* which starts 27 ns after the falling edge, once VDDL has recovered. Three edges from
+* 65 ns carry the search, and the clock stops low again through sleep until one period
+* from 411 ns.
 Vclk q_clk 0 pwl(0 0
-+ 205n 0 205.1n {vdd} 215n {vdd} 215.1n 0
-+ 225n 0 225.1n {vdd} 235n {vdd} 235.1n 0
-+ 245n 0 245.1n {vdd} 255n {vdd} 255.1n 0
-+ 265n 0 265.1n {vdd} 275n {vdd} 275.1n 0
-+ 285n 0 285.1n {vdd} 295n {vdd} 295.1n 0
-+ 315n 0 315.1n {vdd} 325n {vdd} 325.1n 0 335n 0 335.1n {vdd} 345n {vdd} 345.1n 0)
-Vrst_n q_rst_n 0 pwl(0 0 310n 0 310.1n {vdd})
++ 3n 0 3.1n {vdd} 13n {vdd} 13.1n 0
++ 65n 0 65.1n {vdd} 75n {vdd} 75.1n 0
++ 85n 0 85.1n {vdd} 95n {vdd} 95.1n 0
++ 105n 0 105.1n {vdd} 115n {vdd} 115.1n 0
++ 411n 0 411.1n {vdd} 421n {vdd} 421.1n 0)
 Xhost_clk clk q_clk vhost 0 sg13g2_buf_8
 Xhost_rst_n rst_n q_rst_n vhost 0 sg13g2_buf_1
 
-* every request input held low by its host cell
-Xhost_search search 0 vhost 0 sg13g2_buf_1
+* search for 7c85 from 61 ns to 67 ns, its set bits on one source
+Vkey q_key 0 pwl(0 0 61n 0 61.1n {vdd} 67n {vdd} 67.1n 0)
+Xhost_search search q_key vhost 0 sg13g2_buf_1
+
+* every other request input held low by its host cell
 Xhost_write write 0 vhost 0 sg13g2_buf_1
-Xhost_key0 key0 0 vhost 0 sg13g2_buf_1
+Xhost_key0 key0 q_key vhost 0 sg13g2_buf_1
 Xhost_key1 key1 0 vhost 0 sg13g2_buf_1
-Xhost_key2 key2 0 vhost 0 sg13g2_buf_1
+Xhost_key2 key2 q_key vhost 0 sg13g2_buf_1
 Xhost_key3 key3 0 vhost 0 sg13g2_buf_1
 Xhost_key4 key4 0 vhost 0 sg13g2_buf_1
 Xhost_key5 key5 0 vhost 0 sg13g2_buf_1
 Xhost_key6 key6 0 vhost 0 sg13g2_buf_1
-Xhost_key7 key7 0 vhost 0 sg13g2_buf_1
+Xhost_key7 key7 q_key vhost 0 sg13g2_buf_1
 Xhost_key8 key8 0 vhost 0 sg13g2_buf_1
 Xhost_key9 key9 0 vhost 0 sg13g2_buf_1
-Xhost_key10 key10 0 vhost 0 sg13g2_buf_1
-Xhost_key11 key11 0 vhost 0 sg13g2_buf_1
-Xhost_key12 key12 0 vhost 0 sg13g2_buf_1
-Xhost_key13 key13 0 vhost 0 sg13g2_buf_1
-Xhost_key14 key14 0 vhost 0 sg13g2_buf_1
+Xhost_key10 key10 q_key vhost 0 sg13g2_buf_1
+Xhost_key11 key11 q_key vhost 0 sg13g2_buf_1
+Xhost_key12 key12 q_key vhost 0 sg13g2_buf_1
+Xhost_key13 key13 q_key vhost 0 sg13g2_buf_1
+Xhost_key14 key14 q_key vhost 0 sg13g2_buf_1
 Xhost_key15 key15 0 vhost 0 sg13g2_buf_1
 Xhost_waddr0 waddr0 0 vhost 0 sg13g2_buf_1
 Xhost_waddr1 waddr1 0 vhost 0 sg13g2_buf_1
@@ -68,15 +73,30 @@ Xhost_wdata13 wdata13 0 vhost 0 sg13g2_buf_1
 Xhost_wdata14 wdata14 0 vhost 0 sg13g2_buf_1
 Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 
-.options klu method=gear reltol=1e-4
-.save i(vmacro) i(vseq) v(enable) v(clk)
-.tran 1n 500n 0 2n
+* guess the awake state for the operating point
+* The operating point needs dynamic gmin stepping on this netlist. These guesses cut its
+* iterations by about a third and do not change the solution.
+.nodeset v(xmacro.vddv)={vdd} v(vddl)={vdd} v(vddl_seq)={vdd} v(xmacro.sleep)=0
++ v(xmacro.clamp)=0 v(pg)={vdd} v(eval)=0 v(wl_en)=0 v(hit)=0 v(index0)=0 v(index1)=0
++ v(index2)=0 v(index3)=0 v(ready)=0 v(clash)=0
++ v(k0)=0 v(k1)=0 v(k2)=0 v(k3)=0 v(k4)=0 v(k5)=0 v(k6)=0 v(k7)=0 v(k8)=0 v(k9)=0
++ v(k10)=0 v(k11)=0 v(k12)=0 v(k13)=0 v(k14)=0 v(k15)=0 v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0
++ v(d0)=0 v(d1)=0 v(d2)=0 v(d3)=0 v(d4)=0 v(d5)=0 v(d6)=0 v(d7)=0 v(d8)=0 v(d9)=0
++ v(d10)=0 v(d11)=0 v(d12)=0 v(d13)=0 v(d14)=0 v(d15)=0
+
+* Integrate with Gear, as the other decks whose gated rails move do. The step limit of
+* 5 ns serves the quiet windows, and the edges set the step elsewhere.
+.options klu method=gear
+.save i(vmacro) i(vseq) v(enable) v(clk) v(xmacro.vddv) v(vddl) v(hit) v(index0) v(index1)
++ v(index2) v(index3)
+.tran 1n 426n 0 5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 rusage time
-wrdata leakage.dat i(vmacro) i(vseq) v(enable) v(clk)
+wrdata leakage.dat i(vmacro) i(vseq) v(enable) v(clk) v(xmacro.vddv) v(vddl) v(hit)
++ v(index0) v(index1) v(index2) v(index3)
 .endc
 .end
