@@ -12,26 +12,28 @@ Xseq clk rst_n pg search key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10
 + a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddl_seq 0 ninta_seq
 
 * awake from the operating point, reset released at 1 ns
-* Enable falls 1 ns after the edge at 105 ns, at which the host takes the answer that was
-* registered at 85 ns for the search sampled at 65 ns.
-Venable q_enable 0 pwl(0 {vdd} 106n {vdd} 106.1n 0)
+* Enable falls 1 ns after the edge at 345 ns, at which the host takes the answer that was
+* registered at 325 ns for the search sampled at 305 ns.
+Venable q_enable 0 pwl(0 {vdd} 346n {vdd} 346.1n 0)
 Vrst_n q_rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* One edge at 3 ns wakes the sequencer, and the clock then stops low for the idle window,
-* which starts 27 ns after the falling edge, once VDDL has recovered. Three edges from
-* 65 ns carry the search, and the clock stops low again through sleep until one period
-* from 411 ns.
+* One edge at 3 ns wakes the sequencer, and the clock then stops low for the idle window
+* from 200 ns to 300 ns, by when VDDL and its decoupling have recovered from the wake.
+* Three edges from 305 ns carry the search, and the clock stops low again through sleep
+* until one period from 4351 ns. The search lines, match outputs and bitlines are left near
+* 0.2 V when VDDV falls and take microseconds to leak down, so the sleep window starts 3 us
+* after enable falls.
 Vclk q_clk 0 pwl(0 0
 + 3n 0 3.1n {vdd} 13n {vdd} 13.1n 0
-+ 65n 0 65.1n {vdd} 75n {vdd} 75.1n 0
-+ 85n 0 85.1n {vdd} 95n {vdd} 95.1n 0
-+ 105n 0 105.1n {vdd} 115n {vdd} 115.1n 0
-+ 411n 0 411.1n {vdd} 421n {vdd} 421.1n 0)
++ 305n 0 305.1n {vdd} 315n {vdd} 315.1n 0
++ 325n 0 325.1n {vdd} 335n {vdd} 335.1n 0
++ 345n 0 345.1n {vdd} 355n {vdd} 355.1n 0
++ 4351n 0 4351.1n {vdd} 4361n {vdd} 4361.1n 0)
 Xhost_clk clk q_clk vhost 0 sg13g2_buf_8
 Xhost_rst_n rst_n q_rst_n vhost 0 sg13g2_buf_1
 
-* search for 7c85 from 61 ns to 67 ns, its set bits on one source
-Vkey q_key 0 pwl(0 0 61n 0 61.1n {vdd} 67n {vdd} 67.1n 0)
+* search for 7c85 from 301 ns to 307 ns, its set bits on one source
+Vkey q_key 0 pwl(0 0 301n 0 301.1n {vdd} 307n {vdd} 307.1n 0)
 Xhost_search search q_key vhost 0 sg13g2_buf_1
 
 * every other request input held low by its host cell
@@ -85,11 +87,11 @@ Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 + v(d10)=0 v(d11)=0 v(d12)=0 v(d13)=0 v(d14)=0 v(d15)=0
 
 * Integrate with Gear, as the other decks whose gated rails move do. The step limit of
-* 5 ns serves the quiet windows, and the edges set the step elsewhere.
+* 20 ns serves the quiet windows, and the edges set the step elsewhere.
 .options klu method=gear
 .save i(vmacro) i(vseq) v(enable) v(clk) v(xmacro.vddv) v(vddl) v(hit) v(index0) v(index1)
 + v(index2) v(index3)
-.tran 1n 426n 0 5n
+.tran 1n 4366n 0 20n
 
 .control
 set wr_singlescale

@@ -26,7 +26,7 @@ NETLISTS = {
         "sldrv": "schematic, extracted wire loads",
         "write": "schematic, extracted wire loads",
         "power": "schematic",
-        "model": "model, from block schematics with the extracted row's wire loads",
+        "model": "model, from block runs of the extracted row at the corner",
         "logic": "RTL and routed gate netlist in Icarus",
         "flow": "routed database",
     },

@@ -234,8 +234,10 @@ def measure(table, vdd, expected, idle, entry, sleep, clocked):
          f"{(settled - fall) * 1e9:.3g} ns after enable falls")
     middle = (sleep[0] + sleep[1]) / 2
     drift = drawn(table, SUPPLY, sleep[0], middle, True) - drawn(table, SUPPLY, middle, sleep[1], True)
-    return {"sleep_na": drawn(table, SUPPLY, *sleep, delivering=True) * 1e9,
+    sleep_current = drawn(table, SUPPLY, *sleep, delivering=True)
+    return {"sleep_na": sleep_current * 1e9,
             "sleep_drift_na": drift * 1e9,
+            "sleep_drift_pct": drift / sleep_current * 100,
             "entry_pc": -table.integral(SUPPLY, fall, sleep[0]) * 1e12,
             "entry_na": drawn(table, SUPPLY, *entry, delivering=True) * 1e9,
             "settle_ns": (settled - fall) * 1e9,
@@ -293,7 +295,7 @@ def main(arguments):
     currents["seq_liberty_na"] = sequencer_current(modules, leakage) * 1e9
     currents["sleep_liberty_na"] = currents["sleep_na"] + currents["seq_liberty_na"]
 
-    for name in ("sleep_na", "sleep_drift_na", "entry_pc", "entry_na", "settle_ns", "rails_mv", "seq_sleep_na",
+    for name in ("sleep_na", "sleep_drift_na", "sleep_drift_pct", "entry_pc", "entry_na", "settle_ns", "rails_mv", "seq_sleep_na",
                  "sleep_clocked_na", "idle_na", "seq_idle_na", "seq_liberty_na", "sleep_liberty_na"):
         figure(name, currents[name])
 

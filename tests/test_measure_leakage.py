@@ -117,6 +117,7 @@ def test_leakage_drift(tmp_path):
         values = figures(leakage(tmp_path, entry=("100e-9", "199e-9")))
         assert values["sleep_na"] == pytest.approx(300, rel=1e-5)
         assert values["sleep_drift_na"] == pytest.approx(drift, rel=1e-5)
+        assert values["sleep_drift_pct"] == pytest.approx(drift / 3, rel=1e-5)
 
 
 def test_leakage_windows(tmp_path):
