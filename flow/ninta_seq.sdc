@@ -1,15 +1,19 @@
 # Ninta sequencer constraints
 
-# Clock
+# Clocks
 set clk_period 20.0
 create_clock -name clk -period $clk_period -waveform [list 0 [expr {$clk_period / 2}]] [get_ports clk]
-set_clock_uncertainty 0.1 [get_clocks clk]
+
+# Eval is search_window AND NOT clk, so it rises at the falling edge and falls at the
+# rising edge. As a clock of its own, its delay from clk is propagated into every check
+# that the macro makes against it.
+create_generated_clock -name eval -source [get_ports clk] -combinational -invert [get_ports eval]
+set_clock_uncertainty 0.1 [all_clocks]
 
 # Port groups
 set host_inputs [get_ports {search key[*] write waddr[*] wdata[*]}]
 set host_outputs [get_ports {hit index[*] ready clash}]
 set macro_words [get_ports {sl_key[*] addr[*] data[*]}]
-set macro_windows [get_ports {eval wl_en}]
 set match [get_ports {match[*]}]
 
 # Drivers and loads
@@ -25,27 +29,30 @@ set_load 0.150 [get_ports eval]
 
 # Host budgets
 set_input_delay -clock clk -max 4.0 $host_inputs
-set_input_delay -clock clk -min 0.2 $host_inputs
+set_input_delay -clock clk -min 0.2 -add_delay $host_inputs
 set_output_delay -clock clk -max 4.0 $host_outputs
-set_output_delay -clock clk -min 0.0 $host_outputs
+set_output_delay -clock clk -min 0.0 -add_delay $host_outputs
 
-# Key, address and data settle before the windows open at the falling edge. Their hold
-# rests on the protocol, since a write is followed by an idle cycle.
+# Key, address and data settle before the windows open at the falling edge. Address
+# and data change only at an edge that accepts a write, and the cycle after a write
+# accepts nothing, so they never change while wl_en closes.
 set_output_delay -clock clk -clock_fall -max 2.0 $macro_words
-set_output_delay -clock clk -min 0.0 $macro_words
-set_output_delay -clock clk -clock_fall -max 2.0 $macro_windows
-set_output_delay -clock clk -min 0.0 $macro_windows
+set_output_delay -clock clk -min 0.0 -add_delay [get_ports {addr[*] data[*]}]
+set_output_delay -clock clk -clock_fall -max 2.0 [get_ports wl_en]
 
-# Match returns after eval rises at the falling edge. The delay bench gave 2.62 ns at
-# ss_cold on the extracted row, counted from eval at the macro, which leaves 1.38 ns for
-# the clock-to-eval path inside the sequencer and the eval and match wires. OpenSTA takes
-# eval as part of the clock network, so that share is not timed here.
-set_input_delay -clock clk -clock_fall -max 4.0 $match
+# Hold the key until eval has fallen at the search-line drivers. The sldrv bench gave
+# 0.176 ns for sl_back_ns at ff_hot, from eval at half the supply to the last search line
+# back at 90%, after which no key change can pull a line down. It is rounded up to 0.2 ns.
+set_output_delay -clock eval -clock_fall -min -0.2 -add_delay [get_ports {sl_key[*]}]
 
-# Match leaves its evaluated level no sooner than 1.2 ns after eval falls at the rising
-# edge. The row bench gave 1.33 ns for hold_ns at ff_hot, rounded down here to leave room
-# for mismatch. The clock-to-eval path is left out, which only shortens the hold budget.
-set_input_delay -clock clk -min 1.2 -add_delay $match
+# Match returns after eval rises. The delay bench gave 2.62 ns at ss_cold on the extracted
+# row from eval at the macro to the last match output, taken here as 2.7 ns, and 0.3 ns
+# is left for the eval and match wires between the sequencer and the macro.
+set_input_delay -clock eval -max 3.0 $match
+
+# Match leaves its evaluated level no sooner than 1.2 ns after eval falls. The row bench
+# gave 1.33 ns for hold_ns at ff_hot, rounded down here to leave room for mismatch.
+set_input_delay -clock eval -clock_fall -min 1.2 -add_delay $match
 
 # Power-good and reset only clear the synchroniser, asynchronously, and may arrive at any
 # phase of the clock, so no path from them is timed.

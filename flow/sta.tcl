@@ -27,8 +27,21 @@ proc slack_ns {kind} {
   }
   return [format "%.4f" [expr {$slack * 1e9}]]
 }
+proc worst_path {kind} {
+  set path [lindex [find_timing_paths -path_delay $kind -sort_by_slack -group_path_count 1] 0]
+  if {$path eq ""} {
+    return [list none none]
+  }
+  return [list [get_full_name [get_property $path startpoint]] [get_full_name [get_property $path endpoint]]]
+}
 set report [open $::env(REPORT) w]
 puts $report "liberty $::env(LIBERTY)"
 puts $report "setup_slack_ns [slack_ns max]"
 puts $report "hold_slack_ns [slack_ns min]"
+lassign [worst_path max] from to
+puts $report "setup_from $from"
+puts $report "setup_to $to"
+lassign [worst_path min] from to
+puts $report "hold_from $from"
+puts $report "hold_to $to"
 close $report

@@ -10,7 +10,7 @@ from measure.leakage import read_cells
 from measure.post import figure, note, run, run_folder
 
 CORNERS = ("slow", "fast")
-TIMING_KEYS = ("liberty", "setup_slack_ns", "hold_slack_ns")
+TIMING_KEYS = ("liberty", "setup_slack_ns", "hold_slack_ns", "setup_from", "setup_to", "hold_from", "hold_to")
 DECAP = re.compile(r"sg13g2_decap_\d+")
 
 # A slack beyond this many ns means that the report is not of this design
@@ -65,6 +65,10 @@ def read_timing(path, corner):
         raise MeasureError(f"{path}: timed with {liberty}, not the {corner} Liberty")
 
     slacks = {}
+    for key in ("setup_from", "setup_to", "hold_from", "hold_to"):
+        if values[key] == "none" or len(values[key].split()) != 1:
+            raise MeasureError(f"{path}: {key} {values[key]!r} names no pin or port")
+        slacks[key] = values[key]
     for key in ("setup_slack_ns", "hold_slack_ns"):
         if values[key] == "none":
             raise MeasureError(f"{path}: {key} none, so no path was timed")
@@ -108,11 +112,16 @@ def main(arguments):
         slacks = read_timing(reports / f"timing_{corner}.rpt", corner)
         setup[corner] = slacks["setup_slack_ns"]
         hold[corner] = slacks["hold_slack_ns"]
-        note(f"{corner}: setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
+        note(f"{corner}: setup slack {setup[corner]:.4f} ns from {slacks['setup_from']} to {slacks['setup_to']}, "
+             f"hold slack {hold[corner]:.4f} ns from {slacks['hold_from']} to {slacks['hold_to']}")
 
+    # Name the worst corner of each
+    worst_setup = min(setup, key=setup.get)
+    worst_hold = min(hold, key=hold.get)
+    note(f"worst setup at the {worst_setup} corner, worst hold at the {worst_hold} corner")
     figure("route_violations", violations)
-    figure("setup_slack_ns", min(setup.values()))
-    figure("hold_slack_ns", min(hold.values()))
+    figure("setup_slack_ns", setup[worst_setup])
+    figure("hold_slack_ns", hold[worst_hold])
     figure("decap_cells", decaps)
 
 

@@ -45,6 +45,15 @@ def test_flow(tmp_path):
     assert values["decap_cells"] == 3
 
 
+def test_flow_worst_paths(tmp_path):
+    reports(tmp_path)
+    done = flow(tmp_path)
+    assert "slow: setup slack 5.1778 ns from sl_key[9]$_DFFE_PN0P_/Q to sl_key[9]" in done.stderr
+    assert "fast: setup slack 5.6232 ns from match[5] to hit$_DFFE_PN0P_/D, hold slack 0.0868 ns " \
+           "from sl_key[8]$_DFFE_PN0P_/Q to sl_key[8]" in done.stderr
+    assert "worst setup at the slow corner, worst hold at the fast corner" in done.stderr
+
+
 def test_flow_folder_argument(tmp_path):
     reports(tmp_path)
     done = post("flow", [str(tmp_path)], tmp_path / "absent", vdd=None)
@@ -55,9 +64,11 @@ def test_flow_worst_corner_swapped(tmp_path):
     folder = reports(tmp_path)
     rewrite(folder / "timing_slow.rpt", "hold_slack_ns 0.0973", "hold_slack_ns -0.0125")
     rewrite(folder / "timing_fast.rpt", "setup_slack_ns 5.6232", "setup_slack_ns 4.25")
-    values = figures(flow(tmp_path))
+    done = flow(tmp_path)
+    values = figures(done)
     assert values["setup_slack_ns"] == pytest.approx(4.25, abs=1e-6)
     assert values["hold_slack_ns"] == pytest.approx(-0.0125, abs=1e-6)
+    assert "worst setup at the fast corner, worst hold at the slow corner" in done.stderr
 
 
 def test_flow_clean(tmp_path):
@@ -103,6 +114,9 @@ def test_flow_unparsed_route_check(tmp_path):
     ("hold_slack_ns 0.0868", "hold_slack_ns 1e30", "out of range"),
     ("setup_slack_ns 5.6232", "setup_slack_ns 5.6232\nsetup_slack_ns 5.0", "given twice"),
     ("fast_1p32V", "slow_1p08V", "not the fast Liberty"),
+    ("setup_from match[5]\n", "", "no setup_from"),
+    ("hold_to sl_key[8]", "hold_to none", "names no pin or port"),
+    ("hold_to sl_key[8]", "hold_to sl_key[8] sl_key[9]", "names no pin or port"),
 ])
 def test_flow_bad_timing(tmp_path, old, new, message):
     folder = reports(tmp_path)

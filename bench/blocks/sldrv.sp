@@ -64,6 +64,7 @@ rusage time
 echo "measuring"
 let supply = v(vdd)[0]
 let half = supply/2
+let high = 0.9*supply
 
 * preset each figure to a failing value, because a failed measure keeps the old one
 let sl1_fall = 1
@@ -72,15 +73,19 @@ let sl1_rise = 1
 let sl0_rise = 1
 let sl1_rest = 0
 let sl0_rest = 0
+let sl1_back = 1
+let sl0_back = 1
 
 * time SL1 for key 1, and the dip of the resting SL0
 meas tran sl1_fall trig v(eval) val=$&half rise=1 targ v(sl1) val=$&half fall=1
 meas tran sl1_rise trig v(eval) val=$&half fall=1 targ v(sl1) val=$&half rise=1
+meas tran sl1_back trig v(eval) val=$&half fall=1 targ v(sl1) val=$&high rise=1
 meas tran sl0_rest min v(sl0) from=1.5n to=5n
 
 * time SL0 for key 0, and the dip of the resting SL1
 meas tran sl0_fall trig v(eval) val=$&half rise=2 targ v(sl0) val=$&half fall=1
 meas tran sl0_rise trig v(eval) val=$&half fall=2 targ v(sl0) val=$&half rise=1
+meas tran sl0_back trig v(eval) val=$&half fall=2 targ v(sl0) val=$&high rise=1
 meas tran sl1_rest min v(sl1) from=6.5n to=10n
 
 * report the worse line of each pair
@@ -88,15 +93,21 @@ let sl_fall_ns = 1e9*max(sl1_fall, sl0_fall)
 let sl_rise_ns = 1e9*max(sl1_rise, sl0_rise)
 let sl_rest_dip_mv = 1e3*(supply - min(sl0_rest, sl1_rest))
 
+* Once the released line is back at 90%, eval is below the NAND's threshold in every
+* driver, so a key change from then on cannot pull a line down. This is the key's hold.
+let sl_back_ns = 1e9*max(sl1_back, sl0_back)
+
 * fail every figure if the transient stopped short, because min over a missing window reads 0
 if vecmax(time) < 10.9e-9
   echo "transient stopped short"
   let sl_fall_ns = 1e9
   let sl_rise_ns = 1e9
   let sl_rest_dip_mv = 1e3*supply
+  let sl_back_ns = 1e9
 end
 print sl_fall_ns
 print sl_rise_ns
 print sl_rest_dip_mv
+print sl_back_ns
 .endc
 .end
