@@ -8,7 +8,7 @@ BENCH ?= search
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-CELLS_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_CDL := $(FLOW_HOME)/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl
 
 .PHONY: build sim test signoff plots layout clean
 
@@ -29,20 +29,22 @@ FLOW_CORES ?= 2
 FLOW_REPORTS := build/flow/signoff
 FLOW_SOURCES := rtl/ninta_seq.sv flow/config.mk flow/ninta_seq.sdc flow/run.sh flow/tracks.tcl \
 	flow/fastroute.tcl flow/windows.tcl flow/extract.tcl flow/sta.tcl measure/flow.py
+FLOW_OUTPUTS := $(addprefix $(FLOW_REPORTS)/,ninta_seq.v ninta_seq_synth.v ninta_seq.cdl ninta_seq.spef cells.json)
 
-$(FLOW_REPORTS)/ninta_seq.v $(FLOW_REPORTS)/ninta_seq_synth.v $(FLOW_REPORTS)/cells.json &: $(FLOW_SOURCES)
+$(FLOW_OUTPUTS) &: $(FLOW_SOURCES)
 	rm -rf build/flow
 	NUM_CORES=$(FLOW_CORES) flow/run.sh build/flow
 
-# Routed gate netlist, placed cell counts and transistor netlist
+# Routed gate netlist, placed cell counts, and transistor netlist with the extracted wire loads
 build/seq/ninta_seq.v build/seq/cells.json: build/seq/%: $(FLOW_REPORTS)/%
 	mkdir -p $(@D)
 	cp $< $@
 
-build/seq/ninta_seq.spice: $(FLOW_REPORTS)/ninta_seq.v $(FLOW_REPORTS)/ninta_seq_synth.v $(FLOW_REPORTS)/cells.json flow/spice_netlist.py
+build/seq/ninta_seq.spice: $(FLOW_OUTPUTS) flow/netlist.py
 	mkdir -p $(@D)
-	$(PYTHON) flow/spice_netlist.py $< --order $(FLOW_REPORTS)/ninta_seq_synth.v --cells $(FLOW_REPORTS)/cells.json \
-	  --library $(CELLS_SPICE) --liberty $(CELLS_LIBERTY) --top ninta_seq --output $@
+	$(PYTHON) flow/netlist.py $(FLOW_REPORTS)/ninta_seq.cdl --spef $(FLOW_REPORTS)/ninta_seq.spef \
+	  --order $(FLOW_REPORTS)/ninta_seq_synth.v --cells $(FLOW_REPORTS)/cells.json \
+	  --library $(CELLS_SPICE) --masters $(CELLS_CDL) --output $@
 
 # Row layout, and its picture for the documents
 LAYOUT_SOURCES := layout/row.py layout/draw.py layout/cell.py layout/periphery.py

@@ -23,6 +23,21 @@ close $source
 close $netlist
 file delete $scratch
 
+# Write the transistor-level netlist. The window buffers are kept from remove_buffers by
+# do-not-touch, which global_connect skips (ODB-0383), so it is cleared first.
+foreach inst [$block getInsts] {
+  $inst setDoNotTouch 0
+}
+global_connect
+foreach inst [$block getInsts] {
+  foreach iterm [$inst getITerms] {
+    if {[$iterm getSigType] in {POWER GROUND} && [$iterm getNet] eq "NULL"} {
+      error "[$inst getName] pin [[$iterm getMTerm] getName] has no supply net"
+    }
+  }
+}
+write_cdl -include_fillers -masters $::env(CDL) $::env(OUT)/ninta_seq.cdl
+
 # Count placed instances by master
 set counts [dict create]
 set total 0

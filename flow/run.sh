@@ -33,7 +33,7 @@ echo "flow: checking and extracting the routed database" >&2
 rm -rf "$reports"
 mkdir -p "$reports"
 ODB="$results/5_route.odb" OUT="$reports" RCX_RULES="$platform/rcx_patterns.rules" \
-  LIBERTY="$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" \
+  LIBERTY="$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" CDL="$platform/cdl/sg13g2_stdcell.cdl" \
   openroad -no_init -exit "$root/flow/extract.tcl" > "$reports/extract.log" 2>&1 || {
   tail -n 20 "$reports/extract.log" >&2
   echo "flow: extraction failed, see $reports/extract.log" >&2

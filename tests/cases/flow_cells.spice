@@ -1,0 +1,15 @@
+* Pin lists of the kit's cell SPICE, test case
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+.subckt sg13g2_buf_4 X A VDD VSS
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nor2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_fill_2 VDD VSS
+.ends
