@@ -40,10 +40,11 @@ set_output_delay -clock clk -clock_fall -max 2.0 $macro_words
 set_output_delay -clock clk -min 0.0 -add_delay [get_ports {addr[*] data[*]}]
 set_output_delay -clock clk -clock_fall -max 2.0 [get_ports wl_en]
 
-# Hold the key until eval has fallen at the search-line drivers. The sldrv bench gave
-# 0.176 ns for sl_back_ns at ff_hot, from eval at half the supply to the last search line
-# back at 90%, after which no key change can pull a line down. It is rounded up to 0.2 ns.
-set_output_delay -clock eval -clock_fall -min -0.2 -add_delay [get_ports {sl_key[*]}]
+# Hold the key until eval has fallen at the pins. The sldrv bench gave 0.059 ns for
+# sl_key_lead_ns at ff_hot: a key change up to that long before eval falls at the drivers
+# leaves every search line above 90%. That lead is kept for the skew of eval's longer wire
+# to the drivers.
+set_output_delay -clock eval -clock_fall -min 0.0 -add_delay [get_ports {sl_key[*]}]
 
 # Match returns after eval rises. The delay bench gave 2.62 ns at ss_cold on the extracted
 # row from eval at the macro to the last match output, taken here as 2.7 ns, and 0.3 ns

@@ -7,8 +7,10 @@
 Vvdd vdd 0 {vdd}
 Vvddv vddv 0 {vdd}
 
-* drive key from a sequencer output, 1 for the first search and 0 for the second
-Vkey keyin 0 pulse({vdd} 0 5n 50p 50p 20n 40n)
+* drive key from a sequencer output, 1 for the first search and 0 for the second, then 1
+* again once the second search has closed (keylate after eval starts to fall at 9.05 ns)
+.param keylate = 1.5n
+Vkey keyin 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 {9.05n + keylate} 0 {9.1n + keylate} {vdd})
 Xbkey keyn keyin vdd 0 sg13g2_buf_1
 Xbkey2 key keyn vdd 0 sg13g2_buf_1
 
@@ -64,7 +66,6 @@ rusage time
 echo "measuring"
 let supply = v(vdd)[0]
 let half = supply/2
-let high = 0.9*supply
 
 * preset each figure to a failing value, because a failed measure keeps the old one
 let sl1_fall = 1
@@ -73,19 +74,15 @@ let sl1_rise = 1
 let sl0_rise = 1
 let sl1_rest = 0
 let sl0_rest = 0
-let sl1_back = 1
-let sl0_back = 1
 
 * time SL1 for key 1, and the dip of the resting SL0
 meas tran sl1_fall trig v(eval) val=$&half rise=1 targ v(sl1) val=$&half fall=1
 meas tran sl1_rise trig v(eval) val=$&half fall=1 targ v(sl1) val=$&half rise=1
-meas tran sl1_back trig v(eval) val=$&half fall=1 targ v(sl1) val=$&high rise=1
 meas tran sl0_rest min v(sl0) from=1.5n to=5n
 
 * time SL0 for key 0, and the dip of the resting SL1
 meas tran sl0_fall trig v(eval) val=$&half rise=2 targ v(sl0) val=$&half fall=1
 meas tran sl0_rise trig v(eval) val=$&half fall=2 targ v(sl0) val=$&half rise=1
-meas tran sl0_back trig v(eval) val=$&half fall=2 targ v(sl0) val=$&high rise=1
 meas tran sl1_rest min v(sl1) from=6.5n to=10n
 
 * report the worse line of each pair
@@ -93,21 +90,49 @@ let sl_fall_ns = 1e9*max(sl1_fall, sl0_fall)
 let sl_rise_ns = 1e9*max(sl1_rise, sl0_rise)
 let sl_rest_dip_mv = 1e3*(supply - min(sl0_rest, sl1_rest))
 
-* Once the released line is back at 90%, eval is below the NAND's threshold in every
-* driver, so a key change from then on cannot pull a line down. This is the key's hold.
-let sl_back_ns = 1e9*max(sl1_back, sl0_back)
-
 * fail every figure if the transient stopped short, because min over a missing window reads 0
 if vecmax(time) < 10.9e-9
   echo "transient stopped short"
   let sl_fall_ns = 1e9
   let sl_rise_ns = 1e9
   let sl_rest_dip_mv = 1e3*supply
-  let sl_back_ns = 1e9
 end
 print sl_fall_ns
 print sl_rise_ns
 print sl_rest_dip_mv
-print sl_back_ns
+
+* Find how far a key change may lead eval falling at the drivers and still leave every
+* search line above 90%, by halving the key's lead over eval at the second close. A key
+* rising is the worst case, because a key falling reaches its NAND through one more
+* inverter. Each run stops once the lines have settled.
+echo "timing the key's lead over eval at the close"
+set lead = -1e9
+set safe = 0.1e-9
+set unsafe = -0.3e-9
+set keylate = $safe
+repeat 7
+  alterparam keylate = $keylate
+  reset
+  tran 2p 9.8n 0 10p
+  let supply = v(vdd)[0]
+  let half = supply/2
+  let evfall = 0
+  let keyrise = 1
+  let dip = 0
+  meas tran evfall when v(eval)=$&half fall=2
+  meas tran keyrise when v(key)=$&half rise=1
+  meas tran dip min v(sl1) from=8.5n to=9.8n
+  if dip > 0.9*supply
+    set safe = $keylate
+    let lead = 1e9*(evfall - keyrise)
+    set lead = "$&lead"
+  else
+    set unsafe = $keylate
+  end
+  let next = ($safe + $unsafe)/2
+  set keylate = "$&next"
+end
+let sl_key_lead_ns = $lead
+print sl_key_lead_ns
 .endc
 .end
