@@ -15,26 +15,28 @@ Xseq clk rst_n pg search key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10
 .ic v(xmacro.vddv)=0 v(vddl)=0
 Venable q_enable 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* clock and reset from host cells, rising edges at 15 ns and every 20 ns after
-Vclk q_clk 0 pulse(0 {vdd} 14.95n 0.1n 0.1n 9.9n 20n)
-Vrst_n q_rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
+* clock and reset from host cells, rising edges at 10 ns and every 20 ns after
+Vclk q_clk 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 9.9n 20n)
+Vrst_n q_rst_n 0 pwl(0 0 8n 0 8.1n {vdd})
 Xhost_clk clk q_clk vhost 0 sg13g2_buf_8
 Xhost_rst_n rst_n q_rst_n vhost 0 sg13g2_buf_1
 
-* Requests change 2 ns after a rising edge and are taken at the next one:
-* 35 ns write entry 2 with 5a3c, 55 ns idle in the pause, 75 ns search 5a3c,
-* 95 ns search a5c3, 115 ns search 7c85 and write entry 12 with 0f0f together.
-* The run ends just after the edge at 135 ns, before which the last answer is read.
-Vsearch q_search 0 pwl(0 0 57n 0 57.1n {vdd} 117n {vdd} 117.1n 0)
-Vwrite q_write 0 pwl(0 0 17n 0 17.1n {vdd} 37n {vdd} 37.1n 0 97n 0 97.1n {vdd} 117n {vdd} 117.1n 0)
+* Requests change 0.5 ns after a rising edge, as a host register's outputs would, and are
+* taken at the next one: 30 ns write entry 2 with 5a3c, 50 ns idle in the pause, 70 ns
+* search 5a3c, 90 ns search a5c3, 110 ns search 7c85 and write entry 12 with 0f0f together.
+* The run ends just after the edge at 130 ns, before which the last answer is read. The
+* sequencer's input hold buffers then switch with its clock tree, which is the deepest dip
+* of VDDL that the host's timing allows.
+Vsearch q_search 0 pwl(0 0 50.5n 0 50.6n {vdd} 110.5n {vdd} 110.6n 0)
+Vwrite q_write 0 pwl(0 0 10.5n 0 10.6n {vdd} 30.5n {vdd} 30.6n 0 90.5n 0 90.6n {vdd} 110.5n {vdd} 110.6n 0)
 Xhost_search search q_search vhost 0 sg13g2_buf_1
 Xhost_write write q_write vhost 0 sg13g2_buf_1
 
 * key bits by their values in the three searches (5a3c, a5c3, 7c85)
-Vkey_010 q_key_010 0 pwl(0 0 77n 0 77.1n {vdd} 97n {vdd} 97.1n 0)
-Vkey_011 q_key_011 0 pwl(0 0 77n 0 77.1n {vdd} 117n {vdd} 117.1n 0)
-Vkey_100 q_key_100 0 pwl(0 0 57n 0 57.1n {vdd} 77n {vdd} 77.1n 0)
-Vkey_101 q_key_101 0 pwl(0 0 57n 0 57.1n {vdd} 77n {vdd} 77.1n 0 97n 0 97.1n {vdd} 117n {vdd} 117.1n 0)
+Vkey_010 q_key_010 0 pwl(0 0 70.5n 0 70.6n {vdd} 90.5n {vdd} 90.6n 0)
+Vkey_011 q_key_011 0 pwl(0 0 70.5n 0 70.6n {vdd} 110.5n {vdd} 110.6n 0)
+Vkey_100 q_key_100 0 pwl(0 0 50.5n 0 50.6n {vdd} 70.5n {vdd} 70.6n 0)
+Vkey_101 q_key_101 0 pwl(0 0 50.5n 0 50.6n {vdd} 70.5n {vdd} 70.6n 0 90.5n 0 90.6n {vdd} 110.5n {vdd} 110.6n 0)
 Xhost_key0 key0 q_key_011 vhost 0 sg13g2_buf_1
 Xhost_key1 key1 q_key_010 vhost 0 sg13g2_buf_1
 Xhost_key2 key2 q_key_101 vhost 0 sg13g2_buf_1
@@ -53,8 +55,8 @@ Xhost_key14 key14 q_key_101 vhost 0 sg13g2_buf_1
 Xhost_key15 key15 q_key_010 vhost 0 sg13g2_buf_1
 
 * write address and data by their values in the two writes (2 and 5a3c, 12 and 0f0f)
-Vwrite_01 q_write_01 0 pwl(0 0 97n 0 97.1n {vdd} 117n {vdd} 117.1n 0)
-Vwrite_10 q_write_10 0 pwl(0 0 17n 0 17.1n {vdd} 37n {vdd} 37.1n 0)
+Vwrite_01 q_write_01 0 pwl(0 0 90.5n 0 90.6n {vdd} 110.5n {vdd} 110.6n 0)
+Vwrite_10 q_write_10 0 pwl(0 0 10.5n 0 10.6n {vdd} 30.5n {vdd} 30.6n 0)
 Xhost_waddr0 waddr0 0 vhost 0 sg13g2_buf_1
 Xhost_waddr1 waddr1 q_write_10 vhost 0 sg13g2_buf_1
 Xhost_waddr2 waddr2 q_write_01 vhost 0 sg13g2_buf_1
@@ -76,25 +78,32 @@ Xhost_wdata13 wdata13 0 vhost 0 sg13g2_buf_1
 Xhost_wdata14 wdata14 q_write_10 vhost 0 sg13g2_buf_1
 Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 
-* Gear with reltol 1e-4 is needed here, because the default tolerance stopped with a time
-* step too small while VDDL ramped. The shunt resistance lets the operating point solve the
-* floating nodes of the unpowered sequencer at -40 C, and draws about 1 pA a node. The
-* maximum step is 0.2 ns, because with the extracted rows a 0.5 ns step stopped with a time
-* step too small in the evaluation of a search at fs_cold and sf_cold.
-.options klu method=gear reltol=1e-4 rshunt=1e12
+* Gear integration, because the damped trapezoidal rule stopped with a time step too small
+* at tt and sf_cold. At the default relative tolerance every figure at tt came within
+* 0.02 ns and 0.1% of the supply of a run at reltol 1e-4 with 0.2 ns steps, in under half
+* its time. The absolute voltage tolerance is 10 uV, because at 1 uV the run stopped with
+* a time step too small at ss_cold while a quiet node sat at 0 V. The shunt resistance lets
+* the operating point solve the floating nodes of the unpowered sequencer at -40 C, and
+* draws about 1 pA a node.
+.options klu method=gear vntol=1e-5 rshunt=1e12
 .save v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
 + v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)
 + v(key10) v(key11) v(key12) v(key13) v(key14) v(key15) v(waddr0) v(waddr1) v(waddr2)
 + v(waddr3) v(wdata0) v(wdata1) v(wdata2) v(wdata3) v(wdata4) v(wdata5) v(wdata6)
 + v(wdata7) v(wdata8) v(wdata9) v(wdata10) v(wdata11) v(wdata12) v(wdata13) v(wdata14)
 + v(wdata15) v(hit) v(index0) v(index1) v(index2) v(index3) v(ready) v(clash)
-.tran 0.1n 135.5n 0 0.2n
+* The step may grow to 1 ns between the clock edges. Until the first edge, while the rails
+* ramp and pg rises, a cosine on the isolated node tick holds it near 0.1 ns, because its
+* truncation error sets the step. With 1 ns steps there, pg was read 0.2 ns early.
+Btick tick 0 v = (time > 1n && time < 9.4n) ? 1 - cos(6.2831853*(time - 1n)/1.2n) : 0
+Ctick tick 0 1p
+.tran 0.1n 130.5n 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-rusage time
+rusage all
 wrdata rail.dat v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
 + v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)
 + v(key10) v(key11) v(key12) v(key13) v(key14) v(key15) v(waddr0) v(waddr1) v(waddr2)
