@@ -131,9 +131,10 @@ Xheader6 sleep vddv vdd vss ninta_header
 Xheader7 sleep vddv vdd vss ninta_header
 
 * sequencer rail header slices and decoupling
-* Ten slices bring VDDL to 95% within 3.4 ns of enable at ss_cold. The six PMOS capacitors
-* (1.2 pF) hold the dips at the sequencer's clock edges near 7% of VDD at ss_cold, where
-* eight slices with no added capacitors allowed 10.1%.
+* The rail dips at each clock edge, most when the host's requests change just after it and
+* the input hold buffers switch with the clock tree. Ten slices and six capacitors let it
+* dip 13.4% at ff_hot with the routed wire loads. Fifteen slices (60 um) and 22 capacitors
+* (4.4 pF) hold it to 9.2%, and still give pg 1.5 ns after VDDL at 95% at fs_cold.
 XheaderL0 sleep vddl vdd vss ninta_header
 XheaderL1 sleep vddl vdd vss ninta_header
 XheaderL2 sleep vddl vdd vss ninta_header
@@ -144,12 +145,33 @@ XheaderL6 sleep vddl vdd vss ninta_header
 XheaderL7 sleep vddl vdd vss ninta_header
 XheaderL8 sleep vddl vdd vss ninta_header
 XheaderL9 sleep vddl vdd vss ninta_header
+XheaderL10 sleep vddl vdd vss ninta_header
+XheaderL11 sleep vddl vdd vss ninta_header
+XheaderL12 sleep vddl vdd vss ninta_header
+XheaderL13 sleep vddl vdd vss ninta_header
+XheaderL14 sleep vddl vdd vss ninta_header
 XdecapL0 vddl vss ninta_decap
 XdecapL1 vddl vss ninta_decap
 XdecapL2 vddl vss ninta_decap
 XdecapL3 vddl vss ninta_decap
 XdecapL4 vddl vss ninta_decap
 XdecapL5 vddl vss ninta_decap
+XdecapL6 vddl vss ninta_decap
+XdecapL7 vddl vss ninta_decap
+XdecapL8 vddl vss ninta_decap
+XdecapL9 vddl vss ninta_decap
+XdecapL10 vddl vss ninta_decap
+XdecapL11 vddl vss ninta_decap
+XdecapL12 vddl vss ninta_decap
+XdecapL13 vddl vss ninta_decap
+XdecapL14 vddl vss ninta_decap
+XdecapL15 vddl vss ninta_decap
+XdecapL16 vddl vss ninta_decap
+XdecapL17 vddl vss ninta_decap
+XdecapL18 vddl vss ninta_decap
+XdecapL19 vddl vss ninta_decap
+XdecapL20 vddl vss ninta_decap
+XdecapL21 vddl vss ninta_decap
 
 * estimated wire of eval along the search-line drivers
 Ceval eval vss 13f
