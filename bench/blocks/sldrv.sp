@@ -7,8 +7,10 @@
 Vvdd vdd 0 {vdd}
 Vvddv vddv 0 {vdd}
 
-* drive key from a sequencer output, 1 for the first search and 0 for the second
-Vkey keyin 0 pulse({vdd} 0 5n 50p 50p 20n 40n)
+* drive key from a sequencer output, 1 for the first search and 0 for the second, then 1
+* again once the second search has closed (keylate after eval starts to fall at 9.05 ns)
+.param keylate = 1.5n
+Vkey keyin 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 {9.05n + keylate} 0 {9.1n + keylate} {vdd})
 Xbkey keyn keyin vdd 0 sg13g2_buf_1
 Xbkey2 key keyn vdd 0 sg13g2_buf_1
 
@@ -98,5 +100,39 @@ end
 print sl_fall_ns
 print sl_rise_ns
 print sl_rest_dip_mv
+
+* Find how far a key change may lead eval falling at the drivers and still leave every
+* search line above 90%, by halving the key's lead over eval at the second close. A key
+* rising is the worst case, because a key falling reaches its NAND through one more
+* inverter. Each run stops once the lines have settled.
+echo "timing the key's lead over eval at the close"
+set lead = -1e9
+set safe = 0.1e-9
+set unsafe = -0.3e-9
+set keylate = $safe
+repeat 7
+  alterparam keylate = $keylate
+  reset
+  tran 2p 9.8n 0 10p
+  let supply = v(vdd)[0]
+  let half = supply/2
+  let evfall = 0
+  let keyrise = 1
+  let dip = 0
+  meas tran evfall when v(eval)=$&half fall=2
+  meas tran keyrise when v(key)=$&half rise=1
+  meas tran dip min v(sl1) from=8.5n to=9.8n
+  if dip > 0.9*supply
+    set safe = $keylate
+    let lead = 1e9*(evfall - keyrise)
+    set lead = "$&lead"
+  else
+    set unsafe = $keylate
+  end
+  let next = ($safe + $unsafe)/2
+  set keylate = "$&next"
+end
+let sl_key_lead_ns = $lead
+print sl_key_lead_ns
 .endc
 .end
