@@ -234,7 +234,7 @@ def sleep_figures(path, vdd):
         "i_cell": current["cells"] / 2,
         "i_vddv_header": current["vddv_headers"] / 24,
         "i_clamps": current["write"] + ENTRIES * current["mlsa"] + BITS * current["sldrv"],
-        "i_vddl_header": current["vddl_headers"] / 10,
+        "i_vddl_header": current["vddl_headers"] / 15,
         "i_power": current["power"],
     }
 

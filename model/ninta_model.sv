@@ -38,7 +38,7 @@ module ninta_model #(
     localparam int ENTRIES = 16;
     localparam int BITS = 16;
     localparam int VDDV_HEADERS = 24;
-    localparam int VDDL_HEADERS = 10;
+    localparam int VDDL_HEADERS = 15;
 
     logic [BITS-1:0] contents [ENTRIES];
     logic [ENTRIES-1:0] evaluated = '1;

@@ -3,7 +3,7 @@
 + clash vdd vss
 
 * sleep driver, straight from the enable pin
-* The pull-up lifts the gates of all 34 header slices to 90% in about 0.5 ns at ss_cold.
+* The pull-up lifts the gates of all 39 header slices to 90% in about 0.5 ns at ss_cold.
 XMSP sleep enable vdd vdd sg13_lv_pmos w=8u l=0.13u
 * Two stacked 4 um devices leak 2.2 nA at ff_hot, under a third of one 4 um device, and
 * still take sleep through half the supply 0.3 ns after enable at ss_cold.

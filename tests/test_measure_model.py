@@ -234,7 +234,7 @@ def test_slice_faults(tmp_path):
 # Sleep currents
 
 def sleep_signals(sleep_level=1.32):
-    currents = {"cells": 2.0e-9, "power": 12e-9, "vddv_headers": 48e-9, "vddl_headers": 20e-9,
+    currents = {"cells": 2.0e-9, "power": 12e-9, "vddv_headers": 48e-9, "vddl_headers": 30e-9,
                 "write": 1e-9, "sldrv": 0.1e-9, "mlsa": 0.05e-9}
     signals = {name: [(0, value)] for name, value in currents.items()}
     signals["v(sleep)"] = [(0, sleep_level)]
@@ -368,7 +368,7 @@ def test_sweep_runs(tmp_path, monkeypatch):
     assert found["errors"] == 0
     assert found["search_ns"] == pytest.approx(0.1 + 0.2 + 0.54 + 0.3, abs=0.002)
     assert found["energy_pj"] == pytest.approx(1e-3 * 1.2 * 16 * (50 + 10), rel=1e-6)
-    assert found["sleep_na"] == pytest.approx(256 * 1 + 24 * 2 + 3 + 10 * 2 + 12, rel=1e-6)
+    assert found["sleep_na"] == pytest.approx(256 * 1 + 24 * 2 + 3 + 15 * 2 + 12, rel=1e-6)
     assert "+I_BRANCH_UA=20" in (tmp_path / "model_params.txt").read_text()
     assert f"{len(sweep_values())} parameters given" in (tmp_path / "ninta_model_tb.log").read_text()
 

@@ -57,6 +57,11 @@ XheaderL6 sleep vddl vdd 0 ninta_header
 XheaderL7 sleep vddl vdd 0 ninta_header
 XheaderL8 sleep vddl vdd 0 ninta_header
 XheaderL9 sleep vddl vdd 0 ninta_header
+XheaderL10 sleep vddl vdd 0 ninta_header
+XheaderL11 sleep vddl vdd 0 ninta_header
+XheaderL12 sleep vddl vdd 0 ninta_header
+XheaderL13 sleep vddl vdd 0 ninta_header
+XheaderL14 sleep vddl vdd 0 ninta_header
 
 * sequencer rail decoupling
 XdecapL0 vddl 0 ninta_decap
@@ -65,6 +70,22 @@ XdecapL2 vddl 0 ninta_decap
 XdecapL3 vddl 0 ninta_decap
 XdecapL4 vddl 0 ninta_decap
 XdecapL5 vddl 0 ninta_decap
+XdecapL6 vddl 0 ninta_decap
+XdecapL7 vddl 0 ninta_decap
+XdecapL8 vddl 0 ninta_decap
+XdecapL9 vddl 0 ninta_decap
+XdecapL10 vddl 0 ninta_decap
+XdecapL11 vddl 0 ninta_decap
+XdecapL12 vddl 0 ninta_decap
+XdecapL13 vddl 0 ninta_decap
+XdecapL14 vddl 0 ninta_decap
+XdecapL15 vddl 0 ninta_decap
+XdecapL16 vddl 0 ninta_decap
+XdecapL17 vddl 0 ninta_decap
+XdecapL18 vddl 0 ninta_decap
+XdecapL19 vddl 0 ninta_decap
+XdecapL20 vddl 0 ninta_decap
+XdecapL21 vddl 0 ninta_decap
 
 * wordline clamps on clamp, with the write block idle on its rail
 Xwrite 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clamp

@@ -10,7 +10,7 @@ Xcell_one 0 bl blb 0 0 0 cells_vdd 0 0 ninta_cell
 Xcell_zero 0 bl blb 0 0 0 cells_vdd 0 0 ninta_cell
 .ic v(xcell_one.d)={vdd} v(xcell_one.db)=0 v(xcell_zero.d)=0 v(xcell_zero.db)={vdd}
 
-* power controller asleep, driving the gates of all 34 header slices and the wordline clamps
+* power controller asleep, driving the gates of all 39 header slices and the wordline clamps
 Vpower power_vdd 0 {vdd}
 Xpower 0 0 0 sleep clamp pg 0 0 0 0 0 0 0 power_vdd 0 ninta_power
 
@@ -53,6 +53,11 @@ Xvddl_header6 sleep 0 vddl_headers_vdd 0 ninta_header
 Xvddl_header7 sleep 0 vddl_headers_vdd 0 ninta_header
 Xvddl_header8 sleep 0 vddl_headers_vdd 0 ninta_header
 Xvddl_header9 sleep 0 vddl_headers_vdd 0 ninta_header
+Xvddl_header10 sleep 0 vddl_headers_vdd 0 ninta_header
+Xvddl_header11 sleep 0 vddl_headers_vdd 0 ninta_header
+Xvddl_header12 sleep 0 vddl_headers_vdd 0 ninta_header
+Xvddl_header13 sleep 0 vddl_headers_vdd 0 ninta_header
+Xvddl_header14 sleep 0 vddl_headers_vdd 0 ninta_header
 
 * unpowered periphery on the always-on wells: write block with its clamps, one driver, one sense
 Vwrite write_vdd 0 {vdd}
