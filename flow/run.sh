@@ -57,6 +57,9 @@ for corner in slow fast; do
   }
 done
 echo "flow: done in $(( $(date +%s) - started )) s" >&2
+cpu=$(times | awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+  END { printf "%.1f", total }')
+echo "flow: CPU time $cpu s, subprocesses included" >&2
 
 # Print the figures
 cd "$root"
