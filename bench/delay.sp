@@ -46,14 +46,14 @@ Vk13 q_k13 0 {vdd}
 Vk14 q_k14 0 {vdd}
 Vk15 q_k15 0 0
 
-* one evaluate phase
-Veval q_eval 0 pulse(0 {vdd} 31n 0.1n 0.1n 9.9n 40n)
+* one evaluate phase, 11 ns after enable, once both rails have settled
+Veval q_eval 0 pulse(0 {vdd} 12n 0.1n 0.1n 9.9n 40n)
 
 .options klu
 .save v(eval) v(xmacro.sleep) v(xmacro.vddv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
 * Limit the step to 50 ps. With 0.5 ns steps ngspice crossed a match output's whole fall
 * in one step and read the delay 0.3 ns short at tt.
-.tran 0.01n 42n 0 0.05n
+.tran 0.01n 23n 0 0.05n
 
 .control
 set wr_singlescale

@@ -132,7 +132,9 @@ set supply = $&supply
 set half = $&half
 
 * find the sense trip and the keeper and branch currents there
-dc Vline 0 $supply 2m
+* Steps of 5 mV read the keeper ratio 1.3% high against 2 mV at tt, and take a third of
+* the time of the sweep, which every mismatch sample repeats.
+dc Vline 0 $supply 5m
 let keeper = -(i(vline) + i(vbranch))
 let branch = -i(vbranch)
 meas dc trip when v(xsense.s)=$half

@@ -82,7 +82,31 @@ A planted fault that lengthened the sense NMOS from 0.13 to 1.3 um lowered the t
 The first reset test drove rst_n low from time zero. Icarus then saw no falling edge on the asynchronous clear, so every register of the RTL stayed unknown until the first clock edge, while the gate netlist, whose flip-flops clear on the level, was known at once. The test now starts rst_n unknown, as at power-up, and drives it low 0.5 ns later.
 
 ## Eval rose slowly from the routed sequencer
-In a timing report of the first routed sequencer at the slow corner, made while the flow was set up, eval rose 1.77 ns after clk fell, with a 1.93 ns edge. Eval is the clock gated by logic, driven by one sg13g2_nor2_1 into about 150 fF, and neither repair_design nor the clock tree builder sizes such a gate. A set_max_transition did not help. flow/windows.tcl now puts an sg13g2_buf_8 on eval and on wl_en after the floorplan, and the same report then gave 0.64 ns from clk to eval with a 0.14 ns edge. No bench of the sign-off times that path, because OpenSTA takes eval as part of the clock network. The first buffers inserted were removed again by remove_buffers before timing-driven placement, so they are now marked do-not-touch, and the script fails if they are missing.
+In a timing report of the first routed sequencer at the slow corner, made while the flow was set up, eval rose 1.77 ns after clk fell, with a 1.93 ns edge. Eval is the clock gated by logic, driven by one sg13g2_nor2_1 into about 150 fF, and neither repair_design nor the clock tree builder sizes such a gate. A set_max_transition did not help. flow/windows.tcl now puts an sg13g2_buf_8 on eval and on wl_en after the floorplan, and the same report then gave 0.64 ns from clk to eval with a 0.14 ns edge. At that time no check of the sign-off timed that path, because OpenSTA took eval as part of the clock network (see the erased output delays below). The first buffers inserted were removed again by remove_buffers before timing-driven placement, so they are now marked do-not-touch, and the script fails if they are missing.
 
 ## Routed netlist refused by the SPICE writer
-The writer of the sequencer's transistor netlist stopped on the clock tree's dummy loads, whose outputs are unconnected, and the routed netlist lists its ports in alphabetical order, not in the order that the benches wire them. An unconnected pin that the Liberty marks as an output now gets a node of its own, any other unconnected pin still fails, and the port order is taken from the synthesised netlist.
+The writer of the sequencer's transistor netlist stopped on the clock tree's dummy loads, whose outputs are unconnected, and the routed netlist lists its ports in alphabetical order, not in the order that the benches wire them. An unconnected pin that the Liberty marks as an output now gets a node of its own, any other unconnected pin still fails, and the port order is taken from the synthesised netlist. That writer has since been replaced by OpenROAD's write_cdl.
+
+## Rail detectors conducted while a gated rail floated
+Entered from the awake state, sleep left both gated rails floating near the supply, and they took microseconds at ff_hot and milliseconds at tt to leak away. Each rail detector in ninta_power is a 4 um PMOS against three stacked 0.15 um NMOS, all gated by the rail, so both halves conduct while the rail passes mid-supply. With both rails held at half the supply in sleep, ninta_power drew 12.1 uA at ff_hot and 2.9 uA at tt, and the whole macro drew 7.7 uA from 50 to 100 ns after enable fell, rising to 16.9 uA by 300 ns as the rails decayed. The leakage bench had not shown this, because it started asleep with both rails set to 0 V by .ic. Two NMOS devices gated by sleep (1.5 um on VDDV, 0.75 um on VDDL) now hold the rails at VSS, both below 1% of the supply within tens of nanoseconds of enable falling. Their gate current and the rails at 0 V added 3.4 nA to the block's 12.3 nA at ff_hot, so the enable, okb and clamp pull-downs, which are off in sleep, are now stacked and the output clamps are 0.15 um wide. The leakage bench now enters sleep just after the host takes a search answer, and the power bench enters sleep with both rails at half the supply.
+
+## Sleep current still falling after the rails had settled
+With the rails pulled down, the leakage bench first read 369.9 nA at ff_hot from 200 to 300 ns after enable fell, against 293.7 nA from the old deck that started with both rails at 0 V. Both rails were then within 0.1 mV of VSS, but the current fell by 15.5 nA across the window. A gate on VDDV whose output is high follows the falling rail only until its PMOS turns off, so the 32 search lines, the match outputs and the sequencer's internal nodes are left near 0.2 V and leak down over microseconds, and the current of the devices around them falls with them (366.8 nA at 0.3 us, 321.6 nA at 1 us and 311.4 nA at 3 us after entry, in one run of 4.9 us at ff_hot). The bench now takes the binding figure from 3 to 4 us after entry, with a step limit of 20 ns so that the long sleep costs few time points, and a row holds the fall of the current across that window to 2%. Pulling the search lines and match outputs down in sleep would shorten the tail. That is a change to ninta_sldrv and to the drawn ninta_mlsa and has not been made.
+
+## Erased output delays of the sequencer
+The constraints gave sl_key, addr, data, eval and wl_en a maximum output delay against the falling clock edge and then a minimum output delay against the rising edge without -add_delay. OpenSTA drops a port's earlier delay when a later one names another edge without -add_delay, so none of the 38 outputs to the array had a setup check, and `report_checks -path_delay max -to eval` printed "No paths found". The 0.10 ns hold figure was wl_en's clock insertion delay less the uncertainty, checked against a 0 ns placeholder, and neither the clock-to-eval delay nor the key's hold against eval was timed. Every second delay on a port now has -add_delay. Eval is a generated clock on its port, so its delay from clk enters each check made against it: the match inputs arrive at most 3.0 ns after eval rises and no sooner than 1.2 ns after it falls, and the key may not change before eval falls. Three rows hold the block figures that those numbers rest on. A first key-hold figure, taken as the search line back at 90% after eval falls (0.176 ns at ff_hot), made the flow add 48 hold buffers, which deepened the VDDL dip. The figure is now the longest that a key may lead eval falling at the driver with both search lines above 90% (0.059 ns), and the flow adds 32 hold buffers.
+
+## Sequencer rail drooped over 10% with its wire loads
+With the routed sequencer's wire capacitance in its transistor netlist (1.046 pF on 295 nets) and the host's requests changing 0.5 ns after each edge, so that the input hold buffers switch with the clock tree, ten header slices and six decoupling capacitors let VDDL dip by 13.4% at ff_hot. Fifteen slices (60 um) and 22 capacitors (4.4 pF) hold it to 9.2%, and the row now judges the droop at every corner.
+
+## Model fast at ff_hot from schematic blocks
+The model read 10.9% fast at ff_hot. Split at a 20 ps step, the macro took 0.136 ns from eval to the search line, 0.390 ns for the match line to reach the trip and 0.307 ns for the sense, where the model gave 0.137, 0.349 and 0.264 ns. Holding the rail at the macro's mean in evaluation (39 mV below the supply, against 28 mV from the DC run) explained under 2%. The rest came from the schematic blocks. The drawn row carries 2.3 fF of wire on the sense node and 1.3 fF on the buffer node, which the schematic lacks, and in a rising match line the compare nodes of the matched cells join once their data device turns on, so the line's slope halves near 0.5 V. A forced ramp on the drawn row's line gave 18.2 to 21.9 fF depending on its rate. The model now takes its timing from a slice of two extracted rows on an eighth of the gated rail, and its match-line capacitance is the one that the DC currents charge in the slice's rise time.
+
+## Wake-up bench could not lead enable by the corner's pg delay
+A deck sees its corner only through the models, and a second transient in one ngspice run loses the d_cosim co-simulation ("mismatched XSPICE/co-simulator input counts"). The wake-up bench is therefore a command bench. It times pg from discharged rails in a short probe, then leads the first wake by that time, so that pg lands just after a clock edge.
+
+## Wake-up operating point took 28 CPU-seconds
+Newton's direct try at the operating point of the sleeping macro always failed before gmin stepping found the solution, and it took 17 of the 28 s at ff_hot. The probe skips it (noopiter, 10.6 s), and the main run starts Newton from the probe's solution as nodesets and needs 2.5 s. With three wakes the first cut of the deck took 230 s at ss_cold (1353 time points). Searches are now presented only where an answer can be taken before enable falls, the clock stops after one edge in each sleep, and the run ends once the last answer is taken, which gives 147 s and 1128 points.
+
+## Row bench cut the restore short at the slow hot crossing
+At ss 1.08 V 85 C the row bench's post script failed, because the match output had not left its evaluated level when the 16 ns run ended, 2.79 ns after eval fell. The restore takes 2.80 ns there, the longest of any corner. The run now ends at 19 ns.
