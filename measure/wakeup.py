@@ -43,6 +43,13 @@ PROBE_STOP_NS = 9.5
 # found the solution. The main run starts Newton from that solution and needs 2.5.
 PROBE_OPTIONS = ".options noopiter"
 
+# While a rail ramps, a cosine on the isolated node tick holds the step near 0.1 ns,
+# because its truncation error then sets the step. With 2 ns allowed, the run at sf_cold
+# accepted a point 2.3 ns into the ramp, as the sense nodes of all 16 rows rose together,
+# from which no step converged. The window is seven periods long, so the cosine ends at 0.
+TICK_PERIOD_NS = 1.2
+TICK_PERIODS = 7
+
 REQUIRED_CELLS = {"ninta_row", "ninta_cell", "ninta_mlsa", "ninta_sldrv", "ninta_write",
                   "ninta_header", "ninta_power", "ninta_decap"}
 TRAN = re.compile(r"^\.tran\s+(\S+)\s+\S+(.*)$", re.IGNORECASE | re.MULTILINE)
@@ -222,6 +229,18 @@ def operating_point(log):
     return nodes
 
 
+# Hold the step short for a window after each rise of enable
+def tick_text(schedule):
+    span = TICK_PERIOD_NS * TICK_PERIODS
+    terms = [f"((time > {start:g}n && time < {start + span:g}n) ? "
+             f"1 - cos(6.2831853*(time - {start:g}n)/{TICK_PERIOD_NS:g}n) : 0)"
+             for start, level in sorted(schedule.enable) if level]
+    if not terms:
+        raise MeasureError("enable never rises in the schedule")
+    return "\n".join(["Btick tick 0 v = " + terms[0]] + [f"+ + {term}" for term in terms[1:]]
+                     + ["Ctick tick 0 1p"]) + "\n"
+
+
 def nodeset_text(nodes):
     words = [f"v({name})={value:.9g}" for name, value in nodes]
     return "\n".join(".nodeset " + " ".join(words[start:start + 4])
@@ -239,7 +258,8 @@ def prepare(folder, schedule, stop_ns, header, netlist, provided, extra=""):
         target.unlink(missing_ok=True)
         target.symlink_to(source)
     deck = write_deck(DECK, folder, header, netlist, provided,
-                      patterns.host_text("wake-up bench", schedule) + extra)
+                      patterns.host_text("wake-up bench", schedule) + tick_text(schedule)
+                      + extra)
     text, count = TRAN.subn(lambda found: f".tran {found[1]} {stop_ns:g}n{found[2]}",
                             deck.read_text())
     if count != 1:

@@ -14,6 +14,7 @@ from measure.wakeup import nodeset_text
 from measure.wakeup import operating_point as from_log
 from measure.wakeup import pg_delay as wake_delay
 from measure.wakeup import prepare as wake_prepare
+from measure.wakeup import tick_text
 from posts import NS, ROOT, failed, figures, post, rewrite, write_points
 
 HEADER = "# edge time_ns ready hit index clash"
@@ -519,6 +520,19 @@ def test_wakeup_deck(tmp_path):
     assert (tmp_path / "run" / "wakeup.txt").resolve() == ROOT / "build" / "patterns" / "wakeup.txt"
     assert (tmp_path / "run" / "ninta_drive.vvp").is_file()
     assert (tmp_path / "run" / ".spiceinit").is_file()
+    assert "Btick tick 0 v = " in text and "Ctick tick 0 1p" in text
+
+
+def test_wakeup_tick():
+    print("the step-limiting cosine runs for 8.4 ns after each rise of enable")
+    schedule = generator.wakeup_schedule(WAKE_LEAD)
+    rises = [time for time, level in sorted(schedule.enable) if level]
+    text = tick_text(schedule)
+    assert len(rises) == 3
+    for rise in rises:
+        assert f"(time > {rise:g}n && time < {rise + 8.4:g}n)" in text
+        assert f"cos(6.2831853*(time - {rise:g}n)/1.2n)" in text
+    assert text.count("Btick") == 1 and text.count("\n+ + ") == 2
 
 
 OPERATING_POINT = """Initial Transient Solution
