@@ -83,9 +83,12 @@ Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 * 0.02 ns and 0.1% of the supply of a run at reltol 1e-4 with 0.2 ns steps, in under half
 * its time. The absolute voltage tolerance is 10 uV, because at 1 uV the run stopped with
 * a time step too small at ss_cold while a quiet node sat at 0 V. The shunt resistance lets
-* the operating point solve the floating nodes of the unpowered sequencer at -40 C, and
-* draws about 1 pA a node.
-.options klu method=gear vntol=1e-5 rshunt=1e12
+* the operating point solve the floating nodes of the unpowered sequencer at -40 C. At
+* 1 TOhm the run stopped with no convergent step at tt and sf_cold as a bank of the
+* sequencer's muxes switched together, so it is 10 GOhm, about 0.1 nA a node. The operating
+* point skips the direct Newton try, which always fails from discharged rails and took 30 of
+* its 48 CPU-seconds at tt, and reaches the same solution by gmin stepping.
+.options klu method=gear vntol=1e-5 rshunt=1e10 noopiter
 .save v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
 + v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)
 + v(key10) v(key11) v(key12) v(key13) v(key14) v(key15) v(waddr0) v(waddr1) v(waddr2)

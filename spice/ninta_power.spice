@@ -26,9 +26,9 @@ XMEN1 enb enable ens vss sg13_lv_nmos w=0.15u l=0.13u
 XMEN2 ens enable vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * rail detectors, trip at 57 to 70% of the supply
-* A high trip leaves less of the ramp for the delay below to cover, and that delay drifts
-* more over the corners than the rails do. The trip stays far above the 10% that either
-* rail may droop once awake. The stacked NMOS are the only devices off in sleep.
+* A high trip leaves less of the ramp for the delay below to cover. The trip stays far
+* above the 10% that either rail may droop once awake. The stacked NMOS are the only
+* devices off in sleep.
 XMDVP lowv vddv vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMDVN0 lowv vddv lowvs1 vss sg13_lv_nmos w=0.15u l=0.13u
 XMDVN1 lowvs1 vddv lowvs2 vss sg13_lv_nmos w=0.15u l=0.13u
@@ -53,13 +53,18 @@ XMKN1 okb ok okbs vss sg13_lv_nmos w=0.15u l=0.13u
 XMKN2 okbs ok vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * margin delay
-* The pull-up has the header's channel length, so its current follows the header slices
-* over process, supply and temperature. The capacitor has no bias in sleep, so it draws
-* no gate current then. Pg follows the later rail at 95% by 1.3 ns at ff 1.32 V -40 C and
-* comes 7.5 ns after enable at ss 1.08 V 85 C, the two ends of its range.
-XMTP slow okb vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-XMTN slow okb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMTC vss slow vss vss sg13_lv_nmos w=3.15u l=3.15u
+* A poly resistor charges the capacitor. With a PMOS pull-up of the header's length, pg came
+* 3.8 ns after enable at ff 1.32 V -40 C and 8.4 ns at ss 1.08 V 85 C, past the 8 ns limit,
+* because the pull-up's current moves with the MOS corner. The resistor moves by 10% each
+* way with the passive corner. It is fed from VDDL, so slow cannot rise before the rail
+* does, and in sleep both ends sit at VSS and it draws nothing. About 69 kOhm with the
+* capacitor below puts pg 1.6 to 2.7 ns after the later rail at 95%, over the sign-off
+* corners and their crossings.
+XRT vddl slow vss rppd w=0.5u l=132u
+* Twice minimum width, to hold slow near VSS against the resistor while VDDL rises
+XMTN slow okb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* 6.25 um2 of gate oxide, with no bias in sleep
+XMTC vss slow vss vss sg13_lv_nmos w=2.5u l=2.5u
 XMYP late slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMYN late slow vss vss sg13_lv_nmos w=0.15u l=0.13u
 
