@@ -51,9 +51,10 @@ set_output_delay -clock eval -clock_fall -min 0.0 -add_delay [get_ports {sl_key[
 # is left for the eval and match wires between the sequencer and the macro.
 set_input_delay -clock eval -max 3.0 $match
 
-# Match leaves its evaluated level no sooner than 1.2 ns after eval falls. The row bench
-# gave 1.33 ns for hold_ns at ff_hot, rounded down here to leave room for mismatch.
-set_input_delay -clock eval -clock_fall -min 1.2 -add_delay $match
+# Match leaves its evaluated level no sooner than 0.9 ns after eval falls. The row bench
+# gave 0.97 ns for hold_ns at ff 1.32 V -40 C, the fastest of the corners and their
+# crossings, rounded down here to leave room for mismatch.
+set_input_delay -clock eval -clock_fall -min 0.9 -add_delay $match
 
 # Power-good and reset only clear the synchroniser, asynchronously, and may arrive at any
 # phase of the clock, so no path from them is timed.
