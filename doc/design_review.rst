@@ -231,3 +231,97 @@ the failing cases are the review's own (single operating points of the kit's cel
      - Rst_n, or enable, must be low while VDD ramps, as the datasheet states.
      - ``logic`` bench: ``logic_reset`` row (every flip-flop and rst_n start unknown, rst_n
        falls and is held low with requests present, on the RTL and on the gate netlist)
+
+Review of the gated, drawn and routed macro
+-------------------------------------------
+
+The macro with its drawn row and routed sequencer was read once more, with its CI run, and
+the cases below were checked by single runs of the benches. The figures in the failing cases
+are the review's own. Those in the other columns come from the ``.ci/run`` on a clean clone
+on 2026-12-23 unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R19
+     - major
+     - Sleep entered from the awake state. Each rail detector in ninta_power conducts through
+       both halves while its gated rail floats through mid-supply, and ninta_power alone drew
+       36.3 uA at 0.92 V and 4.09 uA at 0.52 V at ff_hot. The leakage bench started asleep
+       with both rails at 0 V by .ic, so it never saw the way into sleep.
+     - Two NMOS devices gated by sleep pull VDDV and VDDL to VSS, and the enable, okb and
+       clamp pull-downs are stacked. The leakage bench enters sleep just after the host takes
+       a search answer, with no .ic on the rails, prints the charge drawn from VDD between
+       enable falling and the sleep window, and takes the binding figure from 3 to 4 us after
+       entry, where the current falls by 0.22% across the window. The mean current from
+       50 to 300 ns after entry is 432.3 nA at ff_hot and 84.4 nA at tt. With both
+       rails at half the supply in sleep, ninta_power draws 14.5 nA at ff_hot.
+     - ``leakage`` bench: ``sleep_leakage``, ``sleep_settled`` and ``sleep_entry`` rows;
+       ``power`` bench: ``power_midrail`` row
+   * - R20
+     - major
+     - Every second delay on a port lacked -add_delay, so none of the 38 outputs to the array
+       had a setup check, and neither the clock-to-eval delay nor the key's hold against eval
+       falling was timed.
+     - Every second delay has -add_delay, and eval is a generated clock on its port. The match
+       inputs arrive at most 3.0 ns after eval rises and no sooner than 0.9 ns after it falls,
+       and the key may not change before eval falls. The worst setup path is match[5] to the
+       hit register, 5.535 ns at the slow corner, and the worst hold is the sl_key[8] register's
+       enable loop, 0.099 ns at the fast corner. The match hold slack is 0.94 ns and the key's
+       hold against eval falling 0.46 ns, both at the fast corner.
+     - ``flow`` bench: ``flow_setup`` and ``flow_hold``; ``flow_key_hold``,
+       ``flow_match_delay`` and ``flow_match_hold`` hold the block figures that the
+       constraints rest on
+   * - R21
+     - moderate
+     - The transistor netlist of the routed sequencer left out its wire capacitance, and the
+       VDDL droop was judged at ss_cold alone while it was 10.28% at tt and 11.37% at ff_hot.
+     - OpenROAD's write_cdl writes the routed netlist after global_connect, and flow/netlist.py
+       adds the SPEF's ground capacitance (1.046 pF on 295 nets). VDDL has 15 header slices
+       and 22 decoupling cells, and the droop row holds at every corner, from 6.87% at ss_cold to 9.23% at ff_hot.
+     - ``rail`` bench at every corner: ``vddl_droop`` row
+   * - R22
+     - moderate
+     - The pg margin was 1.10 ns at the ff_cold crossing with the routed sequencer, and the
+       crossings had been run on the schematic row and the synthesised sequencer.
+     - ``make crossings`` was run again on the extracted row and the routed sequencer. Pg came
+       8.36 ns after enable at the ss_hot crossing, so the margin delay now charges through a
+       poly resistor, and pg comes 4.57 to 7.27 ns after enable and 1.57 to 2.72 ns after the
+       later rail over the corners and crossings. The match output restored in 0.97 ns at the
+       ff_cold crossing, under the 1.2 ns that the sequencer's constraints then assumed, so the
+       constraint is 0.9 ns and its row also runs at ff 1.32 V -40 C.
+     - doc/crossings.md; ``pg_margin``, ``pg_delay`` and ``flow_match_hold`` rows
+   * - R23
+     - minor
+     - The slowest wake, pg landing just after an edge from discharged rails, was not
+       simulated.
+     - The wakeup bench first times pg from discharged rails at its corner, then leads the
+       first of three wakes so that pg lands just after an edge, and fails unless it lands
+       within 0.6 ns after one. The first answer is registered 3.23 to 3.31 cycles after enable,
+       worst at ss_cold.
+     - ``wakeup`` bench at every corner
+   * - R24
+     - minor
+     - The model's restore time was typed in, and the model was 10.9% fast at ff_hot, where it
+       took the rail droop from a DC run.
+     - Every parameter comes from block runs of a slice of two extracted rows at the corner,
+       the droop from its transient. The model agrees with the transistors within 1.29% at tt to 3.83% at ss_cold, and by 1.58% at ff_hot.
+     - ``model`` bench at every corner: ``model_agreement`` row
+   * - R32
+     - major
+     - CI took 172.5 core-minutes, too close to what a 2-core machine can run in 120 minutes
+       once the ternary cell adds about 40% to every macro deck.
+     - Not met. The ``.ci/run`` took 171.0 core-minutes on an 8-core
+       machine, 26.7 minutes of wall time, and the CI machine's last run before these repairs
+       took 224.7. The search deck alone takes 14.7 to 15.2 CPU-minutes a corner, 74.7 in all.
+       Its steps are set by the clock edges, not by the truncation error, and about 70% of
+       its time is the evaluation of the kit's PSP transistors, so the options that were
+       tried either changed little or stopped the run. The attempts are recorded in
+       doc/failures.md. The rail deck's operating point was cut from 47 to 18 CPU-seconds.
+     - ``.ci/run`` prints each bench's CPU time and the run's core-minutes

@@ -1,6 +1,6 @@
 # Ninta
 
-Ninta is a 16-entry by 16-bit binary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V) that filters IEEE 802.15.4 short addresses in the receive path of a low-power radio. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching 4-bit index at the next rising edge. The contents are held in sleep at 294 nA at the fast corner in the heat, and the first search after enable is answered within 3.25 cycles of enable rising.
+Ninta is a 16-entry by 16-bit binary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V) that filters IEEE 802.15.4 short addresses in the receive path of a low-power radio. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching 4-bit index at the next rising edge. Entered from the awake state, sleep holds the contents at 319.4 nA at the fast corner in the heat (8.0 nA at typical), and the first search after enable is answered within 3.31 cycles of enable rising.
 
 The match lines use P-domino evaluation. Each match line is held at VSS in the first half-cycle. In the second, series-PMOS compare branches pull a mismatched line up to the gated rail, while a long NMOS half-keeper holds a matched line low. Idle and sleeping match lines sit at VSS, and search lines that rest high turn every compare branch off.
 
@@ -26,7 +26,7 @@ Only the storage cells, the wordline clamps and a small power controller stay on
     |           +--------+---------+               |                +----------------------+
     |                    | 16 WL, 16 BL pairs      |
     |                    +-------------------------+--------------------> array
-    +--> ninta_header slices: 24 x 4 um VDD to VDDV, 10 x 4 um VDD to VDDL with ninta_decap
+    +--> ninta_header slices: 24 x 4 um VDD to VDDV, 15 x 4 um VDD to VDDL with ninta_decap
 ```
 
 | block | file | contents |
@@ -37,10 +37,10 @@ Only the storage cells, the wordline clamps and a small power controller stay on
 | ninta_write | spice/ninta_write.spice | predecoded NAND/NOR wordline decoder gated by wl_en, always-on wordline clamps, bitline drivers |
 | ninta_header | spice/ninta_header.spice | PMOS header slice with MOS decoupling behind it |
 | ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF for the sequencer rail |
-| ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, rail detectors and a delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
+| ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, NMOS pull-downs that hold VDDV and VDDL at VSS in sleep, rail detectors and a poly-resistor delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
 | ninta_row | spice/ninta_row.spice | one entry: 16 cells, sense and header slice, drawn by layout/row.py |
 | ninta_array | spice/ninta_array.spice | 16 rows abutted, odd rows mirrored, used only to check the drawn row's pitch and edges |
-| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 10 slices with 6 decoupling cells on VDDL |
+| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 15 slices with 22 decoupling cells on VDDL |
 | ninta_seq | rtl/ninta_seq.sv | the sequencer |
 
 The ports, the cycle table, the power modes and the supply currents are in [doc/datasheet.md](doc/datasheet.md). In short, enable is a level, the clock may stop at any level while enable is low, enable may fall only after the rising edge that follows the one registering the last answer, and rst_n must be low while VDD ramps.
@@ -69,7 +69,7 @@ The extracted figures are the wire capacitance of each net in the extracted netl
 
 ## Results
 
-Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-22 that is recorded at the end of this section. That run ended SIGNOFF PASS for both configurations. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, every placed instance included, at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
+Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-23 that is recorded at the end of this section. That run ended SIGNOFF PASS for both configurations. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, written by OpenROAD's write_cdl with every placed instance and the routed wire capacitance (1.046 pF on 295 nets), at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
 
 Rows of the specification (the limits are the specification's):
 
@@ -77,31 +77,30 @@ Rows of the specification (the limits are the specification's):
 |---|---|---|---|---|
 | functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row | search bench, each corner |
 | drawn row written, then searched with its word and its 16 one-bit flips | 0 wrong match outputs | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row alone | row bench of ninta_row, each corner |
-| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.62 ns | extracted row | delay bench, ss_cold |
+| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.60 ns | extracted row | delay bench, ss_cold |
 | search delay at tt, extracted (stretch) | at most 3 ns | 1.34 ns | extracted row | delay bench, tt |
 | keeper noise rule | below 264 mV at ff_hot | 217.3 mV in the worst of 30 mismatch samples (175.5 to 217.3) | extracted row | keeper bench, ff_hot |
-| sleep leakage | at most 600 nA at ff_hot | 293.7 nA | extracted row, routed sequencer | leakage bench, ff_hot |
-| sleep leakage (stretch) | at most 350 nA | 293.7 nA | extracted row, routed sequencer | leakage bench, ff_hot |
-| wake-up, enable to the first answer | within 4 cycles | 3.00 to 3.25 cycles, worst at ss_cold | extracted row | wakeup bench, each corner |
-| search energy, random keys | at most 4 pJ at tt | 2.17 pJ | extracted row | energy bench, tt |
-| model agreement, model search delay against the transistors | within 15% | 0.69% at ss_cold to 10.9% at ff_hot | model against the extracted row | model bench, each corner |
+| sleep leakage, current drawn in sleep | at most 600 nA at ff_hot | 319.4 nA | extracted row, routed sequencer | leakage bench, ff_hot |
+| sleep leakage, with the sequencer's Liberty leakage added | at most 600 nA at ff_hot | 446.9 nA | extracted row, routed sequencer, fast Liberty | leakage bench, ff_hot |
+| sleep leakage (stretch) | at most 350 nA | 319.4 nA drawn, 446.9 nA with the Liberty leakage | extracted row, routed sequencer | leakage bench, ff_hot |
+| wake-up, enable to the first answer | within 4 cycles | 3.00 to 3.31 cycles, worst at ss_cold | extracted row | wakeup bench, each corner |
+| search energy, random keys | at most 4 pJ at tt | 2.15 pJ | extracted row | energy bench, tt |
+| model agreement, model search delay against the transistors | within 15% | 1.29% at tt to 3.83% at ss_cold, 1.58% at ff_hot | model against the extracted row | model bench, each corner |
 | logic bench, the sequencer around the model | 0 failures | 0 | RTL and routed gate netlist | logic bench |
 | reset test, any unknown output | 0 | 0 | RTL and routed gate netlist | logic bench |
 | routing of the sequencer | 0 violations | 0 | routed database | flow bench |
-| setup slack, worst of the slow and fast corners with a 5% derate | at least 0 | 5.17 ns (slow) | routed netlist with its SPEF | flow bench |
-| hold slack, worst of the slow and fast corners with a 5% derate | at least 0 | 0.10 ns (fast) | routed netlist with its SPEF | flow bench |
+| setup slack, worst of the slow and fast corners with a 5% derate | at least 0 | 5.535 ns (slow) | routed netlist with its SPEF | flow bench |
+| hold slack, worst of the slow and fast corners with a 5% derate | at least 0 | 0.099 ns (fast) | routed netlist with its SPEF | flow bench |
 
-The delay bench now limits its time step to 50 ps. With a limit of 0.5 ns it crossed a match output's whole fall in one step, and in the clean CI run recorded before this one it had read 1.05 ns at tt and 2.55 ns at ss_cold on the extracted row, about 0.3 ns short. The model bench found this, because it runs the same case with the finer step.
+The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped, from 3 to 4 us after sleep is entered: the array, the power controller, both rails' headers and the routed sequencer behind its off headers. The leakage bench enters sleep from the awake state, with enable falling 1 ns after the edge at which the host takes a search answer and no .ic on any node. Both gated rails are pulled to VSS by ninta_power and are below 13 mV within 36 ns, but the search lines, the match outputs and the sequencer's inner nodes are left near 0.2 V and leak down over microseconds. The mean current from 50 to 300 ns after enable falls is 432.3 nA at ff_hot and 84.4 nA at tt (the sleep_entry row), and the current moves by 0.22% across the sleep window at ff_hot (sleep_settled). The charge drawn from VDD between enable falling and the sleep window is 2.37 pC at ff_hot. With the clock running at 50 MHz in sleep the macro draws 318.6 nA. At tt it draws 8.0 nA in sleep.
 
-The model agrees best in the cold and worst at ff_hot, where it is 11% fast. The likeliest cause is the gated rail's droop, which the model takes from a DC block run with 15 branches open (28 mV at ff_hot), while the macro's transient in the same model bench droops by up to 54 mV after the evaluate edge. The plan aims at 7%.
+The specification's sleep row adds the sequencer's Liberty leakage to the sleep current. That leakage does not flow in sleep, because the sequencer's cells then have no supply, so both readings are given: 319.4 nA drawn, and 446.9 nA with the fast Liberty's 127.5 nA for the 594 placed instances added. Both are under the 600 nA limit. The 350 nA stretch is met by the first reading and not by the second. Awake and idle with the clock stopped the macro draws 7.29 uA at ff_hot, of which the sequencer takes 2.95 uA. The energy figure is the analog macro's alone.
 
-The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped: the array, the power controller, both rails' headers and the routed sequencer behind its off headers (14.9 nA flows through those). With the clock running at 50 MHz in sleep the macro draws 294.7 nA. Awake and idle with the clock stopped it draws 6.43 uA, of which the sequencer takes 2.51 uA; the fast Liberty, characterised at -40 C, sums the same 589 placed instances to 104.3 nA. The routed sequencer has 41 hold buffers and a clock tree that the synthesised one lacked, so its awake figures rose from 1.45 uA and 62.6 nA. The locked row's own wording adds the sequencer's Liberty leakage to the sleep current. Read that way the figure is 398.0 nA, under the 600 nA limit and over the 350 nA stretch, but that Liberty leakage does not flow in sleep, because the sequencer's cells then have no supply. The energy figure is the analog macro's alone; the kit cells that stand for the sequencer's output stage take another 0.70 pJ a search.
-
-Rows of the project's own, from the plan's sizing rules and its review:
+Rows of the project's own, from the plan's sizing rules and its reviews:
 
 | row | rule | result | netlist | run |
 |---|---|---|---|---|
-| keeper current over one branch at the sense trip | at most 0.5 | 0.039 at ss_cold, 0.083 at fs_cold | schematic of ninta_mlsa and one ninta_cell | row bench |
+| keeper current over one branch at the sense trip | at most 0.5 | 0.042 at ss_cold, 0.085 at fs_cold | schematic of ninta_mlsa and one ninta_cell | row bench |
 | sense trip | at least 0.3 VDD at ff_hot | 0.46 VDD | schematic of ninta_mlsa | row bench, ff_hot |
 | discharge released after the search lines | margin at least 0 | 0.67 to 0.90 ns over the five corners | extracted row | row bench, each corner |
 | one mismatched bit with mismatch, 20 samples | at most 6 ns | worst 2.85 ns at ss_cold, 2.24 ns at fs_cold | extracted row | row bench, ss_cold and fs_cold |
@@ -112,28 +111,34 @@ Rows of the project's own, from the plan's sizing rules and its review:
 | wordline under the clamp while the rail ramps | below 100 mV | 57 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
 | unaddressed wordline during writes | below 100 mV | 14 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
 | gated-rail droop in evaluation | at most 100 mV at ss_cold | 38 mV | extracted row | delay bench, ss_cold |
-| VDDV at 95% after enable | within 6 ns at ss_cold and fs_cold | 2.14 ns and 1.95 ns | extracted row, routed sequencer | rail bench |
-| VDDL at 95% after enable | within 6 ns at ss_cold and fs_cold | 3.87 ns and 3.68 ns | extracted row, routed sequencer | rail bench |
-| pg after the later rail at 95% | at least 1 ns at every corner | 1.32 ns at fs_cold to 2.43 ns at ss_cold | extracted row, routed sequencer | rail bench, each corner |
-| pg after enable | within 8 ns at every corner | 4.81 ns at ff_hot to 6.30 ns at ss_cold | extracted row, routed sequencer | rail bench, each corner |
-| VDDL droop under the sequencer's switching | at most 10% at ss_cold | 8.90% | extracted row, routed sequencer | rail bench, each corner |
+| VDDV at 95% after enable | within 6 ns at ss_cold and fs_cold | 2.19 ns and 2.06 ns | extracted row, routed sequencer | rail bench |
+| VDDL at 95% after enable | within 6 ns at ss_cold and fs_cold | 4.21 ns and 3.94 ns | extracted row, routed sequencer | rail bench |
+| pg after the later rail at 95% | at least 1 ns at every corner | 1.57 ns at fs_cold to 2.72 ns at ss_cold | extracted row, routed sequencer | rail bench, each corner |
+| pg after enable | within 8 ns at every corner | 5.28 ns at ff_hot to 6.93 ns at ss_cold | extracted row, routed sequencer | rail bench, each corner |
+| VDDL droop under the sequencer's switching | at most 10% at every corner | 6.87% at ss_cold to 9.23% at ff_hot | extracted row, routed sequencer | rail bench, each corner |
 | transistor sequencer's answers at the pins | 0 wrong edges | 0 of 7 at every corner | extracted row, routed sequencer | rail bench, each corner |
-| sleep, clamp and pg settled after enable falls | within 1 ns at ss_cold | 0.53 ns | schematic | power bench, ss_cold |
-| ninta_power asleep | at most 15 nA at ff_hot | 12.3 nA | schematic | power bench, ff_hot |
+| sleep, clamp and pg settled after enable falls | within 1 ns at ss_cold | 0.61 ns | schematic | power bench, ss_cold |
+| ninta_power asleep | at most 15 nA at ff_hot | 13.9 nA | schematic | power bench, ff_hot |
+| ninta_power asleep with both rails starting at half the supply, 20 to 100 ns after entry | at most 15 nA at ff_hot | 14.5 nA | schematic | power bench, ff_hot |
+| sleep current settled, its fall across the sleep window | at most 2% at ff_hot | 0.22% | extracted row, routed sequencer | leakage bench, ff_hot |
+| mean current 50 to 300 ns after enable falls | at most 600 nA at ff_hot and tt | 432.3 nA and 84.4 nA | extracted row, routed sequencer | leakage bench, ff_hot and tt |
 | model single-bit-flip sweep, 272 searches | 0 wrong answers | 0 at every corner | model | model bench, each corner |
-| model search delay, one mismatched bit | at most 6 ns at ss_cold | 2.64 ns | model | model bench, ss_cold |
-| model sleep current | at most 600 nA at ff_hot | 301.4 nA | model | model bench, ff_hot |
+| model search delay, one mismatched bit | at most 6 ns at ss_cold | 2.70 ns | model | model bench, ss_cold |
+| model sleep current | at most 600 nA at ff_hot | 309.8 nA | model | model bench, ff_hot |
+| key lead over eval falling at the search-line drivers, the key hold in the constraints | at least 0 at ff_hot | 0.059 ns | schematic, extracted wire loads | sldrv bench, ff_hot |
+| eval to the last match output, the share of the match input delay in the constraints | at most 2.7 ns at ss_cold | 2.60 ns | extracted row | delay bench, ss_cold |
+| eval falling to the match output leaving its level, the match hold in the constraints | at least 0.9 ns at ff_hot, 85 C and -40 C | 1.33 ns and 0.97 ns | extracted row | row bench, ff_hot at both temperatures |
 | decap cells placed by the flow | 0 | 0 | routed database | flow bench |
 
-On the routed sequencer the VDDL droop rose from 7.05% to 8.90% at ss_cold, and it is 10.3% at tt and 11.4% at ff_hot, where the row does not judge it. The clock tree, the hold buffers and the two window buffers now switch on VDDL, where the synthesised netlist had the host's buffer drive every clock pin. The smallest pg margin fell from 1.81 ns (at tt) to 1.32 ns (at fs_cold) for the same reason.
+The flow bench times every register path and every port of the routed sequencer at the slow and the fast Liberty corner with a 5% derate. The host inputs are checked against the datasheet's pin budgets. The outputs sl_key, addr, data and wl_en must settle 2 ns before the falling edge of clk, at which the write and search windows open. Eval is a generated clock on its port, so its own delay from clk, with its 150 fF load, enters each setup and hold check made against it: the match inputs arrive at most 3.0 ns after eval rises (the delay bench's 2.60 ns and 0.3 ns for the wires) and leave their level no sooner than 0.9 ns after eval falls, and the key may not change before eval falls. The worst setup path, 5.535 ns at the slow corner, runs from match[5] through the priority encoder to the hit register, with 0.64 ns of clk to eval in it. The worst hold path, 0.099 ns at the fast corner, is the sl_key[8] register's own enable loop. The key's hold against eval falling has 0.46 ns of slack and the match inputs' hold 0.94 ns, both at the fast corner. The routed sequencer has 594 placed instances, 73 of them hold buffers.
 
 Four planted faults are each caught by the row that they aim at. Each is a patch in tests/faults/ that `signoff run` applies to a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
-| keeper_wide | the match-line keeper is 1.5 um wide instead of 0.15 um | keeper_ratio (0.73 at fs_cold, 0.51 at ss_cold) |
-| header_short | the header slice's PMOS has the minimum length instead of 0.3 um | model_sleep (749.5 nA at ff_hot) |
-| encoder_highest_index | the priority encoder returns the highest matching index | logic_bench (34 failures) |
+| keeper_wide | the match-line keeper is 1.5 um wide instead of 0.15 um | keeper_ratio |
+| header_short | the header slice's PMOS has the minimum length instead of 0.3 um | model_sleep |
+| encoder_highest_index | the priority encoder returns the highest matching index | logic_bench |
 | row_header_gap | the header slice is drawn apart from the sense block | lvs of the drawn row and of the array |
 
 ![One row with one mismatched bit at tt](doc/search_tt.png)
@@ -144,9 +149,25 @@ Four planted faults are each caught by the row that they aim at. Each is a patch
 
 The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt, the rail bench at ss_cold and the model bench at every corner of the `signoff run` recorded below.
 
-Each block's shortest bench was also run once at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives). Every row holds there. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI. The cell, row, keeper, sldrv and write benches took 25 CPU-minutes over all six corners, and the rail bench takes about 5.6 CPU-minutes a corner.
+Each block's shortest bench was also run at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives), on the extracted row and the routed sequencer. Two cases were mended there: pg came 8.36 ns after enable at ss 1.08 V 85 C, so the margin delay in ninta_power now charges through a poly resistor, and the match output restored in 0.97 ns at ff 1.32 V -40 C, under the sequencer's constraint, so the constraint is now 0.9 ns and its row runs in the cold as well. Every row then holds at every crossing. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 59 CPU-minutes.
 
-The search deck took 9.2 to 9.8 CPU-minutes of analysis a corner on the extracted row (554 to 591 s, as ngspice reported it), and the rail deck 6.4 to 7.1 CPU-minutes a corner with the routed sequencer. The model bench took 73 to 96 CPU-seconds a corner in ngspice and Icarus. The `.ci/run` on a clean clone on 2026-12-22 took 22.1 minutes of wall time and 130.2 core-minutes (user and system time) on an 8-core machine, faults included, and its runs ended with these lines:
+The `.ci/run` on a clean clone on 2026-12-23, at commit 270c449, took 26.7 minutes of wall time and 171.0 core-minutes (user and system time) on an 8-core machine, faults included, with an empty HOME. It printed this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| search | 5 | 74.7 (14.7 to 15.2 a corner) |
+| rail | 5 | 22.5 |
+| wakeup | 5 | 19.4 |
+| energy | 1 | 9.8 |
+| leakage | 2 | 9.6 |
+| row of ninta_row | 5 | 7.6 |
+| model | 5 | 6.6 |
+| row | 47 | 4.5 |
+| write | 3 | 3.4 |
+| delay | 2 | 1.9 |
+| sldrv, keeper, power, cell, logic, flow | 37 | 0.8 |
+
+The flow itself runs in the build (about 70 s of wall time on 2 cores). The run is over the 140 core-minutes aimed at, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
 
 ```
 SIGNOFF PASS ninta: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
@@ -154,8 +175,6 @@ SIGNOFF PASS ninta_row: 5 passed; not applicable: lock, lef, rebuilt, goals
 ```
 
 The lock is not applicable there, because the clean clone has no locked copy of the limits beside it to compare with.
-
-The crossings above were run on the schematic row and the synthesised sequencer, before the row was drawn and the sequencer routed. `make crossings` now simulates the extracted row and the routed sequencer, and has not been run since.
 
 ## Set-up
 
@@ -173,7 +192,7 @@ Run the tests:
 make test
 ```
 
-Run the main sign-off (about 110 CPU-minutes, spread over the cores):
+Run the main sign-off (about 165 CPU-minutes, spread over the cores):
 
 ```
 make build && signoff run signoff/ninta.toml
@@ -193,7 +212,7 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 | bench/ | ngspice decks, the macro harness, the sequencer's stand-in cells and the d_cosim host; bench/blocks/ holds the block benches, bench/model/ the model's block runs and bench/logic/ the Icarus testbenches of the sequencer |
 | measure/ | Python measurements run after the decks, and the pattern generator |
 | model/ | the real-number model of the array and its sweep testbench |
-| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, its run script and the writer of its transistor netlist |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, its run script, and the script that adds the routed wire capacitance to the netlist that write_cdl writes |
 | signoff/ | the configurations (ninta for the macro, ninta_row for the drawn row), the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, run by `make crossings` and never in CI |
 | doc/ | datasheet, design review, crossings, design failures and plots |
@@ -202,7 +221,6 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 ## Open items
 
 `signoff/pending` is empty: every row and part of the specification is built and met on the netlists named above. These are known and not judged by any row:
-- The model is 10.9% fast at ff_hot, inside the 15% limit and over the plan's 7% aim.
-- The VDDL droop exceeds 10% at tt and ff_hot, where the row does not judge it.
-- The eval and wl_en windows are clock paths in OpenSTA, so their maximum output delay is not checked, nor is the 1.38 ns that the match input budget leaves for the clock-to-eval path and the wires.
-- The crossings in doc/crossings.md were run on the schematic row and the synthesised sequencer, and have not been run again.
+- The whole `.ci/run` takes 171.0 core-minutes here, over the 140 aimed at, and its search deck takes 14.7 to 15.2 CPU-minutes a corner. On the CI machine's last run, before these repairs, the search deck took 20.0 CPU-minutes a corner, over the 18 allowed for one deck. doc/failures.md records the attempts.
+- After sleep is entered, the search lines, the match outputs and the sequencer's inner nodes leak down from about 0.2 V over microseconds, so the current falls for 3 us before it settles. Pulling them down in sleep would shorten the tail, and needs a change to ninta_sldrv and to the drawn ninta_mlsa.
+- The search and energy decks pass the pattern paths to d_cosim through $ROOT, and ngspice lowers the case of those paths, so the two benches fail in a clone whose path has capitals. The wake-up bench links its files into its run folder instead.

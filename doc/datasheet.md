@@ -24,7 +24,7 @@ The macro contains the transistor array with its periphery, a small always-on po
     |           +--------+---------+               |                +----------------------+
     |                    | 16 WL, 16 BL pairs      |
     |                    +-------------------------+--------------------> array
-    +--> ninta_header slices: 24 x 4 um VDD to VDDV, 10 x 4 um VDD to VDDL with ninta_decap
+    +--> ninta_header slices: 24 x 4 um VDD to VDDV, 15 x 4 um VDD to VDDL with ninta_decap
 ```
 
 | block | file | contents |
@@ -35,10 +35,10 @@ The macro contains the transistor array with its periphery, a small always-on po
 | ninta_write | spice/ninta_write.spice | predecoded NAND/NOR wordline decoder gated by wl_en, always-on wordline clamps, bitline drivers |
 | ninta_header | spice/ninta_header.spice | PMOS header slice with MOS decoupling behind it |
 | ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF for the sequencer rail |
-| ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, rail detectors and a delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
+| ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, NMOS pull-downs that hold VDDV and VDDL at VSS in sleep, rail detectors and a poly-resistor delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
 | ninta_row | spice/ninta_row.spice | one entry: 16 cells, sense and header slice, drawn by layout/row.py |
 | ninta_array | spice/ninta_array.spice | 16 rows abutted, odd rows mirrored, used only to check the drawn row's pitch and edges |
-| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 10 slices with 6 decoupling cells on VDDL |
+| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 15 slices with 22 decoupling cells on VDDL |
 | ninta_seq | rtl/ninta_seq.sv | the sequencer |
 
 ## Ports
@@ -94,8 +94,8 @@ Enable is a level. While it is low, the sequencer and every gated block are unpo
 | pg rises, within 8 ns of enable | the clamps release; pg rises at least 1 ns after the later rail reaches 95% |
 | first rising edge after pg (F) | the sequencer leaves reset and ready rises |
 | F+1 | first search sampled |
-| F+2 | first answer registered, 65 ns after enable at worst in the wake-up bench (ss_cold) |
-| enable falls | within 1 ns the clamps return, pg falls and the sequencer is reset; hit, index, ready and clash go to VSS and both rails collapse |
+| F+2 | first answer registered, 66.2 ns after enable at worst in the wake-up bench (ss_cold, with pg landing 0.15 ns after an edge) |
+| enable falls | within 1 ns the clamps return, pg falls and the sequencer is reset; hit, index, ready and clash go to VSS, and both rails are pulled to VSS within 40 ns |
 
 You may drop enable only after the rising edge that follows the one registering the last answer you need, because the clamps clear hit and index within 1 ns of enable falling. Drop it only after the last write window has closed as well, that is after the edge that follows an accepted write. A write cut short leaves its own entry undefined and every other entry intact.
 
@@ -109,15 +109,18 @@ While VDD ramps, hold rst_n low, or enable low. Power-good follows VDD, so with 
 
 | state | current | corner | run |
 |---|---|---|---|
-| asleep, clock stopped | 293.7 nA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
-| asleep, clock running at 50 MHz | 294.7 nA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
-| awake and idle, clock stopped | 6.43 uA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
-| sequencer alone, awake and idle | 2.51 uA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
-| sequencer alone, fast Liberty sum | 104.3 nA | ff, 1.32 V, -40 C | leakage bench (the kit's Liberty) |
-| asleep, model | 301.4 nA | ff, 1.32 V, 85 C | model bench (model) |
-| search energy, random keys | 2.17 pJ a search | tt | energy bench (extracted row) |
+| asleep, clock stopped, 3 to 4 us after enable falls | 319.4 nA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| asleep, clock stopped, 3 to 4 us after enable falls | 8.0 nA | tt, 1.2 V, 27 C | leakage bench (extracted row) |
+| asleep, clock running at 50 MHz | 318.6 nA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| mean from 50 to 300 ns after enable falls | 432.3 nA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| mean from 50 to 300 ns after enable falls | 84.4 nA | tt, 1.2 V, 27 C | leakage bench (extracted row) |
+| awake and idle, clock stopped | 7.29 uA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| sequencer alone, awake and idle | 2.95 uA | ff, 1.32 V, 85 C | leakage bench (extracted row) |
+| sequencer alone, fast Liberty sum | 127.5 nA | ff, 1.32 V, -40 C | leakage bench (the kit's Liberty) |
+| asleep, model | 309.8 nA | ff, 1.32 V, 85 C | model bench (model) |
+| search energy, random keys | 2.15 pJ a search | tt | energy bench (extracted row) |
 
-The transistor figures come from the `signoff run` named in the results below, with the drawn row extracted (capacitance only; the blocks outside the row and the kit's cells are schematic) and the routed sequencer, all 589 placed instances, at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 34 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C. The model sums the sleep current of each block, taken from block runs at the corner with the gated rails held at VSS.
+The transistor figures come from the `signoff run` named in the results below, with the drawn row extracted (capacitance only; the blocks outside the row and the kit's cells are schematic) and the routed sequencer, all 594 placed instances with their routed wire capacitance, at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 39 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C. The sleep figures are taken after sleep is entered from the awake state, just after the host takes a search answer. Both rails are below 13 mV of VSS within 36 ns, but the search lines, the match outputs and the sequencer's inner nodes are left near 0.2 V and leak down over microseconds, so the current at ff_hot falls from the entry window's mean to the settled 319.4 nA, which moves by 0.22% across its window. The charge drawn from VDD between enable falling and that window is 2.37 pC at ff_hot (1.14 pC at tt). The specification's sleep row can be read in two ways, and both are under its 600 nA: the current drawn in sleep is 319.4 nA, and that current plus the sequencer's fast Liberty leakage, which the row's wording adds although the sequencer has no supply in sleep, is 446.9 nA. The 350 nA stretch is met by the first reading and not by the second. The model sums the sleep current of each block, taken from block runs at the corner with the gated rails held at VSS.
 
 ## Real-number model
 
@@ -127,14 +130,14 @@ The delay of a row with n mismatched bits, from eval at the macro to its match o
 
 t(n) = t_eval + t_sl + C_ml (V_trip + V_kick) / (n I_branch - I_keeper) + t_sense
 
-where t_eval is the search-line driver's gate stage, t_sl the search-line fall into 16 rows, C_ml the match-line capacitance, V_trip the sense trip, V_kick the dip that the falling search lines couple onto the match line, I_branch and I_keeper the currents of one compare branch and of the keeper at the trip, and t_sense the sense inverter and output buffer. A row whose keeper current exceeds its branch current never falls, which the model answers as a hit. The energy of a search is VDD (16 Q_sl + 16 Q_row + r (Q_ml + Q_sense)), where r is the number of match lines that rise, and the sleep current is the sum of 256 cells, 24 VDDV header slices, the wordline clamps, 10 VDDL header slices and the power controller.
+where t_eval is the search-line driver's gate stage, t_sl the search-line fall into 16 rows, C_ml the match-line capacitance, V_trip the sense trip, V_kick the dip that the falling search lines couple onto the match line, I_branch and I_keeper the currents of one compare branch and of the keeper at the trip, and t_sense the sense inverter and output buffer. A row whose keeper current exceeds its branch current never falls, which the model answers as a hit. The energy of a search is VDD (16 Q_sl + 16 Q_row + r Q_ml), where r is the number of match lines that rise, and the sleep current is the sum of 256 cells, 24 VDDV header slices, the wordline clamps, 15 VDDL header slices and the power controller.
 
-The model bench derives every parameter at each corner from simulations of the block schematics, loaded with the wire capacitance of the extracted row, writes them as plusargs of the same names, and runs the model over a sweep in which 16 distinct words are searched exactly and with each bit flipped. It simulates the delay bench's whole-macro case itself and compares the model's delay with it. The parameters are never fitted to that delay. The defaults in the file are the tt values. The rows marked "model" in the results below come from the model, and the model's delay against the transistors is plotted at the end.
+The model bench derives every parameter at each corner from block runs at that corner: a slice of two drawn rows, extracted, on their share of the gated rail (timing, restore time, the dip and the charges), a DC run of one compare branch and the keeper at the slice's rail level in evaluation (the currents), and the sleeping blocks. It writes them as plusargs of the same names, and runs the model over a sweep in which 16 distinct words are searched exactly and with each bit flipped. It simulates the delay bench's whole-macro case itself and compares the model's delay with it. The parameters are never fitted to that delay. The defaults in the file are the tt values. The rows marked "model" in the results below come from the model, and the model's delay against the transistors is plotted at the end.
 
 ## Results by corner
 
 <!-- results: generated by doc/results.py -->
-The tables below are generated by doc/results.py from the `signoff run` of each configuration in the second `.ci/run` on a clean clone on 2026-12-22 (SIGNOFF PASS for both). Each cell is the worst value at that corner, over the mismatch samples where the row has them. An empty cell is a corner that the row does not name. The logic and flow rows, which no corner bears on, stand under tt.
+The tables below are generated by doc/results.py from the `signoff run` of each configuration in the `.ci/run` on a clean clone on 2026-12-23 (SIGNOFF PASS for both). Each cell is the worst value at that corner, over the mismatch samples where the row has them. An empty cell is a corner that the row does not name. The logic and flow rows, which no corner bears on, stand under tt.
 
 ### ninta
 
@@ -142,20 +145,20 @@ The tables below are generated by doc/results.py from the `signoff run` of each 
 |---|---|---|---|---|---|---|---|
 | 16 writes with one duplicate, 16 exact, 16 one-bit-flip and one absent key: wrong hits or indices against a reference compare (search_typical) | at most 0 searches | 0 |  |  |  |  | extracted row |
 | the same search pattern at every corner, on the extracted row once it is drawn (search) | at most 0 searches | 0 | 0 | 0 | 0 | 0 | extracted row |
-| evaluate edge to all 16 sensed match outputs valid (search_delay) | at most 6 ns |  | 2.621 |  |  |  | extracted row |
-| search_delay_typical | at most 3 ns (stretch) | 1.343 |  |  |  |  | extracted row |
+| evaluate edge to all 16 sensed match outputs valid (search_delay) | at most 6 ns |  | 2.597 |  |  |  | extracted row |
+| search_delay_typical | at most 3 ns (stretch) | 1.336 |  |  |  |  | extracted row |
 | matched line with every search line driven 20% of VDD toward conduction, peak through evaluation (keeper_noise) | at most 264 mV |  |  | 217.3 |  |  | extracted row |
-| whole macro asleep plus the sequencer's Liberty leakage (sleep_leakage) | at most 600 nA |  |  | 293.7 |  |  | extracted row, routed sequencer |
-| sleep_leakage_stretch | at most 350 nA (stretch) |  |  | 293.7 |  |  | extracted row, routed sequencer |
-| cycles from the edge that samples enable to the first correct search result (wakeup) | at most 4 cycles | 3.003 | 3.247 | 3.003 | 3.003 | 3.003 | extracted row |
-| random keys, analog macro, energy from VDD per search (search_energy) | at most 4 pJ | 2.174 |  |  |  |  | extracted row |
-| model search delay against the transistors at the same corner (model_agreement) | at most 15 % | 3.235 | 0.6889 | 10.94 | 1.483 | 3.255 | model, from block schematics with the extracted row's wire loads |
+| whole macro asleep plus the sequencer's Liberty leakage (sleep_leakage) | at most 600 nA |  |  | 319.4 |  |  | extracted row, routed sequencer |
+| sleep_leakage_stretch | at most 350 nA (stretch) |  |  | 319.4 |  |  | extracted row, routed sequencer |
+| cycles from the edge that samples enable to the first correct search result (wakeup) | at most 4 cycles | 3.248 | 3.312 | 3.227 | 3.272 | 3.247 | extracted row |
+| random keys, analog macro, energy from VDD per search (search_energy) | at most 4 pJ | 2.152 |  |  |  |  | extracted row |
+| model search delay against the transistors at the same corner (model_agreement) | at most 15 % | 1.286 | 3.831 | 1.577 | 2.344 | 2.879 | model, from block runs of the extracted row at the corner |
 | self-checking bench of the sequencer around the model (logic_bench) | at most 0 | 0 |  |  |  |  | RTL and routed gate netlist in Icarus |
 | reset test in Icarus, any unknown output fails (logic_reset) | at most 0 | 0 |  |  |  |  | RTL and routed gate netlist in Icarus |
 | the stock OpenROAD flow on the sequencer, routed (flow_routing) | at most 0 | 0 |  |  |  |  | routed database |
-| worst setup slack at the slow and fast corners with a 5% derate (flow_setup) | at least 0 ns | 5.169 |  |  |  |  | routed database |
-| worst hold slack at the slow and fast corners with a 5% derate (flow_hold) | at least 0 ns | 0.1001 |  |  |  |  | routed database |
-| keeper current over one compare branch's current, both at the sense trip (keeper_ratio) | at most 0.5 |  | 0.03911 |  |  | 0.08298 | schematic of ninta_mlsa and one ninta_cell |
+| worst setup slack at the slow and fast corners with a 5% derate (flow_setup) | at least 0 ns | 5.535 |  |  |  |  | routed database |
+| worst hold slack at the slow and fast corners with a 5% derate (flow_hold) | at least 0 ns | 0.0986 |  |  |  |  | routed database |
+| keeper current over one compare branch's current, both at the sense trip (keeper_ratio) | at most 0.5 |  | 0.04236 |  |  | 0.08512 | schematic of ninta_mlsa and one ninta_cell |
 | sense inverter trip as a share of the supply (sense_trip) | at least 0.3 |  |  | 0.461 |  |  | schematic of ninta_mlsa |
 | the discharge gate passes 20% of the supply after the last search line is back above 80% (discharge_release) | at least 0 ns | 0.7211 | 0.9012 | 0.673 | 0.7327 | 0.7389 | extracted row |
 | one row, one mismatched bit, evaluate edge to the sensed match output (row_delay_mismatch) | at most 6 ns |  | 2.851 |  |  | 2.238 | extracted row |
@@ -165,18 +168,24 @@ The tables below are generated by doc/results.py from the `signoff run` of each 
 | wl_en rising to the written cell flipped, 0 over 1 and 1 over 0 (cell_write) | at most 4 ns |  | 1.259 |  | 0.9167 |  | schematic, extracted wire loads |
 | highest wordline while the gated rail ramps under the clamp (wl_clamp) | at most 100 mV |  |  | 57.32 |  |  | schematic, extracted wire loads |
 | highest unaddressed wordline during writes and address changes (wl_disturb) | at most 100 mV |  |  | 13.6 |  |  | schematic, extracted wire loads |
-| lowest gated rail in evaluation below the supply, 15 rows mismatched (vddv_droop) | at most 100 mV |  | 38.29 |  |  |  | extracted row |
-| enable at half the supply to VDDV at 95% of the supply, from a discharged rail (vddv_ramp) | at most 6 ns |  | 2.136 |  |  | 1.951 | extracted row, routed sequencer |
-| enable at half the supply to VDDL at 95% of the supply, with the sequencer at transistor level (vddl_ramp) | at most 6 ns |  | 3.874 |  |  | 3.683 | extracted row, routed sequencer |
-| pg at half the supply after the later of VDDV and VDDL reaches 95% of the supply (pg_margin) | at least 1 ns | 1.544 | 2.429 | 1.884 | 1.69 | 1.32 | extracted row, routed sequencer |
-| enable to pg, both at half the supply (pg_delay) | at most 8 ns | 4.824 | 6.303 | 4.811 | 5.094 | 5.003 | extracted row, routed sequencer |
-| lowest VDDL below the supply once the sequencer is awake, writing and searching (vddl_droop) | at most 10 % |  | 8.902 |  |  |  | extracted row, routed sequencer |
+| lowest gated rail in evaluation below the supply, 15 rows mismatched (vddv_droop) | at most 100 mV |  | 38.28 |  |  |  | extracted row |
+| enable at half the supply to VDDV at 95% of the supply, from a discharged rail (vddv_ramp) | at most 6 ns |  | 2.193 |  |  | 2.061 | extracted row, routed sequencer |
+| enable at half the supply to VDDL at 95% of the supply, with the sequencer at transistor level (vddl_ramp) | at most 6 ns |  | 4.212 |  |  | 3.937 | extracted row, routed sequencer |
+| pg at half the supply after the later of VDDV and VDDL reaches 95% of the supply (pg_margin) | at least 1 ns | 1.914 | 2.718 | 1.984 | 2.406 | 1.574 | extracted row, routed sequencer |
+| enable to pg, both at half the supply (pg_delay) | at most 8 ns | 5.56 | 6.93 | 5.284 | 6.095 | 5.511 | extracted row, routed sequencer |
+| lowest VDDL below the supply once the sequencer is awake, writing and searching, with its routed wire capacitance (vddl_droop) | at most 10 % | 8.101 | 6.874 | 9.226 | 7.331 | 7.565 | extracted row, routed sequencer |
 | transistor sequencer on VDDL: hit, index, ready and clash at the pins before each edge against a model (sequencer_answers) | at most 0 edges | 0 | 0 | 0 | 0 | 0 | extracted row, routed sequencer |
-| enable falling to sleep and clamp at 90% of the supply and pg at 10% (power_settle) | at most 1 ns |  | 0.5327 |  |  |  | schematic |
-| ninta_power asleep on its own supply, loaded with both rails' header gates and the wordline clamps (power_leakage) | at most 15 nA |  |  | 12.33 |  |  | schematic |
-| real-number model, 16 distinct words each searched exactly and with each bit flipped, against a reference compare (model_sweep) | at most 0 searches | 0 | 0 | 0 | 0 | 0 | model, from block schematics with the extracted row's wire loads |
-| model delay of a row with one mismatched bit, eval pin to the match output (model_search_delay) | at most 6 ns |  | 2.639 |  |  |  | model, from block schematics with the extracted row's wire loads |
-| model sleep current, summed over the cells, both rails' header slices, the clamps and ninta_power (model_sleep) | at most 600 nA |  |  | 301.4 |  |  | model, from block schematics with the extracted row's wire loads |
+| enable falling to sleep and clamp at 90% of the supply and pg at 10% (power_settle) | at most 1 ns |  | 0.6069 |  |  |  | schematic |
+| ninta_power asleep on its own supply, loaded with both rails' header gates and the wordline clamps (power_leakage) | at most 15 nA |  |  | 13.94 |  |  | schematic |
+| ninta_power from 20 ns to 100 ns after sleep is entered with both rails at half the supply, held to the power_leakage limit because the rails must be down by then (power_midrail) | at most 15 nA |  |  | 14.46 |  |  | schematic |
+| fall of the sleep current between the two halves of the sleep_leakage window, as a share of it, so that the figure is the settled current (sleep_settled) | at most 2 % |  |  | 0.2169 |  |  | extracted row, routed sequencer |
+| whole macro, mean VDD current from 50 ns to 300 ns after enable falls just after the edge at which the host takes a search answer (sleep_entry) | at most 600 nA | 84.43 |  | 432.3 |  |  | extracted row, routed sequencer |
+| real-number model, 16 distinct words each searched exactly and with each bit flipped, against a reference compare (model_sweep) | at most 0 searches | 0 | 0 | 0 | 0 | 0 | model, from block runs of the extracted row at the corner |
+| model delay of a row with one mismatched bit, eval pin to the match output (model_search_delay) | at most 6 ns |  | 2.697 |  |  |  | model, from block runs of the extracted row at the corner |
+| model sleep current, summed over the cells, both rails' header slices, the clamps and ninta_power (model_sleep) | at most 600 nA |  |  | 309.8 |  |  | model, from block runs of the extracted row at the corner |
+| longest that a rising key may lead eval falling at the driver, both through half the supply, with both search lines above 90% (flow_key_hold) | at least 0 ns |  |  | 0.05939 |  |  | schematic, extracted wire loads |
+| evaluate edge to all 16 match outputs, the share of the match input delay that the macro takes (flow_match_delay) | at most 2.7 ns |  | 2.597 |  |  |  | extracted row |
+| eval falling to the match output leaving its evaluated level, the match hold in the sequencer's constraints (flow_match_hold) | at least 0.9 ns |  |  | 0.9686 |  |  | extracted row |
 | decap cells placed by the stock flow, which must fill with sg13g2_fill cells only (flow_decap) | at most 0 cells | 0 |  |  |  |  | routed database |
 
 ### ninta_row
@@ -185,6 +194,8 @@ The tables below are generated by doc/results.py from the `signoff run` of each 
 |---|---|---|---|---|---|---|---|
 | the drawn row written with one word, then searched with that word and with each of its 16 one-bit flips through search-line drivers: wrong match outputs against a reference compare (row_search) | at most 0 searches | 0 | 0 | 0 | 0 | 0 | extracted row alone |
 <!-- end of results -->
+
+The ff_hot cell of flow_match_hold is the worse of its runs at ff 1.32 V 85 C (1.328 ns) and at ff 1.32 V -40 C (0.969 ns).
 
 ## Plots
 
