@@ -57,8 +57,10 @@ for corner in slow fast; do
   }
 done
 echo "flow: done in $(( $(date +%s) - started )) s" >&2
-cpu=$(times | awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
-  END { printf "%.1f", total }')
+# Read the times in this shell, because a command substitution would time only its own subshell
+times > "$out/times.txt"
+cpu=$(awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+  END { printf "%.1f", total }' "$out/times.txt")
 echo "flow: CPU time $cpu s, subprocesses included" >&2
 
 # Print the figures

@@ -167,7 +167,7 @@ The `.ci/run` on a clean clone on 2026-12-23, at commit 270c449, took 26.7 minut
 | delay | 2 | 1.9 |
 | sldrv, keeper, power, cell, logic, flow | 37 | 0.8 |
 
-The flow itself runs in the build (about 70 s of wall time on 2 cores). The run is over the 140 core-minutes aimed at, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
+The flow itself runs in the build, in 50 to 70 s of wall time and about 92 CPU-seconds on 2 cores. The run is over the 140 core-minutes aimed at, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
 
 ```
 SIGNOFF PASS ninta: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
