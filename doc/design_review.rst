@@ -238,7 +238,7 @@ Review of the gated, drawn and routed macro
 The macro with its drawn row and routed sequencer was read once more, with its CI run, and
 the cases below were checked by single runs of the benches. The figures in the failing cases
 are the review's own. Those in the other columns come from the ``.ci/run`` on a clean clone
-on 2026-12-23 unless the row names another run.
+on 2026-12-23 at commit 3d711ab unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -317,9 +317,10 @@ on 2026-12-23 unless the row names another run.
      - major
      - CI took 172.5 core-minutes, too close to what a 2-core machine can run in 120 minutes
        once the ternary cell adds about 40% to every macro deck.
-     - Not met. The ``.ci/run`` took 171.0 core-minutes on an 8-core
-       machine, 26.7 minutes of wall time, and the CI machine's last run before these repairs
-       took 224.7. The search deck alone takes 14.7 to 15.2 CPU-minutes a corner, 74.7 in all.
+     - Not met. Two ``.ci/run``\ s of the same tree took 171.0 and 194.6
+       core-minutes on an 8-core machine, and the CI machine's last run before these repairs
+       took 224.7. The search deck alone takes 14.7 to 17.3 CPU-minutes a corner, 74.7 and
+       85.2 in all.
        Its steps are set by the clock edges, not by the truncation error, and about 70% of
        its time is the evaluation of the kit's PSP transistors, so the options that were
        tried either changed little or stopped the run. The attempts are recorded in

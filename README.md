@@ -69,7 +69,7 @@ The extracted figures are the wire capacitance of each net in the extracted netl
 
 ## Results
 
-Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-23 that is recorded at the end of this section. That run ended SIGNOFF PASS for both configurations. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, written by OpenROAD's write_cdl with every placed instance and the routed wire capacitance (1.046 pF on 295 nets), at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
+Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-23 at commit 3d711ab that is recorded at the end of this section. That run ended SIGNOFF PASS for both configurations. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, written by OpenROAD's write_cdl with every placed instance and the routed wire capacitance (1.046 pF on 295 nets), at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
 
 Rows of the specification (the limits are the specification's):
 
@@ -151,23 +151,24 @@ The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt, the
 
 Each block's shortest bench was also run at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives), on the extracted row and the routed sequencer. Two cases were mended there: pg came 8.36 ns after enable at ss 1.08 V 85 C, so the margin delay in ninta_power now charges through a poly resistor, and the match output restored in 0.97 ns at ff 1.32 V -40 C, under the sequencer's constraint, so the constraint is now 0.9 ns and its row runs in the cold as well. Every row then holds at every crossing. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 59 CPU-minutes.
 
-The `.ci/run` on a clean clone on 2026-12-23, at commit 270c449, took 26.7 minutes of wall time and 171.0 core-minutes (user and system time) on an 8-core machine, faults included, with an empty HOME. It printed this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
+The `.ci/run` on a clean clone on 2026-12-23, at commit 3d711ab, took 30.8 minutes of wall time and 194.6 core-minutes (user and system time) on an 8-core machine, faults included, with an empty HOME. It printed every figure quoted here, the same to the last digit as the run at commit 270c449 that day, which took 171.0 core-minutes on the same machine, so the machine's speed moved the total by 14%. It printed this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| search | 5 | 74.7 (14.7 to 15.2 a corner) |
-| rail | 5 | 22.5 |
-| wakeup | 5 | 19.4 |
-| energy | 1 | 9.8 |
-| leakage | 2 | 9.6 |
-| row of ninta_row | 5 | 7.6 |
-| model | 5 | 6.6 |
-| row | 47 | 4.5 |
-| write | 3 | 3.4 |
-| delay | 2 | 1.9 |
-| sldrv, keeper, power, cell, logic, flow | 37 | 0.8 |
+| search | 5 | 85.2 (16.6 to 17.3 a corner) |
+| rail | 5 | 24.6 |
+| wakeup | 5 | 22.1 |
+| leakage | 2 | 11.1 |
+| energy | 1 | 10.7 |
+| row of ninta_row | 5 | 7.7 |
+| model | 5 | 7.3 |
+| row | 47 | 5.6 |
+| write | 3 | 3.8 |
+| delay | 2 | 2.4 |
+| flow | 1 | 1.2 |
+| sldrv, keeper, power, cell, logic | 36 | 1.1 |
 
-The flow itself runs in the build, in 50 to 70 s of wall time and about 92 CPU-seconds on 2 cores. The run is over the 140 core-minutes aimed at, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
+The flow also runs once in the build, in 50 to 70 s of wall time and about 90 CPU-seconds on 2 cores. The run is over the 140 core-minutes aimed at, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
 
 ```
 SIGNOFF PASS ninta: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
@@ -192,7 +193,7 @@ Run the tests:
 make test
 ```
 
-Run the main sign-off (about 165 CPU-minutes, spread over the cores):
+Run the main sign-off (165 to 190 CPU-minutes, spread over the cores):
 
 ```
 make build && signoff run signoff/ninta.toml
@@ -221,6 +222,6 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 ## Open items
 
 `signoff/pending` is empty: every row and part of the specification is built and met on the netlists named above. These are known and not judged by any row:
-- The whole `.ci/run` takes 171.0 core-minutes here, over the 140 aimed at, and its search deck takes 14.7 to 15.2 CPU-minutes a corner. On the CI machine's last run, before these repairs, the search deck took 20.0 CPU-minutes a corner, over the 18 allowed for one deck. doc/failures.md records the attempts.
+- The whole `.ci/run` took 171.0 and 194.6 core-minutes in two runs of the same tree here, over the 140 aimed at, and its search deck 14.7 to 17.3 CPU-minutes a corner, close to the 18 allowed for one deck. On the CI machine's last run, before these repairs, the search deck took 20.0 CPU-minutes a corner, over the 18 allowed for one deck. doc/failures.md records the attempts.
 - After sleep is entered, the search lines, the match outputs and the sequencer's inner nodes leak down from about 0.2 V over microseconds, so the current falls for 3 us before it settles. Pulling them down in sleep would shorten the tail, and needs a change to ninta_sldrv and to the drawn ninta_mlsa.
 - The search and energy decks pass the pattern paths to d_cosim through $ROOT, and ngspice lowers the case of those paths, so the two benches fail in a clone whose path has capitals. The wake-up bench links its files into its run folder instead.
