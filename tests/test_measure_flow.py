@@ -139,9 +139,75 @@ COUNTS = {"sg13g2_buf_4": 1, "sg13g2_inv_1": 1, "sg13g2_tiehi": 1, "sg13g2_dfrbp
           "sg13g2_nor2_1": 1, "sg13g2_buf_1": 1, "sg13g2_fill_2": 1}
 
 
+# A routed SPEF of three nets, written here in the form that OpenROAD writes
+ROUTED_SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "ninta_seq"
+*VENDOR "The OpenROAD Project"
+*PROGRAM "OpenROAD"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 _000_
+*2 clknet_0_clk
+*3 _100_
+*4 output1
+*5 clkbuf_0_clk
+
+*PORTS
+clk I
+index[0] O
+index[1] O
+match[0] I
+match[1] I
+ready O
+
+*D_NET *1 0.0012
+*CONN
+*I *3:Y O *D sg13g2_nor2_1
+*I *4:A I *D sg13g2_buf_1
+*CAP
+1 *3:Y 0.0005
+2 *4:A 0.0005
+3 *4:A *2:3 0.0002
+*RES
+1 *3:Y *4:A 30.5
+*END
+
+*D_NET *2 0.0090
+*CONN
+*I *5:X O *D sg13g2_buf_4
+*CAP
+1 *5:X 0.0045
+2 *2:3 0.0043
+3 *2:3 *4:A 0.0002
+*RES
+1 *5:X *2:3 12.0
+*END
+
+*D_NET index[1] 0.0025
+*CONN
+*P index[1] O
+*I *4:X O *D sg13g2_buf_1
+*CAP
+1 index[1] 0.0010
+2 *4:X 0.0015
+*RES
+1 *4:X index[1] 20.0
+*END
+"""
+
+
 def netlist_inputs(folder, counts=COUNTS):
-    for case in ("flow_routed.cdl", "flow_routed.spef", "flow_synth.v", "flow_cells.spice", "flow_cells.cdl"):
+    for case in ("flow_routed.cdl", "flow_synth.v", "flow_cells.spice", "flow_cells.cdl"):
         shutil.copy(CASES / case, folder / case)
+    (folder / "flow_routed.spef").write_text(ROUTED_SPEF)
     (folder / "cells.json").write_text(json.dumps({"modules": {"\\ninta_seq": {"num_cells_by_type": counts}}}))
     return folder
 
