@@ -86,8 +86,8 @@ Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 * the operating point solve the floating nodes of the unpowered sequencer at -40 C. At
 * 1 TOhm the run stopped with no convergent step at tt and sf_cold as a bank of the
 * sequencer's muxes switched together, so it is 10 GOhm, about 0.1 nA a node. The operating
-* point skips the direct Newton try, which always fails from discharged rails and took 30 of
-* its 48 CPU-seconds at tt, and reaches the same solution by gmin stepping.
+* point skips the direct Newton try, which always fails from discharged rails and took 29 of
+* its 49 CPU-seconds at tt, and reaches the same solution by gmin stepping.
 .options klu method=gear vntol=1e-5 rshunt=1e10 noopiter
 .save v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
 + v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)

@@ -274,7 +274,8 @@ on 2026-12-23 at commit 3d711ab unless the row names another run.
        and the key may not change before eval falls. The worst setup path is match[5] to the
        hit register, 5.535 ns at the slow corner, and the worst hold is the sl_key[8] register's
        enable loop, 0.099 ns at the fast corner. The match hold slack is 0.94 ns and the key's
-       hold against eval falling 0.46 ns, both at the fast corner.
+       hold against eval falling 0.46 ns, both at the fast corner, from report_checks on the
+       run's routed database with flow/sta.tcl's settings.
      - ``flow`` bench: ``flow_setup`` and ``flow_hold``; ``flow_key_hold``,
        ``flow_match_delay`` and ``flow_match_hold`` hold the block figures that the
        constraints rest on
@@ -291,7 +292,7 @@ on 2026-12-23 at commit 3d711ab unless the row names another run.
      - The pg margin was 1.10 ns at the ff_cold crossing with the routed sequencer, and the
        crossings had been run on the schematic row and the synthesised sequencer.
      - ``make crossings`` was run again on the extracted row and the routed sequencer. Pg came
-       8.36 ns after enable at the ss_hot crossing, so the margin delay now charges through a
+       8.36 ns after enable at the ss_hot crossing (a run of the power and rail benches at the crossings on 2026-12-22 at commit df26f38), so the margin delay now charges through a
        poly resistor, and pg comes 4.57 to 7.27 ns after enable and 1.57 to 2.72 ns after the
        later rail over the corners and crossings. The match output restored in 0.97 ns at the
        ff_cold crossing, under the 1.2 ns that the sequencer's constraints then assumed, so the

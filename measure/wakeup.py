@@ -45,8 +45,8 @@ PROBE_OPTIONS = ".options noopiter"
 
 # While a rail ramps, a cosine on the isolated node tick holds the step near 0.1 ns,
 # because its truncation error then sets the step. With 2 ns allowed, the run at sf_cold
-# accepted a point 2.3 ns into the ramp, as the sense nodes of all 16 rows rose together,
-# from which no step converged. The window is seven periods long, so the cosine ends at 0.
+# accepted a point 1.3 ns after enable rose, as the sense nodes of all 16 rows rose
+# together, from which no step converged. The window is seven periods long, so the cosine ends at 0.
 TICK_PERIOD_NS = 1.2
 TICK_PERIODS = 7
 

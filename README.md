@@ -130,7 +130,7 @@ Rows of the project's own, from the plan's sizing rules and its reviews:
 | eval falling to the match output leaving its level, the match hold in the constraints | at least 0.9 ns at ff_hot, 85 C and -40 C | 1.33 ns and 0.97 ns | extracted row | row bench, ff_hot at both temperatures |
 | decap cells placed by the flow | 0 | 0 | routed database | flow bench |
 
-The flow bench times every register path and every port of the routed sequencer at the slow and the fast Liberty corner with a 5% derate. The host inputs are checked against the datasheet's pin budgets. The outputs sl_key, addr, data and wl_en must settle 2 ns before the falling edge of clk, at which the write and search windows open. Eval is a generated clock on its port, so its own delay from clk, with its 150 fF load, enters each setup and hold check made against it: the match inputs arrive at most 3.0 ns after eval rises (the delay bench's 2.60 ns and 0.3 ns for the wires) and leave their level no sooner than 0.9 ns after eval falls, and the key may not change before eval falls. The worst setup path, 5.535 ns at the slow corner, runs from match[5] through the priority encoder to the hit register, with 0.64 ns of clk to eval in it. The worst hold path, 0.099 ns at the fast corner, is the sl_key[8] register's own enable loop. The key's hold against eval falling has 0.46 ns of slack and the match inputs' hold 0.94 ns, both at the fast corner. The routed sequencer has 594 placed instances, 73 of them hold buffers.
+The flow bench times every register path and every port of the routed sequencer at the slow and the fast Liberty corner with a 5% derate. The host inputs are checked against the datasheet's pin budgets. The outputs sl_key, addr, data and wl_en must settle 2 ns before the falling edge of clk, at which the write and search windows open. Eval is a generated clock on its port, so its own delay from clk, with its 150 fF load, enters each setup and hold check made against it: the match inputs arrive at most 3.0 ns after eval rises (the delay bench's 2.60 ns and 0.3 ns for the wires) and leave their level no sooner than 0.9 ns after eval falls, and the key may not change before eval falls. The worst setup path, 5.535 ns at the slow corner, runs from match[5] through the priority encoder to the hit register, with 0.64 ns of clk to eval in it. The worst hold path, 0.099 ns at the fast corner, is the sl_key[8] register's own enable loop. The key's hold against eval falling has 0.46 ns of slack and the match inputs' hold 0.94 ns, both at the fast corner, from report_checks to the sl_key ports and from the match ports on that run's routed database, with flow/sta.tcl's settings. The routed sequencer has 594 placed instances, 73 of them hold buffers.
 
 Four planted faults are each caught by the row that they aim at. Each is a patch in tests/faults/ that `signoff run` applies to a copy of the project:
 
@@ -149,7 +149,7 @@ Four planted faults are each caught by the row that they aim at. Each is a patch
 
 The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt, the rail bench at ss_cold and the model bench at every corner of the `signoff run` recorded below.
 
-Each block's shortest bench was also run at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives), on the extracted row and the routed sequencer. Two cases were mended there: pg came 8.36 ns after enable at ss 1.08 V 85 C, so the margin delay in ninta_power now charges through a poly resistor, and the match output restored in 0.97 ns at ff 1.32 V -40 C, under the sequencer's constraint, so the constraint is now 0.9 ns and its row runs in the cold as well. Every row then holds at every crossing. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 59 CPU-minutes.
+Each block's shortest bench was also run at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives), on the extracted row and the routed sequencer. Two cases were mended there: pg came 8.36 ns after enable at ss 1.08 V 85 C (a first run of the power and rail benches at the crossings on 2026-12-22 at commit df26f38), so the margin delay in ninta_power now charges through a poly resistor, and the match output restored in 0.97 ns at ff 1.32 V -40 C, under the sequencer's constraint, so the constraint is now 0.9 ns and its row runs in the cold as well. Every row then holds at every crossing. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 59 CPU-minutes.
 
 The `.ci/run` on a clean clone on 2026-12-23, at commit 3d711ab, took 30.8 minutes of wall time and 194.6 core-minutes (user and system time) on an 8-core machine, faults included, with an empty HOME. It printed every figure quoted here, the same to the last digit as the run at commit 270c449 that day, which took 171.0 core-minutes on the same machine, so the machine's speed moved the total by 14%. It printed this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
 

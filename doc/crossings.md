@@ -75,7 +75,7 @@ Every figure below comes from `make crossings CROSSING_CORES=7`, run on 2026-12-
 | sequencer_answers (wrong edges) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Every row is met at every crossing in this run. Two cases were mended on the way to it, and each is recorded in doc/failures.md:
-- With the routed sequencer and its wire capacitance, pg came 8.36 ns after enable at ss_hot, past its 8 ns limit, while it followed the later rail by only 1.17 ns at ff_cold. The margin delay in ninta_power charged through a PMOS, whose current moves with the MOS corner and the temperature. It now charges through a poly resistor, which moves only with the passive corner, and pg comes 4.57 to 7.27 ns after enable and 1.57 to 2.72 ns after the later rail over the corners and crossings.
+- With the routed sequencer and its wire capacitance, in a run of the power and rail benches at the crossings on 2026-12-22 at commit df26f38, pg came 8.36 ns after enable at ss_hot, past its 8 ns limit, while it followed the later rail by only 1.17 ns at ff_cold. The margin delay in ninta_power charged through a PMOS, whose current moves with the MOS corner and the temperature. It now charges through a poly resistor, which moves only with the passive corner, and pg comes 4.57 to 7.27 ns after enable and 1.57 to 2.72 ns after the later rail over the corners and crossings.
 - The match output restored 0.97 ns after eval fell at ff_cold, where the sequencer's constraints assumed at least 1.2 ns. The constraint is now 0.9 ns, and the flow_match_hold row runs at ff_hot both at 85 C and at -40 C, so that this crossing is judged in every sign-off run. No other crossing case was added to the main configuration, and nothing is pending.
 
 The rail deck first stopped with no convergent step at ff_low_hot, and at tt and sf_cold once the resistor was in. Its shunt resistance on every node is now 10 GOhm in place of 1 TOhm, which let it pass at every corner and crossing.

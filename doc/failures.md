@@ -112,7 +112,7 @@ Newton's direct try at the operating point of the sleeping macro always failed b
 At ss 1.08 V 85 C the row bench's post script failed, because the match output had not left its evaluated level when the 16 ns run ended, 2.79 ns after eval fell. The restore takes 2.80 ns there, the longest of any corner. The run now ends at 19 ns.
 
 ## Power-good late at the slow hot crossing
-With the routed sequencer and its wire capacitance on VDDL, pg came 8.36 ns after enable at ss 1.08 V 85 C, past the 8 ns limit, while the margin after the later rail was only 1.17 ns at ff 1.32 V -40 C. The margin delay in ninta_power charged its capacitor through a PMOS of the header's length, whose current moves with the MOS corner and the temperature, so the delay spread more over the corners than the rails did. A 69 kOhm poly resistor (rppd, 132 um by 0.5 um) fed from VDDL now charges a smaller capacitor, and it moves only with the passive corner (10% each way). Over the five sign-off corners and the five crossings pg now comes 4.57 to 7.27 ns after enable and 1.57 to 2.72 ns after the later rail.
+With the routed sequencer and its wire capacitance on VDDL, in a run of the power and rail benches at the crossings on 2026-12-22 at commit df26f38, pg came 8.36 ns after enable at ss 1.08 V 85 C, past the 8 ns limit, while the margin after the later rail was only 1.17 ns at ff 1.32 V -40 C. The margin delay in ninta_power charged its capacitor through a PMOS of the header's length, whose current moves with the MOS corner and the temperature, so the delay spread more over the corners than the rails did. A 69 kOhm poly resistor (rppd, 132 um by 0.5 um) fed from VDDL now charges a smaller capacitor, and it moves only with the passive corner (10% each way). Over the five sign-off corners and the five crossings pg now comes 4.57 to 7.27 ns after enable and 1.57 to 2.72 ns after the later rail.
 
 ## Rail deck stopped with no convergent step
 With the resistor in the margin delay the rail deck stopped with "timestep too small" at tt (11.5 ns) and sf_cold (51.9 ns), and with the earlier delay it had stopped at the ff 1.08 V 85 C crossing (8.4 ns), each time naming the enable buffer's inner node. At tt every node was still moving smoothly at the last accepted point, where a bank of the sequencer's muxes switched together, and the run failed with or without the 10 uV voltage tolerance, with 40 Newton iterations a point, and with tighter pivot tolerances. A shunt of 10 GOhm on every node in place of 1 TOhm let it pass at every corner and crossing, and it draws about 0.1 nA a node. A tighter relative tolerance (5e-4) also passed, in 25% more time.
@@ -121,7 +121,7 @@ With the resistor in the margin delay the rail deck stopped with "timestep too s
 After the rail pull-downs went in, the wake-up bench's probe stopped at sf_cold 1.3 ns after enable rose, as the sense nodes of all 16 rows rose together while VDDV ramped. The accepted point before it had come after a step of 0.17 ns, and no step from it converged, also with a 10 uV voltage tolerance, a 1 TOhm shunt, a larger gmin or 50 Newton iterations a point. A step limit of 0.1 ns through the ramp passed, and so did a relative tolerance of 1e-4 or the trapezoidal rule. The bench now holds the step near 0.1 ns for 8.4 ns after each rise of enable with a cosine on an isolated node, as the rail deck does through its one wake.
 
 ## Match hold shorter than its constraint in the cold
-The sequencer's constraints took the match inputs to change no sooner than 1.2 ns after eval falls, from the row bench's restore time at ff_hot (1.33 ns). At the ff 1.32 V -40 C crossing the match output restored 0.97 ns after eval fell, so the hold check at the sequencer assumed 0.23 ns more than the array gives. The constraint is now 0.9 ns, which lowers the fast corner's slack on that path from 1.24 ns to 0.94 ns, and the row that holds the restore time to it runs at ff_hot both at 85 C and at -40 C.
+The sequencer's constraints took the match inputs to change no sooner than 1.2 ns after eval falls, from the row bench's restore time at ff_hot (1.33 ns). At the ff 1.32 V -40 C crossing the match output restored 0.97 ns after eval fell, so the hold check at the sequencer assumed 0.23 ns more than the array gives. The constraint is now 0.9 ns, which lowers the fast corner's slack on that path to 0.94 ns (report_checks from the match ports on the routed database, with flow/sta.tcl's settings), and the row that holds the restore time to it runs at ff_hot both at 85 C and at -40 C.
 
 ## CI over its core-minute budget
 The target is 140 core-minutes for the whole `.ci/run`. The CI machine's run before the sleep, timing and droop repairs took 224.7, and two `.ci/run`s of these repairs took 171.0 and 194.6 on an 8-core machine here, with the same figures. In the first, the search deck took 74.7 (881 to 910 CPU-seconds a corner), the rail deck 22.5, the wake-up bench 19.4, the energy deck 9.8 and the leakage deck 9.6. The same search deck at the commit before the repairs took 818 s at tt here against 831 s now, and 554 to 591 s a corner on 2026-12-22, so the machine's speed moves the total by as much as the repairs did. Three kinds of attempt on the search deck at tt were recorded:
