@@ -130,7 +130,7 @@ Rows of the project's own, from the plan's sizing rules and its reviews:
 | eval falling to the match output leaving its level, the match hold in the constraints | at least 0.9 ns at ff_hot, 85 C and -40 C | 1.33 ns and 0.97 ns | extracted row | row bench, ff_hot at both temperatures |
 | decap cells placed by the flow | 0 | 0 | routed database | flow bench |
 
-The flow bench times every register path and every port of the routed sequencer at the slow and the fast Liberty corner with a 5% derate. The host inputs are checked against the datasheet's pin budgets. The outputs sl_key, addr, data and wl_en must settle 2 ns before the falling edge of clk, at which the write and search windows open. Eval is a generated clock on its port, so its own delay from clk, with its 150 fF load, enters each setup and hold check made against it: the match inputs arrive at most 3.0 ns after eval rises (the delay bench's 2.60 ns and 0.3 ns for the wires) and leave their level no sooner than 0.9 ns after eval falls, and the key may not change before eval falls. The worst setup path, 5.535 ns at the slow corner, runs from match[5] through the priority encoder to the hit register, with 0.64 ns of clk to eval in it. The worst hold path, 0.099 ns at the fast corner, is the sl_key[8] register's own enable loop. The key's hold against eval falling has 0.46 ns of slack and the match inputs' hold 0.94 ns, both at the fast corner, from report_checks to the sl_key ports and from the match ports on that run's routed database, with flow/sta.tcl's settings. The routed sequencer has 594 placed instances, 73 of them hold buffers.
+The flow, which runs once in `make build`, times every register path and every port of the routed sequencer at the slow and the fast Liberty corner with a 5% derate, and the flow bench reads its reports. The host inputs are checked against the datasheet's pin budgets. The outputs sl_key, addr, data and wl_en must settle 2 ns before the falling edge of clk, at which the write and search windows open. Eval is a generated clock on its port, so its own delay from clk, with its 150 fF load, enters each setup and hold check made against it: the match inputs arrive at most 3.0 ns after eval rises (the delay bench's 2.60 ns and 0.3 ns for the wires) and leave their level no sooner than 0.9 ns after eval falls, and the key may not change before eval falls. The worst setup path, 5.535 ns at the slow corner, runs from match[5] through the priority encoder to the hit register, with 0.64 ns of clk to eval in it. The worst hold path, 0.099 ns at the fast corner, is the sl_key[8] register's own enable loop. The key's hold against eval falling has 0.46 ns of slack and the match inputs' hold 0.94 ns, both at the fast corner, from report_checks to the sl_key ports and from the match ports on that run's routed database, with flow/sta.tcl's settings. The routed sequencer has 594 placed instances, 73 of them hold buffers.
 
 Four planted faults are each caught by the row that they aim at. Each is a patch in tests/faults/ that `signoff run` applies to a copy of the project:
 
