@@ -318,8 +318,8 @@ on 2026-12-23 at commit 3d711ab unless the row names another run.
      - major
      - CI took 172.5 core-minutes, too close to what a 2-core machine can run in 120 minutes
        once the ternary cell adds about 40% to every macro deck.
-     - Not met. Two ``.ci/run``\ s of the same tree took 171.0 and 194.6
-       core-minutes on an 8-core machine, and the CI machine's last run before these repairs
+     - Not met. Three ``.ci/run``\ s with the same figures took 171.0, 194.6
+       and 181.9 core-minutes on an 8-core machine, the last at commit 02e1376, and the CI machine's last run before these repairs
        took 224.7. The search deck alone takes 14.7 to 17.3 CPU-minutes a corner, 74.7 and
        85.2 in all.
        Its steps are set by the clock edges, not by the truncation error, and about 70% of

@@ -151,24 +151,23 @@ The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt, the
 
 Each block's shortest bench was also run at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives), on the extracted row and the routed sequencer. Two cases were mended there: pg came 8.36 ns after enable at ss 1.08 V 85 C (a first run of the power and rail benches at the crossings on 2026-12-22 at commit df26f38), so the margin delay in ninta_power now charges through a poly resistor, and the match output restored in 0.97 ns at ff 1.32 V -40 C, under the sequencer's constraint, so the constraint is now 0.9 ns and its row runs in the cold as well. Every row then holds at every crossing. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 59 CPU-minutes.
 
-The `.ci/run` on a clean clone on 2026-12-23, at commit 3d711ab, took 30.8 minutes of wall time and 194.6 core-minutes (user and system time) on an 8-core machine, faults included, with an empty HOME. It printed every figure quoted here, the same to the last digit as the run at commit 270c449 that day, which took 171.0 core-minutes on the same machine, so the machine's speed moved the total by 14%. It printed this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
+The last `.ci/run` on a clean clone on 2026-12-23, at commit 02e1376 (`HOME=$(mktemp -d) CI=true bash .ci/run`), took 29.2 minutes of wall time and 181.9 core-minutes (user and system time) on an 8-core machine, faults included. It printed every figure quoted here, the same to the last digit as the runs at commits 3d711ab and 270c449 that day, which took 194.6 and 171.0 core-minutes on the same machine, so the machine's speed moves the total by about 14%. In the last run the flow bench reads the flow that `make build` runs, where the two earlier runs ran the flow a second time. The last run printed this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| search | 5 | 85.2 (16.6 to 17.3 a corner) |
-| rail | 5 | 24.6 |
-| wakeup | 5 | 22.1 |
-| leakage | 2 | 11.1 |
-| energy | 1 | 10.7 |
-| row of ninta_row | 5 | 7.7 |
-| model | 5 | 7.3 |
-| row | 47 | 5.6 |
-| write | 3 | 3.8 |
-| delay | 2 | 2.4 |
-| flow | 1 | 1.2 |
-| sldrv, keeper, power, cell, logic | 36 | 1.1 |
+| search | 5 | 79.1 (15.6 to 16.2 a corner) |
+| rail | 5 | 23.7 |
+| wakeup | 5 | 20.3 |
+| leakage | 2 | 10.6 |
+| energy | 1 | 10.2 |
+| row of ninta_row | 5 | 9.7 |
+| model | 5 | 7.2 |
+| row | 47 | 4.4 |
+| write | 3 | 3.2 |
+| delay | 2 | 2.0 |
+| sldrv, keeper, power, cell, logic, flow | 37 | 0.9 |
 
-The flow also runs once in the build, in 50 to 70 s of wall time and about 90 CPU-seconds on 2 cores. The run is over the 140 core-minutes aimed at, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
+The flow runs once, in the build, in 54 s of wall time and 72 CPU-seconds on 2 cores. The run is over the 140 core-minutes aimed at and under the 190 allowed, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
 
 ```
 SIGNOFF PASS ninta: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
@@ -222,6 +221,6 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 ## Open items
 
 `signoff/pending` is empty: every row and part of the specification is built and met on the netlists named above. These are known and not judged by any row:
-- The whole `.ci/run` took 171.0 and 194.6 core-minutes in two runs of the same tree here, over the 140 aimed at, and its search deck 14.7 to 17.3 CPU-minutes a corner, close to the 18 allowed for one deck. On the CI machine's last run, before these repairs, the search deck took 20.0 CPU-minutes a corner, over the 18 allowed for one deck. doc/failures.md records the attempts.
+- The whole `.ci/run` took 171.0, 194.6 and 181.9 core-minutes in three runs here with the same figures, over the 140 aimed at, and its search deck 14.7 to 17.3 CPU-minutes a corner, close to the 18 allowed for one deck. On the CI machine's last run, before these repairs, the search deck took 20.0 CPU-minutes a corner, over the 18 allowed for one deck. doc/failures.md records the attempts.
 - After sleep is entered, the search lines, the match outputs and the sequencer's inner nodes leak down from about 0.2 V over microseconds, so the current falls for 3 us before it settles. Pulling them down in sleep would shorten the tail, and needs a change to ninta_sldrv and to the drawn ninta_mlsa.
 - The search and energy decks pass the pattern paths to d_cosim through $ROOT, and ngspice lowers the case of those paths, so the two benches fail in a clone whose path has capitals. The wake-up bench links its files into its run folder instead.

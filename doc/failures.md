@@ -124,7 +124,7 @@ After the rail pull-downs went in, the wake-up bench's probe stopped at sf_cold 
 The sequencer's constraints took the match inputs to change no sooner than 1.2 ns after eval falls, from the row bench's restore time at ff_hot (1.33 ns). At the ff 1.32 V -40 C crossing the match output restored 0.97 ns after eval fell, so the hold check at the sequencer assumed 0.23 ns more than the array gives. The constraint is now 0.9 ns, which lowers the fast corner's slack on that path to 0.94 ns (report_checks from the match ports on the routed database, with flow/sta.tcl's settings), and the row that holds the restore time to it runs at ff_hot both at 85 C and at -40 C.
 
 ## CI over its core-minute budget
-The target is 140 core-minutes for the whole `.ci/run`. The CI machine's run before the sleep, timing and droop repairs took 224.7, and two `.ci/run`s of these repairs took 171.0 and 194.6 on an 8-core machine here, with the same figures. In the first, the search deck took 74.7 (881 to 910 CPU-seconds a corner), the rail deck 22.5, the wake-up bench 19.4, the energy deck 9.8 and the leakage deck 9.6. The same search deck at the commit before the repairs took 818 s at tt here against 831 s now, and 554 to 591 s a corner on 2026-12-22, so the machine's speed moves the total by as much as the repairs did. Three kinds of attempt on the search deck at tt were recorded:
+The target is 140 core-minutes for the whole `.ci/run`. The CI machine's run before the sleep, timing and droop repairs took 224.7, and three `.ci/run`s of these repairs took 171.0, 194.6 and 181.9 on an 8-core machine here, with the same figures. In the first, the search deck took 74.7 (881 to 910 CPU-seconds a corner), the rail deck 22.5, the wake-up bench 19.4, the energy deck 9.8 and the leakage deck 9.6. The same search deck at the commit before the repairs took 818 s at tt here against 831 s now, and 554 to 591 s a corner on 2026-12-22, so the machine's speed moves the total by as much as the repairs did. Three kinds of attempt on the search deck at tt were recorded:
 - Tolerances. ngspice takes the truncation-error factor of a deck with XSPICE devices only from the control variable xtrtol, which signoff sets to 7. Set there to 12 and 20, it cut the first 300 ns of the search deck at tt by 10% and 16%, but at 20 every search run, the energy run and four of the five wake-up runs then stopped with no convergent step, as an earlier run at 20 had, and at 12 three of the five search runs, the energy run and the wake-up run at fs_cold stopped the same way. Given through .options, 10 and 13 had no effect. A relative tolerance of 1.5e-3 stopped with no convergent step at 951 ns, as 2e-3 had stopped earlier. Earlier runs of the trapezoidal rule, another maximum integration order, more Newton iterations a point, a 5 ns step limit, voltage and current tolerances, skipping the direct Newton try and faster gmin stepping each changed the time by 2% or less or stopped the run.
 - Edges. The steps follow the clock edges, about 50 time points in a cycle with no request and 110 in a search cycle, because ngspice restarts with a short step after each breakpoint of the host clock and of the d_cosim bridges. Bridge edges of 0.5 ns in place of 0.1 ns gave 12% fewer points by 720 ns and then stopped with no convergent step.
 - Profile. perf showed 51% of the time in the PSP model's evaluation and another 20% in its math library calls and matrix stamps, so the cost is the macro's 3800 or so transistors times the time points. The pattern cannot be shortened, because a write holds ready low for the next cycle and the specification names every search.
