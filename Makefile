@@ -12,7 +12,7 @@ CELLS_CDL := $(FLOW_HOME)/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl
 
 .PHONY: build sim test signoff plots layout clean
 
-build: build/sim/ninta_drive.vvp build/patterns/search.txt build/seq/ninta_seq.spice build/seq/ninta_seq.v \
+build: build/sim/ninta_drive.vvp build/patterns/search.txt build/patterns/row_search_host.sp build/seq/ninta_seq.spice build/seq/ninta_seq.v \
 	build/seq/cells.json build/layout/ninta_row.gds
 
 # Sequencer and host for d_cosim
@@ -23,6 +23,9 @@ build/sim/ninta_drive.vvp: bench/ninta_drive.sv rtl/ninta_seq.sv
 # Bench patterns, host clock and enable sources, and .ic contents
 build/patterns/search.txt: measure/patterns.py measure/reference.py
 	$(PYTHON) -m measure.patterns build/patterns
+
+build/patterns/row_search_host.sp: measure/row_pattern.py measure/reference.py
+	$(PYTHON) -m measure.row_pattern build/patterns
 
 # Sequencer through the stock flow, run afresh on any change
 FLOW_CORES ?= 2

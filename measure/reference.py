@@ -206,6 +206,24 @@ def lookup(contents, key, edge=None):
     return 0, None
 
 
+# Ternary storage: X = data XOR mask and Y = NOT data, so data = mask = 1 retires a bit
+def encode(data, mask):
+    return (data ^ mask) & WORD, ~data & WORD
+
+
+# A key bit of 1 mismatches X = 0 and a key bit of 0 mismatches Y = 0
+def ternary_match(data, mask, key):
+    x, y = encode(data, mask)
+    return (key & ~x | ~key & ~y) & WORD == 0
+
+
+def ternary_lookup(entries, key):
+    for entry, (data, mask) in enumerate(entries):
+        if ternary_match(data, mask, key):
+            return 1, entry
+    return 0, None
+
+
 def _ready_at(answers, edge):
     answer = answers.get(edge)
     if answer is None:

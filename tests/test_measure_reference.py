@@ -3,8 +3,9 @@
 import pytest
 
 from measure import MeasureError
-from measure.reference import (PatternError, clash_problem, compare, lookup, parse_answers,
-                               parse_pattern, read_contents)
+from measure.reference import (PatternError, clash_problem, compare, encode, lookup,
+                               parse_answers, parse_pattern, read_contents, ternary_lookup,
+                               ternary_match)
 
 # Entries 2 and 9 hold the same word.
 CONTENTS = [0x0000, 0xFFFF, 0x1A2B, 0x3C4D, 0x5E6F, 0x7081, 0x92A3, 0xB4C5,
@@ -264,3 +265,21 @@ def test_contents_file(tmp_path):
         read_contents(path)
     with pytest.raises(MeasureError, match="no such contents file"):
         read_contents(tmp_path / "absent.txt")
+
+
+def test_ternary_encoding():
+    # Unmasked bits store the data, masked bits store don't care, both set retire the bit
+    assert encode(0x5A3C, 0) == (0x5A3C, 0xA5C3)
+    assert encode(0x0000, 0xFFFF) == (0xFFFF, 0xFFFF)
+    assert encode(0x0001, 0x0001) == (0x0000, 0xFFFE)
+
+
+def test_ternary_lookup():
+    entries = [(0x1200, 0x00FF), (0x1000, 0x0FFF), (0x0001, 0x0001)]
+    assert ternary_lookup(entries, 0x1234) == (1, 0)
+    assert ternary_lookup(entries, 0x1334) == (1, 1)
+    assert ternary_lookup(entries, 0x0234) == (0, None)
+    assert ternary_lookup(entries, 0x0000) == (0, None)
+    assert ternary_lookup(entries, 0x0001) == (0, None)
+    assert ternary_lookup(list(reversed(entries)), 0x1234) == (1, 1)
+    assert ternary_match(0x5A3C, 0, 0x5A3C) and not ternary_match(0x5A3C, 0, 0x5A3D)

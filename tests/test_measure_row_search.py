@@ -2,39 +2,62 @@
 
 import pytest
 
+from measure.reference import encode
+from measure.row_pattern import SEQUENCE, Search, Write, expectations, stop_ns
 from posts import NS, failed, figures, post, write_points
 
-WORD = 0x5A3C
-ARGUMENTS = ["--word", "5a3c", "--cells", "0", "3", "12", "15"]
-FLIPS = [WORD] + [WORD ^ (1 << bit) for bit in range(16)]
+ARGUMENTS = ["--cells", "0", "3", "12", "15"]
+SEARCHES = len(expectations())
 
 
-# Eval is high from 50 ns to 60 ns of each 20 ns cycle, 17 times, as in the deck.
-# A mismatched row drops match 2 ns into evaluation and recovers 2 ns after it.
-def search_signals(keys=FLIPS, word=WORD, end=384, flat=False, flipped=None):
+# Eval is high in phase 2 of each search cycle and the wordline in phase 2 of each write
+# cycle, as in the deck. A mismatched row drops match 2 ns into evaluation and restores
+# it 2 ns after. Each written word reaches the latches 11 ns into its write cycle.
+def search_signals(sequence=SEQUENCE, wrong=(), end=None, flat=False, stuck=None):
+    end = stop_ns(sequence) if end is None else end
     evaluate = [(0, 0)]
     match = [(0, 1.2)]
-    for number, key in enumerate(keys):
-        rise = (50 + 20 * number) * NS
+    latches = {(bit, latch): [(0, 0.0)] for bit in (0, 3, 12, 15) for latch in "xy"}
+    number = 0
+    for cycle, step in enumerate(sequence):
+        start = cycle * 20 * NS
+        if isinstance(step, Write):
+            x, y = encode(step.data, step.mask)
+            for (bit, latch), points in latches.items():
+                level = 1.2 * ((x if latch == "x" else y) >> bit & 1)
+                if bit == stuck and cycle > 0:
+                    level = points[-1][1]
+                points += [(start + 11 * NS, points[-1][1]), (start + 11.2 * NS, level)]
+            continue
+        rise = start + 10 * NS
         fall = rise + 10 * NS
         evaluate += [(rise, 0), (rise + 0.1 * NS, 1.2), (fall, 1.2), (fall + 0.1 * NS, 0)]
-        if key != word:
+        observed = expectations(sequence)[number].match != (number in wrong)
+        if not observed:
             match += [(rise + 2 * NS, 1.2), (rise + 2.2 * NS, 0),
                       (fall + 2 * NS, 0), (fall + 2.2 * NS, 1.2)]
+        number += 1
     evaluate.append((end * NS, 0))
     match.append((end * NS, 1.2))
     signals = {"v(eval)": evaluate, "v(match)": match}
-
-    # The latches start in the complement and take the word at 11 ns
-    for bit in (0, 3, 12, 15):
-        written = 1.2 * (word >> bit & 1)
-        points = [(0, 1.2 - written), (11 * NS, 1.2 - written), (11.2 * NS, written)]
-        if bit == flipped:
-            points += [(200 * NS, written), (200.2 * NS, 1.2 - written)]
+    for (bit, latch), points in latches.items():
         points.append((end * NS, points[-1][1]))
-        name = f"v(xrow.xcell{bit}_d)" if flat else f"v(xrow.xcell{bit}.d)"
+        name = f"v(xrow.xcell{bit}_{latch})" if flat else f"v(xrow.xcell{bit}.{latch})"
         signals[name] = points
     return signals
+
+
+def test_row_pattern_expectations():
+    found = expectations()
+    assert len(found) == 29
+    assert [search.match for search in found[:3]] == [1, 0, 0]
+    ternary = [(search.key, search.match) for search in found[17:]]
+    assert ternary == [(0x5A3C, 1), (0xA5C3, 1), (0xA5C3, 1), (0xB5C3, 0), (0x5A3F, 1),
+                       (0x5A2F, 0), (0x5A30, 1), (0x1234, 1), (0x1235, 1), (0x1236, 0),
+                       (0x0000, 0), (0x0001, 0)]
+    assert sum(search.first_after_write for search in found) == 6
+    with pytest.raises(Exception, match="before any write"):
+        expectations([Search(0x1234), Write(0x1234)])
 
 
 def test_row_search_passes(tmp_path):
@@ -42,8 +65,10 @@ def test_row_search_passes(tmp_path):
     done = post("row_search", ARGUMENTS, tmp_path)
     assert figures(done) == {"errors": 0}
     assert done.stderr.count("wrong") == 0
-    assert "search 16: key da3c expected miss, seen miss" in done.stderr
-    assert "search 0: key 5a3c expected match, seen match" in done.stderr
+    assert "search 16: key da3c on 5a3c/0000 expected miss, seen miss" in done.stderr
+    assert "search 0: key 5a3c on 5a3c/0000 expected match, seen match" in done.stderr
+    assert "search 26: key 1236 on 1234/0001 expected miss, seen miss" in done.stderr
+    assert "29 searches of 6 words, 0 errors" in done.stderr
 
 
 def test_row_search_extracted_names(tmp_path):
@@ -51,31 +76,26 @@ def test_row_search_extracted_names(tmp_path):
     assert figures(post("row_search", ARGUMENTS, tmp_path)) == {"errors": 0}
 
 
-def test_row_search_one_wrong_match(tmp_path):
-    # Match stays high in search 5, whose key has bit 4 flipped
-    keys = list(FLIPS)
-    keys[5] = WORD
-    write_points(tmp_path / "row_search.dat", search_signals(keys))
+@pytest.mark.parametrize("number, key, expected, seen", [
+    (5, "5a2c", "miss", "match"),
+    (25, "1235", "match", "miss"),
+    (28, "0001", "miss", "match"),
+])
+def test_row_search_one_wrong_match(tmp_path, number, key, expected, seen):
+    write_points(tmp_path / "row_search.dat", search_signals(wrong={number}))
     done = post("row_search", ARGUMENTS, tmp_path)
     assert figures(done) == {"errors": 1}
-    assert "search 5: key 5a2c expected miss, seen match" in done.stderr
+    assert f"search {number}: key {key}" in done.stderr
+    assert f"expected {expected}, seen {seen}" in done.stderr
 
 
-def test_row_search_wrong_word(tmp_path):
-    # A row that took 5a3d misses the word and matches its bit-0 flip, and cell 0
-    # reads wrong after the write and at the end
-    write_points(tmp_path / "row_search.dat", search_signals(word=0x5A3D))
+def test_row_search_latch_stuck(tmp_path):
+    # Cell 12 keeps its first word: its x and y read wrong wherever a later word differs
+    write_points(tmp_path / "row_search.dat", search_signals(stuck=12))
     done = post("row_search", ARGUMENTS, tmp_path)
-    assert figures(done) == {"errors": 4}
-    assert "search 1: key 5a3d expected miss, seen match" in done.stderr
-    assert "cell 0 holds 1 before the first search" in done.stderr
-
-
-def test_row_search_latch_flipped(tmp_path):
-    write_points(tmp_path / "row_search.dat", search_signals(flipped=12))
-    done = post("row_search", ARGUMENTS, tmp_path)
-    assert figures(done) == {"errors": 1}
-    assert "cell 12 holds 0 at the end" in done.stderr
+    assert figures(done)["errors"] > 0
+    assert "cell 12 x holds" in done.stderr or "cell 12 y holds" in done.stderr
+    assert "at the end" in done.stderr
 
 
 def test_row_search_missing_inputs(tmp_path):
@@ -87,23 +107,25 @@ def test_row_search_missing_inputs(tmp_path):
     failed(post("row_search", ARGUMENTS, tmp_path), "no column v(match)")
 
     signals = search_signals()
-    del signals["v(xrow.xcell3.d)"]
+    del signals["v(xrow.xcell3.y)"]
     write_points(tmp_path / "row_search.dat", signals)
-    failed(post("row_search", ARGUMENTS, tmp_path), "no column v(xrow.xcell3.d)")
+    failed(post("row_search", ARGUMENTS, tmp_path), "no column v(xrow.xcell3.y)")
 
 
-@pytest.mark.parametrize("searches", [16, 18])
-def test_row_search_wrong_count(tmp_path, searches):
-    keys = (FLIPS + [WORD])[:searches]
-    write_points(tmp_path / "row_search.dat", search_signals(keys, end=400))
-    failed(post("row_search", ARGUMENTS, tmp_path), f"{searches} evaluations, expected 17")
+@pytest.mark.parametrize("cut", [1, -1])
+def test_row_search_wrong_count(tmp_path, cut):
+    sequence = SEQUENCE[:-1] if cut == 1 else SEQUENCE + [Search(0x0002)]
+    write_points(tmp_path / "row_search.dat", search_signals(sequence, end=stop_ns() + 40))
+    count = SEARCHES - cut
+    failed(post("row_search", ARGUMENTS, tmp_path), f"{count} evaluations, expected {SEARCHES}")
 
 
 def test_row_search_truncated(tmp_path):
     # The run stopped during the last evaluation
     write_points(tmp_path / "row_search.dat", search_signals())
     lines = (tmp_path / "row_search.dat").read_text().splitlines()
-    cut = [line for line in lines if line.startswith("time") or float(line.split()[0]) < 375 * NS]
+    last = (len(SEQUENCE) - 1) * 20 + 15
+    cut = [line for line in lines if line.startswith("time") or float(line.split()[0]) < last * NS]
     (tmp_path / "row_search.dat").write_text("\n".join(cut) + "\n")
     failed(post("row_search", ARGUMENTS, tmp_path), "never falls again")
 
@@ -126,7 +148,5 @@ def test_row_search_garbled(tmp_path):
 
 def test_row_search_bad_arguments(tmp_path):
     write_points(tmp_path / "row_search.dat", search_signals())
-    failed(post("row_search", ["--word", "5g3c"], tmp_path), "not a hexadecimal number")
-    failed(post("row_search", ["--word", "15a3c"], tmp_path), "does not fit")
-    failed(post("row_search", ["--word", "5a3c", "--cells", "16"], tmp_path), "outside the row")
+    failed(post("row_search", ["--cells", "16"], tmp_path), "outside the row")
     failed(post("row_search", ARGUMENTS, tmp_path, vdd=None), "no supply voltage")
