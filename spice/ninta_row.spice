@@ -34,109 +34,4 @@ Xcell15 wl blx15 blxb15 bly15 blyb15 sl1_15 sl0_15 ml vdd vddv vss ninta_cell
 Xmlsa ml eval match vddv vdd vss ninta_mlsa
 Xheader sleep vddv vdd vss ninta_header
 
-* estimated wire of one row at a cell pitch of 4.4 um
-* The match line and wordline are the 3.25 um binary row's extracted 10.0 fF and 20.9 fF
-* scaled by 4.4/3.25. The vertical lines cross a row of the same height as before, so each
-* keeps its extracted figure. Remove these once the redrawn row is extracted, because the
-* layout comparison refuses a capacitor.
-Cml ml vss 13.5f
-Cwl wl vss 28.3f
-Ceval eval vss 2.9f
-Cmatch match vss 1.6f
-Csl1_0 sl1_0 vss 1.2f
-Csl0_0 sl0_0 vss 1.2f
-Csl1_1 sl1_1 vss 1.2f
-Csl0_1 sl0_1 vss 1.2f
-Csl1_2 sl1_2 vss 1.2f
-Csl0_2 sl0_2 vss 1.2f
-Csl1_3 sl1_3 vss 1.2f
-Csl0_3 sl0_3 vss 1.2f
-Csl1_4 sl1_4 vss 1.2f
-Csl0_4 sl0_4 vss 1.2f
-Csl1_5 sl1_5 vss 1.2f
-Csl0_5 sl0_5 vss 1.2f
-Csl1_6 sl1_6 vss 1.2f
-Csl0_6 sl0_6 vss 1.2f
-Csl1_7 sl1_7 vss 1.2f
-Csl0_7 sl0_7 vss 1.2f
-Csl1_8 sl1_8 vss 1.2f
-Csl0_8 sl0_8 vss 1.2f
-Csl1_9 sl1_9 vss 1.2f
-Csl0_9 sl0_9 vss 1.2f
-Csl1_10 sl1_10 vss 1.2f
-Csl0_10 sl0_10 vss 1.2f
-Csl1_11 sl1_11 vss 1.2f
-Csl0_11 sl0_11 vss 1.2f
-Csl1_12 sl1_12 vss 1.2f
-Csl0_12 sl0_12 vss 1.2f
-Csl1_13 sl1_13 vss 1.2f
-Csl0_13 sl0_13 vss 1.2f
-Csl1_14 sl1_14 vss 1.2f
-Csl0_14 sl0_14 vss 1.2f
-Csl1_15 sl1_15 vss 1.2f
-Csl0_15 sl0_15 vss 1.2f
-Cblx0 blx0 vss 1.3f
-Cblxb0 blxb0 vss 1.3f
-Cbly0 bly0 vss 1.3f
-Cblyb0 blyb0 vss 1.3f
-Cblx1 blx1 vss 1.3f
-Cblxb1 blxb1 vss 1.3f
-Cbly1 bly1 vss 1.3f
-Cblyb1 blyb1 vss 1.3f
-Cblx2 blx2 vss 1.3f
-Cblxb2 blxb2 vss 1.3f
-Cbly2 bly2 vss 1.3f
-Cblyb2 blyb2 vss 1.3f
-Cblx3 blx3 vss 1.3f
-Cblxb3 blxb3 vss 1.3f
-Cbly3 bly3 vss 1.3f
-Cblyb3 blyb3 vss 1.3f
-Cblx4 blx4 vss 1.3f
-Cblxb4 blxb4 vss 1.3f
-Cbly4 bly4 vss 1.3f
-Cblyb4 blyb4 vss 1.3f
-Cblx5 blx5 vss 1.3f
-Cblxb5 blxb5 vss 1.3f
-Cbly5 bly5 vss 1.3f
-Cblyb5 blyb5 vss 1.3f
-Cblx6 blx6 vss 1.3f
-Cblxb6 blxb6 vss 1.3f
-Cbly6 bly6 vss 1.3f
-Cblyb6 blyb6 vss 1.3f
-Cblx7 blx7 vss 1.3f
-Cblxb7 blxb7 vss 1.3f
-Cbly7 bly7 vss 1.3f
-Cblyb7 blyb7 vss 1.3f
-Cblx8 blx8 vss 1.3f
-Cblxb8 blxb8 vss 1.3f
-Cbly8 bly8 vss 1.3f
-Cblyb8 blyb8 vss 1.3f
-Cblx9 blx9 vss 1.3f
-Cblxb9 blxb9 vss 1.3f
-Cbly9 bly9 vss 1.3f
-Cblyb9 blyb9 vss 1.3f
-Cblx10 blx10 vss 1.3f
-Cblxb10 blxb10 vss 1.3f
-Cbly10 bly10 vss 1.3f
-Cblyb10 blyb10 vss 1.3f
-Cblx11 blx11 vss 1.3f
-Cblxb11 blxb11 vss 1.3f
-Cbly11 bly11 vss 1.3f
-Cblyb11 blyb11 vss 1.3f
-Cblx12 blx12 vss 1.3f
-Cblxb12 blxb12 vss 1.3f
-Cbly12 bly12 vss 1.3f
-Cblyb12 blyb12 vss 1.3f
-Cblx13 blx13 vss 1.3f
-Cblxb13 blxb13 vss 1.3f
-Cbly13 bly13 vss 1.3f
-Cblyb13 blyb13 vss 1.3f
-Cblx14 blx14 vss 1.3f
-Cblxb14 blxb14 vss 1.3f
-Cbly14 bly14 vss 1.3f
-Cblyb14 blyb14 vss 1.3f
-Cblx15 blx15 vss 1.3f
-Cblxb15 blxb15 vss 1.3f
-Cbly15 bly15 vss 1.3f
-Cblyb15 blyb15 vss 1.3f
 .ends ninta_row
