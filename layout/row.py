@@ -1,4 +1,4 @@
-# Ninta row layout
+# Ninta row and array layout
 
 import argparse
 import os
@@ -7,98 +7,84 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import draw  # noqa: E402
 import klayout.db as db  # noqa: E402
-from cell import CELL_WIDTH, PORTS as CELL_PORTS, draw_cell  # noqa: E402
-from periphery import (HEADER_PORTS, HEADER_WIDTH, MLSA_PORTS, MLSA_WIDTH,  # noqa: E402
-                       draw_header, draw_mlsa)
+from cell import COLUMNS, HEIGHT, RAILS, TRACKS, WELL, WIDTH, cell_shapes  # noqa: E402
+from draw import box, label, new_layout, place, put  # noqa: E402
+from periphery import (EVAL, HEADER_WIDTH, MATCH_Y, MLSA_WIDTH, SLEEP, BUF,  # noqa: E402
+                       header_shapes, mlsa_shapes)
 
 BITS = 16
 ROWS = 16
+NAMES = {"blx": "blx{}", "blxb": "blxb{}", "bly": "bly{}", "blyb": "blyb{}", "sl1": "sl1_{}", "sl0": "sl0_{}"}
+SENSE_X = -MLSA_WIDTH
+HEADER_X = SENSE_X - HEADER_WIDTH
+END_X = BITS * WIDTH
 
-# Name the cell's bus ports in the row
-BUS_NAMES = {"bl": "bl{}", "blb": "blb{}", "sl1": "sl1_{}", "sl0": "sl0_{}"}
-HEADER_X = -(HEADER_WIDTH + MLSA_WIDTH)
-LAST_X = (BITS - 1) * CELL_WIDTH
 
-
-def label(top, ports, port, name, x, y=0.0, mirrored=False):
-    """Label a block's port in the top cell, for a row placed at y, mirrored or upright."""
-    metal, x1, y1, x2, y2 = ports[port]
-    if mirrored:
-        y1, y2 = y - y2, y - y1
-    else:
-        y1, y2 = y + y1, y + y2
-    top.pin(metal, name, x + x1, y1, x + x2, y2)
+def block(layout, name, shapes):
+    cell = layout.create_cell(name)
+    put(layout, cell, shapes)
+    return cell
 
 
 def draw_body(layout):
     """One row without labels, so that the array can hold 16 of them."""
-    cell = draw_cell(layout)
-    mlsa = draw_mlsa(layout)
-    header = draw_header(layout)
-    body = draw.Canvas(layout, "ninta_row_body")
-
-    # Place the header and the sense left of bit 0, then step the cell
-    body.place(header, HEADER_X)
-    body.place(mlsa, -MLSA_WIDTH)
+    cell = block(layout, "ninta_cell", cell_shapes())
+    body = layout.create_cell("ninta_row_body")
+    place(body, block(layout, "ninta_header", header_shapes()), HEADER_X)
+    place(body, block(layout, "ninta_mlsa", mlsa_shapes()), SENSE_X)
     for bit in range(BITS):
-        body.place(cell, bit * CELL_WIDTH)
-    body.box("boundary", HEADER_X, 0, BITS * CELL_WIDTH, draw.ROW_HEIGHT)
+        place(body, cell, bit * WIDTH)
+
+    # Carry the well past the last cell, whose well tie sits at its side
+    put(layout, body, box("nwell", END_X, WELL, END_X + 0.25, HEIGHT - WELL)
+        + box("boundary", HEADER_X, 0, END_X, HEIGHT))
     return body
 
 
-def label_columns(top):
-    for bit in range(BITS):
-        for port, name in BUS_NAMES.items():
-            label(top, CELL_PORTS, port, name.format(bit), bit * CELL_WIDTH)
-    label(top, MLSA_PORTS, "eval", "eval", -MLSA_WIDTH)
-    label(top, HEADER_PORTS, "sleep", "sleep", HEADER_X)
+def row_ports(suffix="", y=0.0, mirrored=False):
+    """A row's own ports, as (layer, name, x0, x1, y0, y1), for a row placed at y."""
+    def span(y0, y1):
+        return (y - y1, y - y0) if mirrored else (y + y0, y + y1)
+
+    last = END_X - WIDTH
+    return [
+        ("metal1", "vss", last, END_X, *span(*RAILS["vss"][0])),
+        ("metal1", "vdd", last, END_X, *span(*RAILS["vdd"][0])),
+        ("metal1", "vddv", last, END_X, *span(*RAILS["vddv"][0])),
+        ("metal3", "wl" + suffix, last, END_X, *span(*TRACKS["wl"][0])),
+        ("metal3", "match" + suffix, SENSE_X, SENSE_X + BUF + 0.145, *span(MATCH_Y - 0.1, MATCH_Y + 0.1)),
+    ]
 
 
-def draw_row(layout, body):
-    top = draw.Canvas(layout, "ninta_row")
-    top.place(body)
-
-    # Label every port on metal in the top cell
-    label_columns(top)
-    for port in ("wl", "vdd", "vddv", "vss"):
-        label(top, CELL_PORTS, port, port, LAST_X)
-    label(top, MLSA_PORTS, "match", "match", -MLSA_WIDTH)
-    return top
+def column_ports(height):
+    """Ports that cross every row: bitlines, search lines, eval and sleep."""
+    xs = [("eval", SENSE_X + EVAL), ("sleep", HEADER_X + SLEEP)]
+    xs += [(name.format(bit), bit * WIDTH + COLUMNS[port]) for bit in range(BITS) for port, name in NAMES.items()]
+    return [("metal2", name, x - 0.1, x + 0.1, 0.0, height) for name, x in xs]
 
 
-def draw_array(layout, body):
-    """16 rows abutted, odd rows mirrored so that neighbours share VDDV or VSS."""
-    top = draw.Canvas(layout, "ninta_array")
-    height = draw.ROW_HEIGHT
-    for row in range(ROWS):
+def draw_top(layout, body, name, rows):
+    top = layout.create_cell(name)
+    for row in range(rows):
         mirrored = row % 2 == 1
-        y = (row + 1) * height if mirrored else row * height
-        top.place(body, 0.0, y, mirror_x=mirrored)
-
-        # Label the row's own wordline and match output, and each piece of rail
-        label(top, CELL_PORTS, "wl", f"wl{row}", LAST_X, y, mirrored)
-        label(top, MLSA_PORTS, "match", f"match{row}", -MLSA_WIDTH, y, mirrored)
-        for port in ("vdd", "vddv", "vss"):
-            label(top, CELL_PORTS, port, port, LAST_X, y, mirrored)
-    label_columns(top)
+        y = (row + 1) * HEIGHT if mirrored else row * HEIGHT
+        place(top, body, 0.0, y, mirrored)
+        suffix = str(row) if rows > 1 else ""
+        for layer, port, x0, x1, y0, y1 in row_ports(suffix, y, mirrored):
+            label(layout, top, layer, port, x0, y0, x1, y1)
+    for layer, port, x0, x1, y0, y1 in column_ports(rows * HEIGHT):
+        label(layout, top, layer, port, x0, y0, x1, y1)
     return top
-
-
-def build():
-    layout = draw.new_layout()
-    body = draw_body(layout)
-    return layout, draw_row(layout, body), draw_array(layout, body)
 
 
 def write(layout, top, path):
     options = db.SaveLayoutOptions()
-    options.select_cell(top.cell.cell_index())
+    options.select_cell(top.cell_index())
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path), options)
-    box = top.cell.dbbox()
-    print(f"wrote {path}: {top.cell.name}, {box.width():.3f} um by {box.height():.3f} um")
+    box_ = top.dbbox()
+    print(f"wrote {path}: {top.name}, {box_.width():.3f} um by {box_.height():.3f} um")
 
 
 def picture(gds, png):
@@ -108,15 +94,14 @@ def picture(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(str(gds))
-    properties = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    view.load_layer_props(str(properties))
+    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
 
     # Show the sense block and the first two cells, since the whole row is too thin to read
-    left, right = -MLSA_WIDTH - 0.5, 2 * CELL_WIDTH + 0.5
-    view.zoom_box(db.DBox(left, -0.3, right, draw.ROW_HEIGHT + 0.3))
+    left, right = SENSE_X - 0.5, 2 * WIDTH + 0.5
+    view.zoom_box(db.DBox(left, -0.3, right, HEIGHT + 0.3))
     width = 1400
-    view.save_image(str(png), width, round(width * (draw.ROW_HEIGHT + 0.6) / (right - left)))
+    view.save_image(str(png), width, round(width * (HEIGHT + 0.6) / (right - left)))
 
 
 def main():
@@ -126,9 +111,10 @@ def main():
     options = parser.parse_args()
 
     print("drawing ninta_row and ninta_array")
-    layout, row, array = build()
-    write(layout, row, options.out / "ninta_row.gds")
-    write(layout, array, options.out / "ninta_array.gds")
+    layout = new_layout()
+    body = draw_body(layout)
+    write(layout, draw_top(layout, body, "ninta_row", 1), options.out / "ninta_row.gds")
+    write(layout, draw_top(layout, body, "ninta_array", ROWS), options.out / "ninta_array.gds")
     if options.png:
         picture(options.out / "ninta_row.gds", options.png)
         print(f"wrote {options.png}")
