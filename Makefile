@@ -55,6 +55,28 @@ build/layout/ninta_row.gds build/layout/ninta_array.gds &: $(LAYOUT_SOURCES)
 layout: $(LAYOUT_SOURCES)
 	$(KLAYOUT_PYTHON) layout/row.py --out build/layout --png doc/row_layout.png
 
+# The kit's KLayout LVS of the row and the array, which the sign-off command does not run.
+# Its schematic reader wants CDL, with every MOS as an M line. Each row of the array has its
+# own VDD and VDDV, which the level above joins, so the array's run joins them by name.
+KLAYOUT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+LVS_SCHEMATICS := $(addprefix spice/,ninta_cell.spice ninta_mlsa.spice ninta_header.spice \
+	ninta_row.spice ninta_array.spice)
+
+.PHONY: klayout-lvs
+klayout-lvs: build/layout/ninta_row.gds build/layout/ninta_array.gds $(LVS_SCHEMATICS)
+	rm -rf build/klayout-lvs
+	mkdir -p build/klayout-lvs
+	cat $(LVS_SCHEMATICS) | grep -v '^\.include' | sed -E 's/^X(M[^ ]*)/\1/' > build/klayout-lvs/ninta.cdl
+	for cell in ninta_row ninta_array; do \
+	  joined=$$([ $$cell = ninta_array ] && echo --implicit_nets=vdd,vddv); \
+	  echo "klayout-lvs: $$cell"; \
+	  $(PYTHON) $(KLAYOUT_LVS) --layout=build/layout/$$cell.gds --netlist=build/klayout-lvs/ninta.cdl \
+	    --topcell=$$cell --run_dir=build/klayout-lvs/$$cell $$joined > build/klayout-lvs/$$cell.log 2>&1; \
+	  grep -q "Congratulations! Netlists match." build/klayout-lvs/$$cell/$$cell.log \
+	    || { echo "klayout-lvs: $$cell does not match, see build/klayout-lvs/$$cell"; exit 1; }; \
+	  echo "klayout-lvs: $$cell matches"; \
+	done
+
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 

@@ -13,14 +13,16 @@ DOG = 0.22
 GAP = 0.18
 
 # NMOS strip: blx | access | x | down down | vss | down down | xb | access | blxb
+# A stripe's outer contact clears both its fingers and the wide pull-up above them.
+FINGER = (DOWN_L + GAP) / 2
+SIDE = max(FINGER + DOWN_L / 2 + DOG, UP_L / 2 + DOG - 0.18)
 C0 = 0.3
 G1 = C0 + DOG + ACCESS_L / 2
 C1 = G1 + ACCESS_L / 2 + DOG
-XB_STRIPE = C1 + DOG + DOWN_L + GAP / 2
+XB_STRIPE = C1 + SIDE
 X_STRIPE = XB_STRIPE + UP_L + 2 * DOG
-FINGER = (DOWN_L + GAP) / 2
 VSS_X = XB_STRIPE + FINGER + DOWN_L / 2 + DOG
-C3 = X_STRIPE + FINGER + DOWN_L / 2 + DOG
+C3 = X_STRIPE + SIDE
 G4 = C3 + DOG + ACCESS_L / 2
 C4 = G4 + ACCESS_L / 2 + DOG
 WIDTH = C4 + 0.3
@@ -41,14 +43,15 @@ COLUMNS = {"blx": 0.255, "blyb": 0.665, "sl0": MID - SEARCH + COMPARE_L / 2 - 0.
            "sl1": MID + SEARCH - COMPARE_L / 2 + 0.15, "blxb": WIDTH - 0.665, "bly": WIDTH - 0.255}
 
 # Rows of the X half, from the bottom edge
+NMOS_W = max(ACCESS_W, DOWN_W)
 WL_Y = 0.485
-NMOS_Y = 1.085
-X_WIRE = NMOS_Y + 0.34
-WELL = NMOS_Y + 0.51
-XB_WIRE = NMOS_Y + 0.68
-PMOS_Y = NMOS_Y + 1.02
+NMOS_Y = 0.995 + NMOS_W / 2
+X_WIRE = NMOS_Y + NMOS_W / 2 + 0.25
+XB_WIRE = X_WIRE + 0.34
+PMOS_Y = XB_WIRE + max(0.34, 0.22 + UP_W / 2)
+WELL = (NMOS_Y + PMOS_Y) / 2
 VDD = (PMOS_Y + 0.31, PMOS_Y + 0.53)
-COMPARE_Y = VDD[1] + 0.685
+COMPARE_Y = VDD[1] + 0.535 + max(COMPARE_W, 0.3) / 2
 HEIGHT = 2 * COMPARE_Y
 SEARCH_Y = COMPARE_Y - COMPARE_W / 2 - 0.22
 VDDV = (COMPARE_Y + 0.285, COMPARE_Y + 0.505)
@@ -79,7 +82,8 @@ def pull_downs(stripe):
 
 def latch():
     """The X latch, its access devices and its ties; the Y latch is this turned half round."""
-    wl_contact, wl_via = VSS_X + 0.39, VSS_X + 0.45
+    wl_contact = VSS_X + 0.39
+    wl_via = min(wl_contact + 0.06, MID + 0.27)
     tie = VSS_X - 0.15
     return [
         # rails, substrate tie and the vss column
@@ -103,7 +107,7 @@ def latch():
         *box("metal1", wl_contact - 0.13, WL_Y - 0.105, wl_contact + 0.3, WL_Y + 0.105),
         *via(wl_via, WL_Y, pad=(0.32, 0.45)),
 
-        # PMOS latch strip, its pSD and the well tie at the cell's side
+        # PMOS latch strip and its pSD
         *strip([P1, P2, P3], PMOS_Y, [UP_W, UP_W]),
         *contact(P1, PMOS_Y, metal="v"), *contact(P2, PMOS_Y), *contact(P3, PMOS_Y, metal="v"),
         *gate(XB_STRIPE, PMOS_Y - UP_W / 2 - GAP, PMOS_Y + UP_W / 2 + GAP, UP_L),
@@ -112,8 +116,6 @@ def latch():
         *box("psd", XB_STRIPE - UP_L / 2 - 0.3, PMOS_Y - UP_W / 2 - 0.3,
              X_STRIPE + UP_L / 2 + 0.3, PMOS_Y + UP_W / 2 + 0.3),
         *box("metal1", P2 - 0.08, PMOS_Y, P2 + 0.08, VDD[0]),
-        *box("activ", P3 + 0.36, sum(VDD) / 2 - 0.21, P3 + 0.66, sum(VDD) / 2 + 0.21),
-        *centred("cont", P3 + 0.51, sum(VDD) / 2, 0.16, 0.16),
 
         # node x: both drains, and a poly contact on the x stripe
         *box("metal1", P1 - 0.08, NMOS_Y - 0.08, C1, NMOS_Y + 0.08),
@@ -143,10 +145,15 @@ def compare():
     left, right = MID - VDDV_X, MID + VDDV_X
     shapes = [
         *box("nwell", 0, WELL, WIDTH, HEIGHT - WELL),
-        *box("activ", left, COMPARE_Y - COMPARE_W / 2, right, COMPARE_Y + COMPARE_W / 2),
+        *box("activ", left - 0.15, COMPARE_Y - COMPARE_W / 2, right + 0.15, COMPARE_Y + COMPARE_W / 2),
         *box("psd", left - 0.33, COMPARE_Y - COMPARE_W / 2 - 0.3, right + 0.33,
              COMPARE_Y + COMPARE_W / 2 + 0.3),
         *box("metal1", 0, VDDV[0], WIDTH, VDDV[1]),
+
+        # one well tie, beside the search contacts and inside the well's side by its margin
+        *box("activ", WIDTH - 0.54, SEARCH_Y - 0.21, WIDTH - 0.24, SEARCH_Y + 0.21),
+        *contact(WIDTH - 0.39, SEARCH_Y, metal="v"),
+        *box("metal1", WIDTH - 0.47, VDD[1], WIDTH - 0.31, SEARCH_Y),
 
         # match line: one via stack on the shared contact, up to its track
         *contact(MID, COMPARE_Y, metal=None),

@@ -35,10 +35,7 @@ def draw_body(layout):
     place(body, block(layout, "ninta_mlsa", mlsa_shapes()), SENSE_X)
     for bit in range(BITS):
         place(body, cell, bit * WIDTH)
-
-    # Carry the well past the last cell, whose well tie sits at its side
-    put(layout, body, box("nwell", END_X, WELL, END_X + 0.25, HEIGHT - WELL)
-        + box("boundary", HEADER_X, 0, END_X, HEIGHT))
+    put(layout, body, box("boundary", HEADER_X, 0, END_X, HEIGHT))
     return body
 
 
