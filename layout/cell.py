@@ -33,7 +33,7 @@ P2 = XB_STRIPE + UP_L / 2 + DOG
 P3 = X_STRIPE + UP_L / 2 + DOG
 
 # Compare strip, centred: vddv | sl0 | y | ml | x | sl1 | vddv
-MID = WIDTH / 2
+MID = round(WIDTH / 2 / 0.005) * 0.005
 DATA = 0.345
 SEARCH = DATA + COMPARE_L + GAP
 VDDV_X = SEARCH + COMPARE_L / 2 + 0.19
@@ -49,7 +49,7 @@ NMOS_Y = 0.995 + NMOS_W / 2
 X_WIRE = NMOS_Y + NMOS_W / 2 + 0.25
 XB_WIRE = X_WIRE + 0.34
 PMOS_Y = XB_WIRE + max(0.34, 0.22 + UP_W / 2)
-WELL = (NMOS_Y + PMOS_Y) / 2
+WELL = round((NMOS_Y + PMOS_Y) / 2 / 0.005) * 0.005
 VDD = (PMOS_Y + 0.31, PMOS_Y + 0.53)
 COMPARE_Y = VDD[1] + 0.535 + max(COMPARE_W, 0.3) / 2
 HEIGHT = 2 * COMPARE_Y
@@ -64,11 +64,9 @@ TRACKS = {"wl": [(WL_Y - 0.1, WL_Y + 0.1), (HEIGHT - WL_Y - 0.1, HEIGHT - WL_Y +
 
 
 def strip(centres, y, widths):
-    """Diffusion from contact to contact, each piece as wide as its device, with contact pads."""
-    shapes = []
-    for left, right, width in zip(centres, centres[1:], widths):
-        shapes += box("activ", left, y - width / 2, right, y + width / 2)
-    return shapes
+    """Diffusion from contact to contact, each piece as wide as its device."""
+    return [shape for left, right, width in zip(centres, centres[1:], widths)
+            for shape in box("activ", left, y - width / 2, right, y + width / 2)]
 
 
 def pull_downs(stripe):
@@ -86,20 +84,20 @@ def latch():
     wl_via = min(wl_contact + 0.06, MID + 0.27)
     tie = VSS_X - 0.15
     return [
-        # rails, substrate tie and the vss column
+        # Draw the rails, the substrate tie and the vss column
         *box("metal1", 0, 0, WIDTH, 0.2), *box("metal1", 0, VDD[0], WIDTH, VDD[1]),
         *box("activ", tie - 0.21, 0.105, tie + 0.21, 0.405), *centred("cont", tie, 0.255, 0.16, 0.16),
         *box("psd", tie - 0.6, 0, tie + 0.3, 0.435),
         *box("metal1", tie - 0.13, 0, VSS_X + 0.08, 0.335),
         *box("metal1", VSS_X - 0.08, 0.2, VSS_X + 0.08, NMOS_Y),
 
-        # NMOS strip, fingers and stripes
+        # Draw the NMOS strip and its stacked fingers
         *strip([C0, C1, VSS_X, C3, C4], NMOS_Y, [ACCESS_W, DOWN_W, DOWN_W, ACCESS_W]),
         *contact(C0, NMOS_Y, metal=None), *contact(C1, NMOS_Y), *contact(VSS_X, NMOS_Y),
         *contact(C3, NMOS_Y), *contact(C4, NMOS_Y, metal="v"),
         *pull_downs(XB_STRIPE), *pull_downs(X_STRIPE),
 
-        # wordline: a poly bar under the strip joining both access gates, and one via stack
+        # Join the access gates under the strip and stack vias up to the wordline
         *gate(G1, 0.475, NMOS_Y + ACCESS_W / 2 + GAP, ACCESS_L),
         *gate(G4, 0.475, NMOS_Y + ACCESS_W / 2 + GAP, ACCESS_L),
         *box("gatpoly", G1 - ACCESS_L / 2, 0.475, G4 + ACCESS_L / 2, 0.605),
@@ -107,7 +105,7 @@ def latch():
         *box("metal1", wl_contact - 0.13, WL_Y - 0.105, wl_contact + 0.3, WL_Y + 0.105),
         *via(wl_via, WL_Y, pad=(0.32, 0.45)),
 
-        # PMOS latch strip and its pSD
+        # Draw the PMOS latch strip
         *strip([P1, P2, P3], PMOS_Y, [UP_W, UP_W]),
         *contact(P1, PMOS_Y, metal="v"), *contact(P2, PMOS_Y), *contact(P3, PMOS_Y, metal="v"),
         *gate(XB_STRIPE, PMOS_Y - UP_W / 2 - GAP, PMOS_Y + UP_W / 2 + GAP, UP_L),
@@ -117,26 +115,26 @@ def latch():
              X_STRIPE + UP_L / 2 + 0.3, PMOS_Y + UP_W / 2 + 0.3),
         *box("metal1", P2 - 0.08, PMOS_Y, P2 + 0.08, VDD[0]),
 
-        # node x: both drains, and a poly contact on the x stripe
+        # Wire node x to both drains and to the x stripe
         *box("metal1", P1 - 0.08, NMOS_Y - 0.08, C1, NMOS_Y + 0.08),
         *box("metal1", P1 - 0.08, NMOS_Y - 0.08, P1 + 0.08, PMOS_Y),
         *contact(X_STRIPE - FINGER - DOWN_L / 2 + 0.15, X_WIRE, on="gatpoly"),
         *box("metal1", P1 - 0.08, X_WIRE - 0.08, X_STRIPE - FINGER - DOWN_L / 2 + 0.15, X_WIRE + 0.08),
 
-        # node xb, the same across the cell
+        # Wire node xb the same way across the cell
         *box("metal1", C3, NMOS_Y - 0.08, P3 + 0.08, NMOS_Y + 0.08),
         *box("metal1", P3 - 0.08, NMOS_Y - 0.08, P3 + 0.08, PMOS_Y),
         *contact(XB_STRIPE + FINGER + DOWN_L / 2 - 0.15, XB_WIRE, on="gatpoly"),
         *box("metal1", XB_STRIPE + FINGER + DOWN_L / 2 - 0.15, XB_WIRE - 0.08, P3 + 0.08, XB_WIRE + 0.08),
 
-        # bitlines: blx on its contact, blxb jogged down and across to its column
+        # Take blx up from its contact, and jog blxb down and across to its column
         *box("metal1", 0.15, NMOS_Y - 0.2, C0 + 0.08, NMOS_Y + 0.2),
         *via(COLUMNS["blx"], NMOS_Y, levels=(1,), lower="v"),
         *box("metal1", C4 - 0.08, WL_Y - 0.105, C4 + 0.08, NMOS_Y),
         *box("metal1", COLUMNS["blxb"] - 0.145, WL_Y - 0.105, C4 + 0.08, WL_Y + 0.105),
         *via(COLUMNS["blxb"], WL_Y, levels=(1,)),
 
-        # data stripe of x, up through the compare strip
+        # Carry the x stripe up through the compare strip
         *gate(MID + DATA, PMOS_Y + UP_W / 2 + GAP, COMPARE_Y + COMPARE_W / 2 + GAP, COMPARE_L),
     ]
 
@@ -150,12 +148,12 @@ def compare():
              COMPARE_Y + COMPARE_W / 2 + 0.3),
         *box("metal1", 0, VDDV[0], WIDTH, VDDV[1]),
 
-        # one well tie, beside the search contacts and inside the well's side by its margin
+        # Place one well tie beside the search contacts, a margin in from the well's side
         *box("activ", WIDTH - 0.54, SEARCH_Y - 0.21, WIDTH - 0.24, SEARCH_Y + 0.21),
         *contact(WIDTH - 0.39, SEARCH_Y, metal="v"),
         *box("metal1", WIDTH - 0.47, VDD[1], WIDTH - 0.31, SEARCH_Y),
 
-        # match line: one via stack on the shared contact, up to its track
+        # Stack vias from the shared ml contact up to the match-line track
         *contact(MID, COMPARE_Y, metal=None),
         *box("metal1", MID - 0.215, COMPARE_Y - 0.105, MID + 0.215, COMPARE_Y + 0.105),
         *via(MID, COMPARE_Y, pad=(0.2, 0.72)),

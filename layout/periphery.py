@@ -82,13 +82,13 @@ def mlsa_shapes():
         *frame(MLSA_WIDTH),
         *box("psd", A - 0.33, PMOS_Y - 0.6, SENSE + 1.005, PMOS_Y + 0.6),
 
-        # eval line, to the first inverter on the middle track and the NOR on the high one
+        # Bring eval to the first inverter on the middle track and to the NOR on the high one
         *box("metal2", EVAL - 0.1, 0, EVAL + 0.1, HEIGHT), *via(EVAL, HIGH, levels=(1,)),
         *box("metal1", EVAL - 0.08, MID, EVAL + 0.08, HIGH),
         *wire(MID, EVAL, A + 0.47), *wire(HIGH, EVAL, nor_eval),
     ]
 
-    # delay chain: two pairs of inverters sharing their sources, L 0.5 throughout
+    # Draw the delay chain, two pairs of inverters sharing their sources
     for x in (A, B):
         for y in (NMOS_Y, PMOS_Y):
             shapes += diffusion(x, x + 1.88, y, CHAIN_W) + contacts(y, x, x + 0.94, x + 1.88)
@@ -99,7 +99,7 @@ def mlsa_shapes():
     shapes += wire(MID, A + 1.88, B + 0.47) + wire(MID, B + 1.88, nor_delayed)
 
     shapes += [
-        # discharge gate: NMOS in parallel under a PMOS series pair
+        # Draw the discharge gate, NMOS in parallel under a PMOS series pair
         *diffusion(NOR, NOR + 0.51, NMOS_Y, 0.3), *diffusion(NOR + 0.51, dis, NMOS_Y, 0.15),
         *diffusion(NOR, dis, PMOS_Y, 0.6),
         *contacts(NMOS_Y, NOR, NOR + 0.51, dis), *contacts(PMOS_Y, NOR, dis),
@@ -109,7 +109,7 @@ def mlsa_shapes():
         *box("metal1", NOR + 0.43, NMOS_Y, NOR + 0.59, LOW), *wire(LOW, NOR + 0.51, dis),
         *output(dis, LOW, nmos=False, top=TOP_HIGH), *wire(TOP_HIGH, dis, discharge),
 
-        # output buffer, second stage on the left, its output on the match track
+        # Draw the output buffer, second stage on the left, out on the match track
         *diffusion(BUF, BUF + 0.71, NMOS_Y, 0.3), *diffusion(BUF + 0.71, sb, NMOS_Y, 0.15),
         *diffusion(BUF, BUF + 0.71, PMOS_Y, 0.6), *diffusion(BUF + 0.71, sb, PMOS_Y, 0.3),
         *contacts(NMOS_Y, BUF, BUF + 0.71, sb), *contacts(PMOS_Y, BUF, BUF + 0.71, sb),
@@ -119,20 +119,20 @@ def mlsa_shapes():
         *box("metal3", 0, MATCH_Y - 0.1, BUF + 0.145, MATCH_Y + 0.1),
         *output(sb, LOW), *wire(LOW, sb, gate2), *tap(gate2, LOW), *tap(gate1, MID),
 
-        # sense inverter, its output on to the buffer and up to the keeper
+        # Draw the sense inverter and take its output to the buffer and the keeper
         *diffusion(SENSE, SENSE + 0.675, NMOS_Y, 0.3), *diffusion(SENSE, SENSE + 0.675, PMOS_Y, 0.15),
         *contacts(NMOS_Y, SENSE, SENSE + 0.675), *contacts(PMOS_Y, SENSE, SENSE + 0.675),
         *gate(sense, *GATE_SPAN, 0.13), *to_rail(SENSE + 0.675, NMOS_Y), *to_rail(SENSE + 0.675, PMOS_Y),
         *output(SENSE, MID, top=TOP_MID), *wire(MID, SENSE, gate1), *wire(TOP_MID, SENSE, keeper_tap),
 
-        # match line down from its track to the sense gate and up to the keeper's drain
+        # Bring the match line down to the sense gate and up to the keeper's drain
         *box("metal3", ML - 0.145, ML_TRACK[0], MLSA_WIDTH, ML_TRACK[1]),
         *box("metal2", ML - 0.1, LOW, ML + 0.1, TOP_LOW), *via(ML, sum(ML_TRACK) / 2, levels=(2,)),
         *via(ML, LOW, levels=(1,)), *box("metal1", sense - 0.13, LOW - 0.105, sense + 0.31, LOW + 0.105),
         *tap(sense, LOW),
         *via(ML, TOP_LOW, levels=(1,)), *box("metal1", ML - 0.08, TOP_LOW, ML + 0.08, TOP_Y),
 
-        # keeper beside the discharge device in the top band, both on the top VSS rail
+        # Draw the keeper and the discharge device in the top band, which is otherwise empty
         *diffusion(keeper_vss, ML, TOP_Y, KEEPER_W), *diffusion(ML, ML + 0.51, TOP_Y, 0.3),
         *contacts(TOP_Y, keeper_vss, ML, ML + 0.51),
         *to_rail(keeper_vss, TOP_Y), *to_rail(ML + 0.51, TOP_Y),
@@ -172,12 +172,12 @@ def header_shapes():
     shapes = [
         *frame(HEADER_WIDTH),
 
-        # well tie under VDD, with the sleep line over it
+        # Place a well tie under VDD, with the sleep line over it
         *centred("activ", SLEEP - 0.01, sum(VDD) / 2, 0.42, 0.3),
         *centred("cont", SLEEP - 0.01, sum(VDD) / 2, 0.16, 0.16),
         *box("metal2", SLEEP - 0.1, 0, SLEEP + 0.1, HEIGHT),
 
-        # header fingers, drains outside, gates strapped below and taken to the sleep line
+        # Draw the header fingers, drains outside, gates strapped below to the sleep line
         *box("activ", HEADER - 0.15, HEADER_SPAN[0], DECAP + 0.15, HEADER_SPAN[1]),
         *box("psd", HEADER - 0.33, HEADER_SPAN[0] - 0.3, DECAP + 0.33, HEADER_SPAN[1] + 0.3),
         *gate(fingers[0], HEADER_SPAN[0] - 0.18, HEADER_SPAN[1] + 0.18, HEADER_L),
@@ -186,13 +186,13 @@ def header_shapes():
         *tap(fingers[0], 2.0), *via(SLEEP, 2.0, levels=(1,)), *wire(2.0, SLEEP, fingers[0]),
         *column(HEADER, True), *column(HEADER + 0.68, False), *column(DECAP, True),
 
-        # capacitor across the whole well, its gates down to a row of contacts on VSS
+        # Draw the capacitor across the whole well, its gates down to contacts on VSS
         *box("activ", DECAP - 0.11, DECAP_SPAN[0], RIGHT + 0.15, DECAP_SPAN[1]),
         *box("psd", DECAP - 0.29, DECAP_SPAN[0] - 0.3, RIGHT + 0.33, DECAP_SPAN[1] + 0.3),
         *column(DECAP + 0.38 + DECAP_L, True), *column(RIGHT, True),
         *box("metal1", plates[0] - DECAP_L / 2, 0, plates[1] + DECAP_L / 2, 0.41),
 
-        # straps joining the two VSS rails, the two VDD rails and the two wordline tracks
+        # Strap the two VSS rails, the two VDD rails and the two wordline tracks
         *box("metal2", STRAPS["vss"] - 0.1, 0.3, STRAPS["vss"] + 0.1, HEIGHT - 0.3),
         *via(STRAPS["vss"], 0.3, levels=(1,)), *via(STRAPS["vss"], HEIGHT - 0.3, levels=(1,)),
         *box("metal1", STRAPS["vss"] - 0.145, HEIGHT - 0.405, STRAPS["vss"] + 0.145, HEIGHT),

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import klayout.db as db  # noqa: E402
-from cell import COLUMNS, HEIGHT, RAILS, TRACKS, WELL, WIDTH, cell_shapes  # noqa: E402
+from cell import COLUMNS, HEIGHT, RAILS, TRACKS, WIDTH, cell_shapes  # noqa: E402
 from draw import box, label, new_layout, place, put  # noqa: E402
 from periphery import (EVAL, HEADER_WIDTH, MATCH_Y, MLSA_WIDTH, SLEEP, BUF,  # noqa: E402
                        header_shapes, mlsa_shapes)
