@@ -70,7 +70,7 @@ klayout-lvs: build/layout/ninta_row.gds build/layout/ninta_array.gds $(LVS_SCHEM
 	for cell in ninta_row ninta_array; do \
 	  joined=$$([ $$cell = ninta_array ] && echo --implicit_nets=vdd,vddv); \
 	  echo "klayout-lvs: $$cell"; \
-	  $(PYTHON) $(KLAYOUT_LVS) --layout=build/layout/$$cell.gds --netlist=build/klayout-lvs/ninta.cdl \
+	  $(KLAYOUT_PYTHON) $(KLAYOUT_LVS) --layout=build/layout/$$cell.gds --netlist=build/klayout-lvs/ninta.cdl \
 	    --topcell=$$cell --run_dir=build/klayout-lvs/$$cell $$joined > build/klayout-lvs/$$cell.log 2>&1; \
 	  grep -q "Congratulations! Netlists match." build/klayout-lvs/$$cell/$$cell.log \
 	    || { echo "klayout-lvs: $$cell does not match, see build/klayout-lvs/$$cell"; exit 1; }; \
