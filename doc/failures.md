@@ -130,3 +130,21 @@ The target is 140 core-minutes for the whole `.ci/run`. The CI machine's run bef
 - Profile. perf showed 51% of the time in the PSP model's evaluation and another 20% in its math library calls and matrix stamps, so the cost is the macro's 3800 or so transistors times the time points. The pattern cannot be shortened, because a write holds ready low for the next cycle and the specification names every search.
 
 In the other decks, skipping the direct Newton try cut the rail deck's operating point from 47 to 18 CPU-seconds, and a finer step only around the delay deck's edges saved 10 to 14 s a run but read the rail droop 1 mV low, so it was not kept. The run stays over its target.
+
+## Ternary cell leaked twice the binary cell
+The first cut of the ternary cell, the binary latch repeated, drew 1.70 nA a cell at ff_hot on floating bitlines. Each latch leaked 526 pA through its off pull-down, 160 pA from its high node into the bitline and 121 pA through its off pull-up. This kit's NMOS leaks more when it is longer and least near 0.19 um wide, so every NMOS is now 0.18 um wide and each pull-down is a stack of two, and the pull-ups are 0.15/0.8 um, where off-current and gate current together are nearly least. Wider NMOS with 1 um pull-ups gave 1.36 nA, and stacked pull-downs 0.79 nA. The kept sizes give 0.80 nA with 20 transistors a cell.
+
+## Row supply lost past the 100th node
+On the ternary row the keeper bench read 59 mV where the binary row read 189 mV. From the 100th node of an instance line on, ngspice replaces a node named like a parameter with the parameter's text, so the row's supply, its 101st node and named vdd, floated. A two-resistor deck shows the same with the 99th node good and the 100th lost, at the top level and inside a subcircuit. The row benches name the always-on rail supply, and ninta_macro names its own supply port so that no instance line inside it carries vdd past its 99th node.
+
+## Wordline via too close to a search line
+The first drawn ternary cell failed M2.b, because the Metal2 island under the wordline's via stack sat 0.19 um from the sl1 column. The island is now placed from the cell's middle, between the two search columns.
+
+## Well and substrate ties at the row's edge
+With a well tie 0.03 um inside the cell's side, the last cell of the row failed NW.e, because no well lay beyond it, and a substrate tie drawn to the cell's edge failed pSD.c1 on the single row, where no mirrored row lies beyond it. The cell now has one well tie 0.24 um in from its side, and the substrate tie's diffusion stops 0.105 um short of the edge, with only its pSD reaching the edge to merge with the next row's.
+
+## Wide PMOS ending at its contact
+The 0.6 um PMOS devices of the sense block failed Act.c, because their diffusion ended at the contact's centre, 0.19 um past the gate. Any diffusion wider than its contact pads now reaches 0.04 um further.
+
+## Array rails apart in the kit's LVS
+The kit's KLayout LVS deck reported a mismatch on the array, because each row's VDD and VDDV are separate pieces that the level above joins. `make klayout-lvs` joins vdd and vddv by name on the array only, as the sign-off's own LVS does.
