@@ -54,9 +54,10 @@ Xbuf_mask15 mask15 q_mask15 vlogic 0 sg13g2_buf_1
 Vclamp q_clamp 0 0
 Xbuf_clamp clamp q_clamp supply 0 sg13g2_buf_2
 
-* eval from a sequencer output cell, loaded with the other 15 match-line blocks
+* eval from a sequencer output cell, loaded with the other 15 match-line blocks,
+* each 3.3 fF of extracted eval wire and about 3 fF of gate
 Xbuf_eval eval q_eval vlogic 0 sg13g2_buf_8
-Cother eval 0 89f
+Cother eval 0 95f
 
 * feed the drivers and the write block from periphery header slices
 Xheader0 0 vddv supply 0 ninta_header
@@ -68,71 +69,71 @@ Xheader5 0 vddv supply 0 ninta_header
 Xheader6 0 vddv supply 0 ninta_header
 Xheader7 0 vddv supply 0 ninta_header
 
-* drive the search lines, each loaded by 15 more rows of extracted wire and gate
+* drive the search lines, each loaded by 15 more rows of 1.9 fF extracted wire and 0.8 fF of gate
 Xbuf_k0 k0 q_k0 vlogic 0 sg13g2_buf_1
 Xsldrv0 k0 eval sl1_0 sl0_0 vddv supply 0 ninta_sldrv
-Cl1_0 sl1_0 0 30f
-Cl0_0 sl0_0 0 30f
+Cl1_0 sl1_0 0 40f
+Cl0_0 sl0_0 0 40f
 Xbuf_k1 k1 q_k1 vlogic 0 sg13g2_buf_1
 Xsldrv1 k1 eval sl1_1 sl0_1 vddv supply 0 ninta_sldrv
-Cl1_1 sl1_1 0 30f
-Cl0_1 sl0_1 0 30f
+Cl1_1 sl1_1 0 40f
+Cl0_1 sl0_1 0 40f
 Xbuf_k2 k2 q_k2 vlogic 0 sg13g2_buf_1
 Xsldrv2 k2 eval sl1_2 sl0_2 vddv supply 0 ninta_sldrv
-Cl1_2 sl1_2 0 30f
-Cl0_2 sl0_2 0 30f
+Cl1_2 sl1_2 0 40f
+Cl0_2 sl0_2 0 40f
 Xbuf_k3 k3 q_k3 vlogic 0 sg13g2_buf_1
 Xsldrv3 k3 eval sl1_3 sl0_3 vddv supply 0 ninta_sldrv
-Cl1_3 sl1_3 0 30f
-Cl0_3 sl0_3 0 30f
+Cl1_3 sl1_3 0 40f
+Cl0_3 sl0_3 0 40f
 Xbuf_k4 k4 q_k4 vlogic 0 sg13g2_buf_1
 Xsldrv4 k4 eval sl1_4 sl0_4 vddv supply 0 ninta_sldrv
-Cl1_4 sl1_4 0 30f
-Cl0_4 sl0_4 0 30f
+Cl1_4 sl1_4 0 40f
+Cl0_4 sl0_4 0 40f
 Xbuf_k5 k5 q_k5 vlogic 0 sg13g2_buf_1
 Xsldrv5 k5 eval sl1_5 sl0_5 vddv supply 0 ninta_sldrv
-Cl1_5 sl1_5 0 30f
-Cl0_5 sl0_5 0 30f
+Cl1_5 sl1_5 0 40f
+Cl0_5 sl0_5 0 40f
 Xbuf_k6 k6 q_k6 vlogic 0 sg13g2_buf_1
 Xsldrv6 k6 eval sl1_6 sl0_6 vddv supply 0 ninta_sldrv
-Cl1_6 sl1_6 0 30f
-Cl0_6 sl0_6 0 30f
+Cl1_6 sl1_6 0 40f
+Cl0_6 sl0_6 0 40f
 Xbuf_k7 k7 q_k7 vlogic 0 sg13g2_buf_1
 Xsldrv7 k7 eval sl1_7 sl0_7 vddv supply 0 ninta_sldrv
-Cl1_7 sl1_7 0 30f
-Cl0_7 sl0_7 0 30f
+Cl1_7 sl1_7 0 40f
+Cl0_7 sl0_7 0 40f
 Xbuf_k8 k8 q_k8 vlogic 0 sg13g2_buf_1
 Xsldrv8 k8 eval sl1_8 sl0_8 vddv supply 0 ninta_sldrv
-Cl1_8 sl1_8 0 30f
-Cl0_8 sl0_8 0 30f
+Cl1_8 sl1_8 0 40f
+Cl0_8 sl0_8 0 40f
 Xbuf_k9 k9 q_k9 vlogic 0 sg13g2_buf_1
 Xsldrv9 k9 eval sl1_9 sl0_9 vddv supply 0 ninta_sldrv
-Cl1_9 sl1_9 0 30f
-Cl0_9 sl0_9 0 30f
+Cl1_9 sl1_9 0 40f
+Cl0_9 sl0_9 0 40f
 Xbuf_k10 k10 q_k10 vlogic 0 sg13g2_buf_1
 Xsldrv10 k10 eval sl1_10 sl0_10 vddv supply 0 ninta_sldrv
-Cl1_10 sl1_10 0 30f
-Cl0_10 sl0_10 0 30f
+Cl1_10 sl1_10 0 40f
+Cl0_10 sl0_10 0 40f
 Xbuf_k11 k11 q_k11 vlogic 0 sg13g2_buf_1
 Xsldrv11 k11 eval sl1_11 sl0_11 vddv supply 0 ninta_sldrv
-Cl1_11 sl1_11 0 30f
-Cl0_11 sl0_11 0 30f
+Cl1_11 sl1_11 0 40f
+Cl0_11 sl0_11 0 40f
 Xbuf_k12 k12 q_k12 vlogic 0 sg13g2_buf_1
 Xsldrv12 k12 eval sl1_12 sl0_12 vddv supply 0 ninta_sldrv
-Cl1_12 sl1_12 0 30f
-Cl0_12 sl0_12 0 30f
+Cl1_12 sl1_12 0 40f
+Cl0_12 sl0_12 0 40f
 Xbuf_k13 k13 q_k13 vlogic 0 sg13g2_buf_1
 Xsldrv13 k13 eval sl1_13 sl0_13 vddv supply 0 ninta_sldrv
-Cl1_13 sl1_13 0 30f
-Cl0_13 sl0_13 0 30f
+Cl1_13 sl1_13 0 40f
+Cl0_13 sl0_13 0 40f
 Xbuf_k14 k14 q_k14 vlogic 0 sg13g2_buf_1
 Xsldrv14 k14 eval sl1_14 sl0_14 vddv supply 0 ninta_sldrv
-Cl1_14 sl1_14 0 30f
-Cl0_14 sl0_14 0 30f
+Cl1_14 sl1_14 0 40f
+Cl0_14 sl0_14 0 40f
 Xbuf_k15 k15 q_k15 vlogic 0 sg13g2_buf_1
 Xsldrv15 k15 eval sl1_15 sl0_15 vddv supply 0 ninta_sldrv
-Cl1_15 sl1_15 0 30f
-Cl0_15 sl0_15 0 30f
+Cl1_15 sl1_15 0 40f
+Cl0_15 sl0_15 0 40f
 
 * write block, entry 0 on the row under test
 Xwrite wl_en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 mask0 mask1
@@ -145,23 +146,23 @@ Xwrite wl_en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 m
 + blyb15 vddv supply 0 ninta_write
 
 * the 15 other entries, never written, with their wordlines held low by the write block
-* Each wordline carries about 28 fF of wire at a 4.4 um cell pitch and 64 access gates,
-* each bitline 15 segments of 1.3 fF, and the access devices are lumped on each bitline.
-Cwl1 wl1 0 40f
-Cwl2 wl2 0 40f
-Cwl3 wl3 0 40f
-Cwl4 wl4 0 40f
-Cwl5 wl5 0 40f
-Cwl6 wl6 0 40f
-Cwl7 wl7 0 40f
-Cwl8 wl8 0 40f
-Cwl9 wl9 0 40f
-Cwl10 wl10 0 40f
-Cwl11 wl11 0 40f
-Cwl12 wl12 0 40f
-Cwl13 wl13 0 40f
-Cwl14 wl14 0 40f
-Cwl15 wl15 0 40f
+* Each wordline carries 41.5 fF of extracted wire and 64 access gates, each bitline 15
+* extracted segments of 2.0 to 3.0 fF, and the access devices are lumped on each bitline.
+Cwl1 wl1 0 55f
+Cwl2 wl2 0 55f
+Cwl3 wl3 0 55f
+Cwl4 wl4 0 55f
+Cwl5 wl5 0 55f
+Cwl6 wl6 0 55f
+Cwl7 wl7 0 55f
+Cwl8 wl8 0 55f
+Cwl9 wl9 0 55f
+Cwl10 wl10 0 55f
+Cwl11 wl11 0 55f
+Cwl12 wl12 0 55f
+Cwl13 wl13 0 55f
+Cwl14 wl14 0 55f
+Cwl15 wl15 0 55f
 XMLX0 blx0 0 supply 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 XMLXB0 blxb0 0 0 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 XMLY0 bly0 0 0 0 sg13_lv_nmos w=0.15u l=0.13u m=15
@@ -226,70 +227,70 @@ XMLX15 blx15 0 supply 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 XMLXB15 blxb15 0 0 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 XMLY15 bly15 0 0 0 sg13_lv_nmos w=0.15u l=0.13u m=15
 XMLYB15 blyb15 0 supply 0 sg13_lv_nmos w=0.15u l=0.13u m=15
-Cbl0 blx0 0 20f
-Cblb0 blxb0 0 20f
-Cby0 bly0 0 20f
-Cbyb0 blyb0 0 20f
-Cbl1 blx1 0 20f
-Cblb1 blxb1 0 20f
-Cby1 bly1 0 20f
-Cbyb1 blyb1 0 20f
-Cbl2 blx2 0 20f
-Cblb2 blxb2 0 20f
-Cby2 bly2 0 20f
-Cbyb2 blyb2 0 20f
-Cbl3 blx3 0 20f
-Cblb3 blxb3 0 20f
-Cby3 bly3 0 20f
-Cbyb3 blyb3 0 20f
-Cbl4 blx4 0 20f
-Cblb4 blxb4 0 20f
-Cby4 bly4 0 20f
-Cbyb4 blyb4 0 20f
-Cbl5 blx5 0 20f
-Cblb5 blxb5 0 20f
-Cby5 bly5 0 20f
-Cbyb5 blyb5 0 20f
-Cbl6 blx6 0 20f
-Cblb6 blxb6 0 20f
-Cby6 bly6 0 20f
-Cbyb6 blyb6 0 20f
-Cbl7 blx7 0 20f
-Cblb7 blxb7 0 20f
-Cby7 bly7 0 20f
-Cbyb7 blyb7 0 20f
-Cbl8 blx8 0 20f
-Cblb8 blxb8 0 20f
-Cby8 bly8 0 20f
-Cbyb8 blyb8 0 20f
-Cbl9 blx9 0 20f
-Cblb9 blxb9 0 20f
-Cby9 bly9 0 20f
-Cbyb9 blyb9 0 20f
-Cbl10 blx10 0 20f
-Cblb10 blxb10 0 20f
-Cby10 bly10 0 20f
-Cbyb10 blyb10 0 20f
-Cbl11 blx11 0 20f
-Cblb11 blxb11 0 20f
-Cby11 bly11 0 20f
-Cbyb11 blyb11 0 20f
-Cbl12 blx12 0 20f
-Cblb12 blxb12 0 20f
-Cby12 bly12 0 20f
-Cbyb12 blyb12 0 20f
-Cbl13 blx13 0 20f
-Cblb13 blxb13 0 20f
-Cby13 bly13 0 20f
-Cbyb13 blyb13 0 20f
-Cbl14 blx14 0 20f
-Cblb14 blxb14 0 20f
-Cby14 bly14 0 20f
-Cbyb14 blyb14 0 20f
-Cbl15 blx15 0 20f
-Cblb15 blxb15 0 20f
-Cby15 bly15 0 20f
-Cbyb15 blyb15 0 20f
+Cbl0 blx0 0 38f
+Cblb0 blxb0 0 38f
+Cby0 bly0 0 38f
+Cbyb0 blyb0 0 38f
+Cbl1 blx1 0 38f
+Cblb1 blxb1 0 38f
+Cby1 bly1 0 38f
+Cbyb1 blyb1 0 38f
+Cbl2 blx2 0 38f
+Cblb2 blxb2 0 38f
+Cby2 bly2 0 38f
+Cbyb2 blyb2 0 38f
+Cbl3 blx3 0 38f
+Cblb3 blxb3 0 38f
+Cby3 bly3 0 38f
+Cbyb3 blyb3 0 38f
+Cbl4 blx4 0 38f
+Cblb4 blxb4 0 38f
+Cby4 bly4 0 38f
+Cbyb4 blyb4 0 38f
+Cbl5 blx5 0 38f
+Cblb5 blxb5 0 38f
+Cby5 bly5 0 38f
+Cbyb5 blyb5 0 38f
+Cbl6 blx6 0 38f
+Cblb6 blxb6 0 38f
+Cby6 bly6 0 38f
+Cbyb6 blyb6 0 38f
+Cbl7 blx7 0 38f
+Cblb7 blxb7 0 38f
+Cby7 bly7 0 38f
+Cbyb7 blyb7 0 38f
+Cbl8 blx8 0 38f
+Cblb8 blxb8 0 38f
+Cby8 bly8 0 38f
+Cbyb8 blyb8 0 38f
+Cbl9 blx9 0 38f
+Cblb9 blxb9 0 38f
+Cby9 bly9 0 38f
+Cbyb9 blyb9 0 38f
+Cbl10 blx10 0 38f
+Cblb10 blxb10 0 38f
+Cby10 bly10 0 38f
+Cbyb10 blyb10 0 38f
+Cbl11 blx11 0 38f
+Cblb11 blxb11 0 38f
+Cby11 bly11 0 38f
+Cbyb11 blyb11 0 38f
+Cbl12 blx12 0 38f
+Cblb12 blxb12 0 38f
+Cby12 bly12 0 38f
+Cbyb12 blyb12 0 38f
+Cbl13 blx13 0 38f
+Cblb13 blxb13 0 38f
+Cby13 bly13 0 38f
+Cbyb13 blyb13 0 38f
+Cbl14 blx14 0 38f
+Cblb14 blxb14 0 38f
+Cby14 bly14 0 38f
+Cbyb14 blyb14 0 38f
+Cbl15 blx15 0 38f
+Cblb15 blxb15 0 38f
+Cby15 bly15 0 38f
+Cbyb15 blyb15 0 38f
 
 * row under test, awake
 Xrow wl0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12

@@ -15,46 +15,46 @@ Xbkey keyn keyin vdd 0 sg13g2_buf_1
 Xbkey2 key keyn vdd 0 sg13g2_buf_1
 
 * drive eval from the shared buf_8, loaded by the other 15 drivers and 16 mlsa blocks
-* with 2.9 fF of extracted eval wire each
+* with 3.3 fF of extracted eval wire each
 Veval evalin 0 pulse(0 {vdd} 2n 50p 50p 2n 5n)
 Xbeval0 evaln evalin vdd 0 sg13g2_buf_2
 Xbeval eval evaln vdd 0 sg13g2_buf_8
-Ceval eval 0 96f
+Ceval eval 0 103f
 
 * connect the driver under test
 Xdut key eval sl1 sl0 vddv vdd 0 ninta_sldrv
 
 * load the pair with one cell per row, match lines held low as in phase 1
-Xc0 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc1 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc2 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc3 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc4 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc5 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc6 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc7 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc8 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc9 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc10 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc11 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc12 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc13 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc14 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
-Xc15 0 vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc0 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc1 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc2 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc3 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc4 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc5 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc6 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc7 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc8 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc9 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc10 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc11 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc12 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc13 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc14 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
+Xc15 0 vdd vdd vdd vdd sl1 sl0 0 vdd vddv 0 ninta_cell
 
-* add the row wire, 1.2 fF a row in the extracted row
-Csl1 sl1 0 19.2f
-Csl0 sl0 0 19.2f
+* add the row wire, 1.9 fF a row in the extracted row
+Csl1 sl1 0 30f
+Csl0 sl0 0 30f
 
 * alternate the stored data, so each line meets eight open and eight blocked branches
-.ic v(xc0.d)=0 v(xc0.db)={vdd} v(xc1.d)={vdd} v(xc1.db)=0
-.ic v(xc2.d)=0 v(xc2.db)={vdd} v(xc3.d)={vdd} v(xc3.db)=0
-.ic v(xc4.d)=0 v(xc4.db)={vdd} v(xc5.d)={vdd} v(xc5.db)=0
-.ic v(xc6.d)=0 v(xc6.db)={vdd} v(xc7.d)={vdd} v(xc7.db)=0
-.ic v(xc8.d)=0 v(xc8.db)={vdd} v(xc9.d)={vdd} v(xc9.db)=0
-.ic v(xc10.d)=0 v(xc10.db)={vdd} v(xc11.d)={vdd} v(xc11.db)=0
-.ic v(xc12.d)=0 v(xc12.db)={vdd} v(xc13.d)={vdd} v(xc13.db)=0
-.ic v(xc14.d)=0 v(xc14.db)={vdd} v(xc15.d)={vdd} v(xc15.db)=0
+.ic v(xc0.x)=0 v(xc0.xb)={vdd} v(xc0.y)={vdd} v(xc0.yb)=0 v(xc1.x)={vdd} v(xc1.xb)=0 v(xc1.y)=0 v(xc1.yb)={vdd}
+.ic v(xc2.x)=0 v(xc2.xb)={vdd} v(xc2.y)={vdd} v(xc2.yb)=0 v(xc3.x)={vdd} v(xc3.xb)=0 v(xc3.y)=0 v(xc3.yb)={vdd}
+.ic v(xc4.x)=0 v(xc4.xb)={vdd} v(xc4.y)={vdd} v(xc4.yb)=0 v(xc5.x)={vdd} v(xc5.xb)=0 v(xc5.y)=0 v(xc5.yb)={vdd}
+.ic v(xc6.x)=0 v(xc6.xb)={vdd} v(xc6.y)={vdd} v(xc6.yb)=0 v(xc7.x)={vdd} v(xc7.xb)=0 v(xc7.y)=0 v(xc7.yb)={vdd}
+.ic v(xc8.x)=0 v(xc8.xb)={vdd} v(xc8.y)={vdd} v(xc8.yb)=0 v(xc9.x)={vdd} v(xc9.xb)=0 v(xc9.y)=0 v(xc9.yb)={vdd}
+.ic v(xc10.x)=0 v(xc10.xb)={vdd} v(xc10.y)={vdd} v(xc10.yb)=0 v(xc11.x)={vdd} v(xc11.xb)=0 v(xc11.y)=0 v(xc11.yb)={vdd}
+.ic v(xc12.x)=0 v(xc12.xb)={vdd} v(xc12.y)={vdd} v(xc12.yb)=0 v(xc13.x)={vdd} v(xc13.xb)=0 v(xc13.y)=0 v(xc13.yb)={vdd}
+.ic v(xc14.x)=0 v(xc14.xb)={vdd} v(xc14.y)={vdd} v(xc14.yb)=0 v(xc15.x)={vdd} v(xc15.xb)=0 v(xc15.y)=0 v(xc15.yb)={vdd}
 
 .options method=gear reltol=1e-4 noinit
 

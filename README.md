@@ -47,25 +47,25 @@ The ports, the cycle table, the power modes and the supply currents are in [doc/
 
 ## Drawn row
 
-One entry is drawn by `layout/row.py`, a klayout.db script: the header slice and the sense block at the left, then the 16 cells with bit 0 next to the sense. The cell is drawn once and stepped in one orientation at a pitch of 3.25 um, so every compare branch and latch is the same. Metal1 carries VSS, VDD and VDDV along the row, the match line and the wordline run along it on Metal3, and the search-line and bitline pairs cross it on Metal2 from edge to edge. The keeper and the sense inverter's NMOS sit side by side with their gates in one orientation. The row is 95.07 um by 3.665 um (348.4 um2). Most of its length is the header slice, whose 4u/4u NMOS decoupling device must lie in the 0.8 um high NMOS band, so it is drawn as six gates 4 um long. `make layout` writes the GDS of the row and of the array under build/layout and redraws the picture below.
+One entry is drawn by `layout/row.py` from tables of coordinates, with the cell in `layout/cell.py`, the sense block and header slice in `layout/periphery.py` and a few drawing helpers in `layout/draw.py` (590 lines in all, where the binary row took 1,201 with a planner and a strip grammar). The header slice and the sense block sit at the left, then the 16 cells with bit 0 next to the sense. The cell is 3.86 um by 6.64 um. Its Y latch is the X latch turned half round, with the compare strip between them, so a row has VSS at both edges, two VDD rails, one VDDV rail and two wordline tracks, which the header slice joins with Metal2 straps. Six Metal2 columns cross each cell: four bitlines and two search lines. The match line runs along the row on Metal3.
+
+The row is 80.58 um by 6.64 um (535.05 um2). The cells take 61.76 um of its length (77%), the sense block 10.14 um and the header slice 8.68 um, against 52.0, 13.98 and 29.09 um of the binary row's 95.07 um. The header's decoupling is now a PMOS of 5.66 um by 2.6 um drawn across the row's n-well band (0.20 pF at ss_cold, the capacitance of the 4u/4u NMOS that it replaces, whose gate current at ff_hot it cuts from 64.5 nA to 6.1 nA a slice). The capacitance is kept because the 15 VDDL slices are the same subcircuit and VDDL droops close to its limit. `make layout` writes the GDS of the row and of the array under build/layout and redraws the picture below.
 
 ![The sense block and the first two cells of the drawn row](doc/row_layout.png)
 
-The array of 16 rows, with every odd row mirrored so that neighbours share a VDDV or a VSS rail, is drawn too (ninta_array) and checked beside the row, which shows that rows abut into the macro. The configuration signoff/ninta_row.toml runs the kit's DRC deck, LVS and extraction on both, and a row bench (bench/row_search.sp) that writes the drawn row through ninta_write and searches it through ninta_sldrv drivers. The macro's configuration names the row's layout, so every bench of signoff/ninta.toml simulates the extracted row, with capacitance only.
+The array of 16 rows, with every odd row mirrored so that neighbours share a rail, is drawn too (ninta_array, 8560.8 um2) and checked beside the row, which shows that rows abut into the macro. The configuration signoff/ninta_row.toml runs the kit's DRC deck, LVS and extraction on both, and a row bench (bench/row_search.sp) that writes the drawn row through ninta_write and searches it through ninta_sldrv drivers. The macro's configuration names the row's layout, so every bench of signoff/ninta.toml simulates the extracted row, with capacitance only. Every port label is written on the text purpose as well as the pin purpose, so the kit's own KLayout LVS deck also reads the ports: `make klayout-lvs` runs it on the row and the array against the schematic in CDL form, and `.ci/run` runs that target, because signoff compares layouts with Magic and Netgen only.
 
-The extraction replaces the wire loads that the schematic of the row used to carry:
+| net of one row | extracted |
+|---|---|
+| match line (ml) | 12.6 fF |
+| wordline (wl, two tracks) | 41.5 fF |
+| each search line | 1.87 to 1.89 fF |
+| each bitline | 2.0 to 3.0 fF |
+| eval | 3.28 fF |
+| match output | 1.55 fF |
+| all wiring of the row (ninta_row.wiring_fF) | 273.0 fF |
 
-| net of one row | estimated | extracted |
-|---|---|---|
-| match line (ml) | 13 fF | 10.0 fF |
-| wordline (wl) | 13 fF | 20.9 fF |
-| each search line | 0.7 fF | 1.20 fF |
-| each bitline | 0.7 fF | 0.88 to 1.33 fF |
-| eval | 0.7 fF | 2.93 fF |
-| match output | 3 fF | 1.55 fF |
-| all wiring of the row (ninta_row.wiring_fF) | | 128.9 fF |
-
-The extracted figures are the wire capacitance of each net in the extracted netlist, summed over its capacitors by `python3 -m measure.wiring build/signoff/ninta_row/netlists/ninta_row.spice ml wl ...`, and ninta_row.wiring_fF is the figure that `signoff run signoff/ninta_row.toml` records in its report. The benches that stand for other rows (the row, keeper, row search, sldrv and write benches) now load the lines with these extracted figures.
+The extracted figures are the wire capacitance of each net in the extracted netlist, summed over its capacitors by `python3 -m measure.wiring build/signoff/ninta_row/netlists/ninta_row.spice ml wl ...`, and ninta_row.wiring_fF is the figure that `signoff run signoff/ninta_row.toml` records in its report.
 
 ## Results
 
