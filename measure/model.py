@@ -10,6 +10,7 @@ from pathlib import Path
 from measure import MeasureError
 from measure.decks import ngspice, signoff_file, subcircuits, write_deck, write_spiceinit
 from measure.delay import measure as measure_delay
+from measure.patterns import netlist_naming, rename_latches
 from measure.post import figure, note, run, run_folder, supply, tool
 from measure.waves import read_table
 from measure.wiring import value as capacitance
@@ -217,13 +218,18 @@ def slice_figures(path, vdd, trip):
     return figures
 
 
+# Nodes held high in sleep: both gates from ninta_power and the high node of each latch
+SLEEP_HIGH = ("v(sleep)", "v(clamp)", "v(xcell_one.x)", "v(xcell_one.yb)", "v(xcell_zero.xb)",
+              "v(xcell_zero.y)")
+
+
 def sleep_figures(path, vdd):
     names = ["cells", "power", "vddv_headers", "vddl_headers", "write", "sldrv", "mlsa",
-             "v(sleep)", "v(clamp)", "v(xcell_one.d)", "v(xcell_zero.db)"]
+             *SLEEP_HIGH]
     table = read_table(path, names)
     start, stop = table.span()
     window = (stop - 0.25 * (stop - start), stop)
-    for name in ("v(sleep)", "v(clamp)", "v(xcell_one.d)", "v(xcell_zero.db)"):
+    for name in SLEEP_HIGH:
         if table.minimum(name, *window) < 0.9 * vdd:
             raise MeasureError(f"{path}: {name} is below 90% of the supply in sleep")
     current = {name: table.mean(name, *window) for name in names[:7]}
@@ -389,6 +395,8 @@ REQUIRED_CELLS = {"ninta_row", "ninta_cell", "ninta_mlsa", "ninta_sldrv", "ninta
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
     parser.add_argument("--vdd", help="supply in V (default: SIGNOFF_VDD)")
+    parser.add_argument("--row", choices=["extracted", "schematic"], default="extracted",
+                        help="the row that the netlist must hold (default: extracted)")
     options = parser.parse_args(arguments)
 
     folder = run_folder()
@@ -402,11 +410,20 @@ def main(arguments):
         raise MeasureError(f"the signoff netlist lacks {', '.join(missing)}")
 
     # Run the blocks at this corner
-    check_extracted(netlist)
+    naming = netlist_naming(netlist)
+    if naming != options.row:
+        raise MeasureError(f"the netlist holds the {naming} row, not the {options.row} one")
+    if options.row == "extracted":
+        check_extracted(netlist)
+    else:
+        note("model: the row is the schematic, so no figure here stands for the drawn row")
     write_spiceinit(folder)
 
+    # Name the latch nodes that the block decks set as the netlist's row names them
     def deck(source, extra=""):
-        return write_deck(source, folder, header, netlist_path, provided, extra)
+        path = write_deck(source, folder, header, netlist_path, provided, extra)
+        path.write_text(rename_latches(path.read_text(), naming))
+        return path
 
     ngspice(deck(DECKS / "pins.sp"), "model")
     loads = pin_figures(folder / "model_pins.dat", vdd)

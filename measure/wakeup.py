@@ -264,7 +264,10 @@ def prepare(folder, schedule, stop_ns, header, netlist, provided, extra=""):
                             deck.read_text())
     if count != 1:
         raise MeasureError(f"{DECK} holds {count} .tran lines, not one")
-    deck.write_text(text)
+
+    # Name the latch nodes of the contents as the netlist's row names them
+    naming = patterns.netlist_naming(Path(netlist).read_text())
+    deck.write_text(patterns.rename_latches(text, naming))
     return deck
 
 

@@ -238,7 +238,7 @@ def sleep_signals(sleep_level=1.32):
                 "write": 1e-9, "sldrv": 0.1e-9, "mlsa": 0.05e-9}
     signals = {name: [(0, value)] for name, value in currents.items()}
     signals["v(sleep)"] = [(0, sleep_level)]
-    for name in ("v(clamp)", "v(xcell_one.d)", "v(xcell_zero.db)"):
+    for name in model.SLEEP_HIGH[1:]:
         signals[name] = [(0, 1.32)]
     return signals
 
@@ -258,6 +258,16 @@ def test_sleep_faults(tmp_path):
     print("sleep gate low, a supply returning current")
     write_table(tmp_path / "sleep.dat", sleep_signals(sleep_level=0.5), 4 * NS, 0.1 * NS)
     with pytest.raises(MeasureError, match="v\\(sleep\\) is below"):
+        model.sleep_figures(tmp_path / "sleep.dat", 1.32)
+    print("the Y latch of the cell storing 0 flipped")
+    signals = sleep_signals()
+    signals["v(xcell_zero.y)"] = [(0, 0.01)]
+    write_table(tmp_path / "sleep.dat", signals, 4 * NS, 0.1 * NS)
+    with pytest.raises(MeasureError, match="v\\(xcell_zero.y\\) is below"):
+        model.sleep_figures(tmp_path / "sleep.dat", 1.32)
+    del signals["v(xcell_zero.y)"]
+    write_table(tmp_path / "sleep.dat", signals, 4 * NS, 0.1 * NS)
+    with pytest.raises(MeasureError, match="no column v\\(xcell_zero.y\\)"):
         model.sleep_figures(tmp_path / "sleep.dat", 1.32)
     signals = sleep_signals()
     signals["power"] = [(0, -1e-9)]

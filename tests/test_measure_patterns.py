@@ -252,7 +252,7 @@ def read_ic(path):
     nodes = {}
     for line in path.read_text().splitlines():
         assert len(line) < 200
-        if line.startswith(".ic "):
+        if line.startswith(".nodeset "):
             for node, value in re.findall(r"v\((\S+)\)=(\S+)", line):
                 assert node not in nodes
                 nodes[node] = value
@@ -261,21 +261,100 @@ def read_ic(path):
     return nodes
 
 
-def stored(nodes, entry):
+# Read one entry back from its .ic lines: X is the data and Y its complement
+def stored(nodes, entry, separator="_"):
     word = 0
     for bit in range(16):
-        cell = f"xmacro.xrow{entry}.xcell{bit}_"
-        data, inverse = nodes[f"{cell}d"], nodes[f"{cell}db"]
-        assert {data, inverse} == {"{vdd}", "0"}
-        word |= (data == "{vdd}") << bit
+        cell = f"xmacro.xrow{entry}.xcell{bit}{separator}"
+        x, xb, y, yb = (nodes[cell + node] for node in ("x", "xb", "y", "yb"))
+        assert {x, xb} == {y, yb} == {"{vdd}", "0"}
+        assert x == yb
+        word |= (x == "{vdd}") << bit
     return word
 
 
 def test_contents_ic(folder):
     nodes = read_ic(folder / "contents.ic")
-    assert len(nodes) == 512
+    assert len(nodes) == 1024
     words = read_contents(folder / "contents.txt")
     assert [stored(nodes, entry) for entry in range(16)] == words
+
+
+def test_schematic_names(folder, tmp_path):
+    print("the same contents under the schematic row's latch names")
+    done = subprocess.run([sys.executable, "-m", "measure.patterns", str(tmp_path),
+                           "--naming", "schematic"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for name in ("contents.ic", "delay.ic", "search.ic"):
+        schematic, extracted = read_ic(tmp_path / name), read_ic(folder / name)
+        assert len(schematic) == 1024 and not any("_" in node for node in schematic)
+        assert [stored(schematic, entry, ".") for entry in range(16)] == \
+            [stored(extracted, entry) for entry in range(16)]
+        assert generator.ic_naming((tmp_path / name).read_text()) == "schematic"
+        assert generator.ic_naming((folder / name).read_text()) == "extracted"
+    for name in ("search.txt", "contents.txt", "wakeup.txt", "energy.txt"):
+        assert (tmp_path / name).read_bytes() == (folder / name).read_bytes()
+
+    print("a naming that no row has is refused")
+    done = subprocess.run([sys.executable, "-m", "measure.patterns", str(tmp_path),
+                           "--naming", "flat"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "usage" in done.stderr
+
+
+def test_ic_naming():
+    print("one naming must be found, not both or neither")
+    assert generator.ic_naming(".ic v(xmacro.xrow0.xcell3_yb)=0\n") == "extracted"
+    assert generator.ic_naming(".ic v(xrowa.xcell12.xb)={vdd}\n") == "schematic"
+    with pytest.raises(generator.MeasureError, match="in 2 namings"):
+        generator.ic_naming(".ic v(xrow.xcell0_x)=0 v(xrow.xcell1.x)=0\n")
+    with pytest.raises(generator.MeasureError, match="in 0 namings"):
+        generator.ic_naming(".ic v(xmacro.vddv)=0\n")
+
+
+SCHEMATIC_ROW = """.subckt ninta_cell wl blx blxb bly blyb sl1 sl0 ml vdd vddv vss
+XMNX x xb vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends ninta_cell
+.subckt ninta_row wl eval match vdd vddv vss
+Xcell0 wl blx0 blxb0 bly0 blyb0 sl1_0 sl0_0 ml vdd vddv vss ninta_cell
+Xmlsa ml eval match vddv vdd vss ninta_mlsa
+.ends ninta_row
+"""
+
+EXTRACTED_ROW = """.subckt ninta_cell wl blx blxb bly blyb sl1 sl0 ml vdd vddv vss
+XMNX x xb vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends ninta_cell
+.subckt ninta_row wl eval match vdd vddv vss
+X0 xcell0_x xcell0_xb vss vss sg13_lv_nmos w=0.15u l=0.13u
+C1 ml vss 1.2f
+.ends ninta_row
+Xrow0 wl eval match vdd vddv vss ninta_row
+"""
+
+
+def test_netlist_naming():
+    print("a row of ninta_cell instances is the schematic, a flat row the extracted one")
+    assert generator.netlist_naming(SCHEMATIC_ROW) == "schematic"
+    assert generator.netlist_naming(EXTRACTED_ROW) == "extracted"
+    assert generator.netlist_naming(SCHEMATIC_ROW.upper()) == "schematic"
+    with pytest.raises(generator.MeasureError, match="no ninta_row"):
+        generator.netlist_naming(SCHEMATIC_ROW.replace("ninta_row", "ninta_entry"))
+
+
+def test_check_naming():
+    ic = ".ic v(xmacro.xrow0.xcell0_x)={vdd}\n"
+    assert generator.check_naming(ic, EXTRACTED_ROW) == "extracted"
+    with pytest.raises(generator.MeasureError, match="--naming schematic"):
+        generator.check_naming(ic, SCHEMATIC_ROW, "contents.ic")
+
+
+def test_rename_latches():
+    print("latch nodes move between the two namings, other probes stay")
+    extracted = ".ic v(xmacro.xrow2.xcell15_yb)=0 v(xrowb.xcell0_x)={vdd} v(xrow.xmlsa.dis)=0"
+    schematic = ".ic v(xmacro.xrow2.xcell15.yb)=0 v(xrowb.xcell0.x)={vdd} v(xrow.xmlsa.dis)=0"
+    assert generator.rename_latches(extracted, "schematic") == schematic
+    assert generator.rename_latches(schematic, "extracted") == extracted
+    assert generator.rename_latches(extracted, "extracted") == extracted
+    assert generator.rename_latches("v(xrow.xcell3_d)", "schematic") == "v(xrow.xcell3_d)"
 
 
 def test_delay_ic(folder):

@@ -508,13 +508,27 @@ def test_pg_delay(tmp_path):
         wake_delay(tmp_path / "probe.dat", 1.2, 2e-9)
 
 
+SCHEMATIC_ROW = """.subckt ninta_row wl eval match vdd vddv vss
+Xcell0 wl blx0 blxb0 bly0 blyb0 sl1_0 sl0_0 ml vdd vddv vss ninta_cell
+.ends ninta_row
+"""
+
+
 def test_wakeup_deck(tmp_path):
     print("the written deck carries the host sources and the stop time asked for")
     schedule = generator.wakeup_schedule(WAKE_LEAD)
-    deck = wake_prepare(tmp_path / "run", schedule, 12.5, Path("/header.spice"),
-                        Path("/netlist.spice"), set())
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(SCHEMATIC_ROW.replace("Xcell0", "XM0").replace("ninta_cell", "sg13_lv_nmos"))
+    deck = wake_prepare(tmp_path / "run", schedule, 12.5, Path("/header.spice"), netlist, set())
     text = deck.read_text()
-    assert text.splitlines()[1:3] == [".include /header.spice", ".include /netlist.spice"]
+    assert text.splitlines()[1:3] == [".include /header.spice", f".include {netlist}"]
+    assert text.count(".xcell0_x)=") == 16 and ".xcell0.x)" not in text
+
+    print("the contents take the schematic row's latch names")
+    netlist.write_text(SCHEMATIC_ROW)
+    text = wake_prepare(tmp_path / "run", schedule, 12.5, Path("/header.spice"), netlist,
+                        set()).read_text()
+    assert text.count(".xcell0.x)=") == 16 and "_x)" not in text and "_yb)" not in text
     assert "Vclk q_clk 0 pwl(" in text and "Venable q_enable 0 pwl(" in text
     assert "\n.tran 0.1n 12.5n 0 2n\n" in text
     assert (tmp_path / "run" / "wakeup.txt").resolve() == ROOT / "build" / "patterns" / "wakeup.txt"

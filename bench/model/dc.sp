@@ -8,7 +8,7 @@ Vrail dc_vddv 0 {rail}
 * one open compare branch, its data device written to 0 through the access devices
 Vline line 0 0
 Vbranch line branch 0
-Xbranch vdd 0 vdd 0 vdd branch vdd dc_vddv 0 ninta_cell
+Xbranch vdd 0 vdd vdd 0 0 vdd branch vdd dc_vddv 0 ninta_cell
 
 * keeper and sense on the same line
 Xsense line vdd dc_match dc_vddv vdd 0 ninta_mlsa

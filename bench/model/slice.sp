@@ -90,39 +90,51 @@ Csl0_15 sl0_15 0 {13*c_sl_row}
 * row a misses bit 10 (6893), its line is sl1_10
 Xrowa 0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15
 + sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eval 0 match_a slice_vdd rail 0 ninta_row
 Xload_a load_a match_a vdd 0 sg13g2_buf_1
-.ic v(xrowa.xcell0_d)={vdd} v(xrowa.xcell0_db)=0 v(xrowa.xcell1_d)={vdd} v(xrowa.xcell1_db)=0 v(xrowa.xcell2_d)=0 v(xrowa.xcell2_db)={vdd} v(xrowa.xcell3_d)=0 v(xrowa.xcell3_db)={vdd}
-.ic v(xrowa.xcell4_d)={vdd} v(xrowa.xcell4_db)=0 v(xrowa.xcell5_d)=0 v(xrowa.xcell5_db)={vdd} v(xrowa.xcell6_d)=0 v(xrowa.xcell6_db)={vdd} v(xrowa.xcell7_d)={vdd} v(xrowa.xcell7_db)=0
-.ic v(xrowa.xcell8_d)=0 v(xrowa.xcell8_db)={vdd} v(xrowa.xcell9_d)=0 v(xrowa.xcell9_db)={vdd} v(xrowa.xcell10_d)=0 v(xrowa.xcell10_db)={vdd} v(xrowa.xcell11_d)={vdd} v(xrowa.xcell11_db)=0
-.ic v(xrowa.xcell12_d)=0 v(xrowa.xcell12_db)={vdd} v(xrowa.xcell13_d)={vdd} v(xrowa.xcell13_db)=0 v(xrowa.xcell14_d)={vdd} v(xrowa.xcell14_db)=0 v(xrowa.xcell15_d)=0 v(xrowa.xcell15_db)={vdd}
+.ic v(xrowa.xcell0_x)={vdd} v(xrowa.xcell0_xb)=0 v(xrowa.xcell0_y)=0 v(xrowa.xcell0_yb)={vdd} v(xrowa.xcell1_x)={vdd} v(xrowa.xcell1_xb)=0 v(xrowa.xcell1_y)=0 v(xrowa.xcell1_yb)={vdd}
+.ic v(xrowa.xcell2_x)=0 v(xrowa.xcell2_xb)={vdd} v(xrowa.xcell2_y)={vdd} v(xrowa.xcell2_yb)=0 v(xrowa.xcell3_x)=0 v(xrowa.xcell3_xb)={vdd} v(xrowa.xcell3_y)={vdd} v(xrowa.xcell3_yb)=0
+.ic v(xrowa.xcell4_x)={vdd} v(xrowa.xcell4_xb)=0 v(xrowa.xcell4_y)=0 v(xrowa.xcell4_yb)={vdd} v(xrowa.xcell5_x)=0 v(xrowa.xcell5_xb)={vdd} v(xrowa.xcell5_y)={vdd} v(xrowa.xcell5_yb)=0
+.ic v(xrowa.xcell6_x)=0 v(xrowa.xcell6_xb)={vdd} v(xrowa.xcell6_y)={vdd} v(xrowa.xcell6_yb)=0 v(xrowa.xcell7_x)={vdd} v(xrowa.xcell7_xb)=0 v(xrowa.xcell7_y)=0 v(xrowa.xcell7_yb)={vdd}
+.ic v(xrowa.xcell8_x)=0 v(xrowa.xcell8_xb)={vdd} v(xrowa.xcell8_y)={vdd} v(xrowa.xcell8_yb)=0 v(xrowa.xcell9_x)=0 v(xrowa.xcell9_xb)={vdd} v(xrowa.xcell9_y)={vdd} v(xrowa.xcell9_yb)=0
+.ic v(xrowa.xcell10_x)=0 v(xrowa.xcell10_xb)={vdd} v(xrowa.xcell10_y)={vdd} v(xrowa.xcell10_yb)=0 v(xrowa.xcell11_x)={vdd} v(xrowa.xcell11_xb)=0 v(xrowa.xcell11_y)=0 v(xrowa.xcell11_yb)={vdd}
+.ic v(xrowa.xcell12_x)=0 v(xrowa.xcell12_xb)={vdd} v(xrowa.xcell12_y)={vdd} v(xrowa.xcell12_yb)=0 v(xrowa.xcell13_x)={vdd} v(xrowa.xcell13_xb)=0 v(xrowa.xcell13_y)=0 v(xrowa.xcell13_yb)={vdd}
+.ic v(xrowa.xcell14_x)={vdd} v(xrowa.xcell14_xb)=0 v(xrowa.xcell14_y)=0 v(xrowa.xcell14_yb)={vdd} v(xrowa.xcell15_x)=0 v(xrowa.xcell15_xb)={vdd} v(xrowa.xcell15_y)={vdd} v(xrowa.xcell15_yb)=0
 
 * row b misses bit 5 (6cb3), its line is sl0_5
 Xrowb 0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15
 + sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eval 0 match_b slice_vdd rail 0 ninta_row
 Xload_b load_b match_b vdd 0 sg13g2_buf_1
-.ic v(xrowb.xcell0_d)={vdd} v(xrowb.xcell0_db)=0 v(xrowb.xcell1_d)={vdd} v(xrowb.xcell1_db)=0 v(xrowb.xcell2_d)=0 v(xrowb.xcell2_db)={vdd} v(xrowb.xcell3_d)=0 v(xrowb.xcell3_db)={vdd}
-.ic v(xrowb.xcell4_d)={vdd} v(xrowb.xcell4_db)=0 v(xrowb.xcell5_d)={vdd} v(xrowb.xcell5_db)=0 v(xrowb.xcell6_d)=0 v(xrowb.xcell6_db)={vdd} v(xrowb.xcell7_d)={vdd} v(xrowb.xcell7_db)=0
-.ic v(xrowb.xcell8_d)=0 v(xrowb.xcell8_db)={vdd} v(xrowb.xcell9_d)=0 v(xrowb.xcell9_db)={vdd} v(xrowb.xcell10_d)={vdd} v(xrowb.xcell10_db)=0 v(xrowb.xcell11_d)={vdd} v(xrowb.xcell11_db)=0
-.ic v(xrowb.xcell12_d)=0 v(xrowb.xcell12_db)={vdd} v(xrowb.xcell13_d)={vdd} v(xrowb.xcell13_db)=0 v(xrowb.xcell14_d)={vdd} v(xrowb.xcell14_db)=0 v(xrowb.xcell15_d)=0 v(xrowb.xcell15_db)={vdd}
+.ic v(xrowb.xcell0_x)={vdd} v(xrowb.xcell0_xb)=0 v(xrowb.xcell0_y)=0 v(xrowb.xcell0_yb)={vdd} v(xrowb.xcell1_x)={vdd} v(xrowb.xcell1_xb)=0 v(xrowb.xcell1_y)=0 v(xrowb.xcell1_yb)={vdd}
+.ic v(xrowb.xcell2_x)=0 v(xrowb.xcell2_xb)={vdd} v(xrowb.xcell2_y)={vdd} v(xrowb.xcell2_yb)=0 v(xrowb.xcell3_x)=0 v(xrowb.xcell3_xb)={vdd} v(xrowb.xcell3_y)={vdd} v(xrowb.xcell3_yb)=0
+.ic v(xrowb.xcell4_x)={vdd} v(xrowb.xcell4_xb)=0 v(xrowb.xcell4_y)=0 v(xrowb.xcell4_yb)={vdd} v(xrowb.xcell5_x)={vdd} v(xrowb.xcell5_xb)=0 v(xrowb.xcell5_y)=0 v(xrowb.xcell5_yb)={vdd}
+.ic v(xrowb.xcell6_x)=0 v(xrowb.xcell6_xb)={vdd} v(xrowb.xcell6_y)={vdd} v(xrowb.xcell6_yb)=0 v(xrowb.xcell7_x)={vdd} v(xrowb.xcell7_xb)=0 v(xrowb.xcell7_y)=0 v(xrowb.xcell7_yb)={vdd}
+.ic v(xrowb.xcell8_x)=0 v(xrowb.xcell8_xb)={vdd} v(xrowb.xcell8_y)={vdd} v(xrowb.xcell8_yb)=0 v(xrowb.xcell9_x)=0 v(xrowb.xcell9_xb)={vdd} v(xrowb.xcell9_y)={vdd} v(xrowb.xcell9_yb)=0
+.ic v(xrowb.xcell10_x)={vdd} v(xrowb.xcell10_xb)=0 v(xrowb.xcell10_y)=0 v(xrowb.xcell10_yb)={vdd} v(xrowb.xcell11_x)={vdd} v(xrowb.xcell11_xb)=0 v(xrowb.xcell11_y)=0 v(xrowb.xcell11_yb)={vdd}
+.ic v(xrowb.xcell12_x)=0 v(xrowb.xcell12_xb)={vdd} v(xrowb.xcell12_y)={vdd} v(xrowb.xcell12_yb)=0 v(xrowb.xcell13_x)={vdd} v(xrowb.xcell13_xb)=0 v(xrowb.xcell13_y)=0 v(xrowb.xcell13_yb)={vdd}
+.ic v(xrowb.xcell14_x)={vdd} v(xrowb.xcell14_xb)=0 v(xrowb.xcell14_y)=0 v(xrowb.xcell14_yb)={vdd} v(xrowb.xcell15_x)=0 v(xrowb.xcell15_xb)={vdd} v(xrowb.xcell15_y)={vdd} v(xrowb.xcell15_yb)=0
 
 * row c matches (6c93), on a metered supply of its own
 Vhit hit_vdd 0 {vdd}
 Xrowc 0 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15
 + sl0_0 sl0_1 sl0_2 sl0_3 sl0_4 sl0_5 sl0_6 sl0_7 sl0_8 sl0_9 sl0_10 sl0_11 sl0_12 sl0_13 sl0_14 sl0_15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eval 0 match_c hit_vdd hit_vddv 0 ninta_row
 Xload_c load_c match_c vdd 0 sg13g2_buf_1
-.ic v(xrowc.xcell0_d)={vdd} v(xrowc.xcell0_db)=0 v(xrowc.xcell1_d)={vdd} v(xrowc.xcell1_db)=0 v(xrowc.xcell2_d)=0 v(xrowc.xcell2_db)={vdd} v(xrowc.xcell3_d)=0 v(xrowc.xcell3_db)={vdd}
-.ic v(xrowc.xcell4_d)={vdd} v(xrowc.xcell4_db)=0 v(xrowc.xcell5_d)=0 v(xrowc.xcell5_db)={vdd} v(xrowc.xcell6_d)=0 v(xrowc.xcell6_db)={vdd} v(xrowc.xcell7_d)={vdd} v(xrowc.xcell7_db)=0
-.ic v(xrowc.xcell8_d)=0 v(xrowc.xcell8_db)={vdd} v(xrowc.xcell9_d)=0 v(xrowc.xcell9_db)={vdd} v(xrowc.xcell10_d)={vdd} v(xrowc.xcell10_db)=0 v(xrowc.xcell11_d)={vdd} v(xrowc.xcell11_db)=0
-.ic v(xrowc.xcell12_d)=0 v(xrowc.xcell12_db)={vdd} v(xrowc.xcell13_d)={vdd} v(xrowc.xcell13_db)=0 v(xrowc.xcell14_d)={vdd} v(xrowc.xcell14_db)=0 v(xrowc.xcell15_d)=0 v(xrowc.xcell15_db)={vdd}
+.ic v(xrowc.xcell0_x)={vdd} v(xrowc.xcell0_xb)=0 v(xrowc.xcell0_y)=0 v(xrowc.xcell0_yb)={vdd} v(xrowc.xcell1_x)={vdd} v(xrowc.xcell1_xb)=0 v(xrowc.xcell1_y)=0 v(xrowc.xcell1_yb)={vdd}
+.ic v(xrowc.xcell2_x)=0 v(xrowc.xcell2_xb)={vdd} v(xrowc.xcell2_y)={vdd} v(xrowc.xcell2_yb)=0 v(xrowc.xcell3_x)=0 v(xrowc.xcell3_xb)={vdd} v(xrowc.xcell3_y)={vdd} v(xrowc.xcell3_yb)=0
+.ic v(xrowc.xcell4_x)={vdd} v(xrowc.xcell4_xb)=0 v(xrowc.xcell4_y)=0 v(xrowc.xcell4_yb)={vdd} v(xrowc.xcell5_x)=0 v(xrowc.xcell5_xb)={vdd} v(xrowc.xcell5_y)={vdd} v(xrowc.xcell5_yb)=0
+.ic v(xrowc.xcell6_x)=0 v(xrowc.xcell6_xb)={vdd} v(xrowc.xcell6_y)={vdd} v(xrowc.xcell6_yb)=0 v(xrowc.xcell7_x)={vdd} v(xrowc.xcell7_xb)=0 v(xrowc.xcell7_y)=0 v(xrowc.xcell7_yb)={vdd}
+.ic v(xrowc.xcell8_x)=0 v(xrowc.xcell8_xb)={vdd} v(xrowc.xcell8_y)={vdd} v(xrowc.xcell8_yb)=0 v(xrowc.xcell9_x)=0 v(xrowc.xcell9_xb)={vdd} v(xrowc.xcell9_y)={vdd} v(xrowc.xcell9_yb)=0
+.ic v(xrowc.xcell10_x)={vdd} v(xrowc.xcell10_xb)=0 v(xrowc.xcell10_y)=0 v(xrowc.xcell10_yb)={vdd} v(xrowc.xcell11_x)={vdd} v(xrowc.xcell11_xb)=0 v(xrowc.xcell11_y)=0 v(xrowc.xcell11_yb)={vdd}
+.ic v(xrowc.xcell12_x)=0 v(xrowc.xcell12_xb)={vdd} v(xrowc.xcell12_y)={vdd} v(xrowc.xcell12_yb)=0 v(xrowc.xcell13_x)={vdd} v(xrowc.xcell13_xb)=0 v(xrowc.xcell13_y)=0 v(xrowc.xcell13_yb)={vdd}
+.ic v(xrowc.xcell14_x)={vdd} v(xrowc.xcell14_xb)=0 v(xrowc.xcell14_y)=0 v(xrowc.xcell14_yb)={vdd} v(xrowc.xcell15_x)=0 v(xrowc.xcell15_xb)={vdd} v(xrowc.xcell15_y)={vdd} v(xrowc.xcell15_yb)=0
 
 .ic v(rail)={vdd} v(hit_vddv)={vdd}
 
