@@ -143,17 +143,14 @@ def mlsa_shapes():
     return shapes
 
 
-# Header slice: two 2 um fingers, then a PMOS gate-oxide capacitor sharing their right drain
+# Header slice: two 2 um fingers and the straps that join the row's paired rails
 HEADER_L, HEADER_W = 0.3, 2.0
-DECAP_L = 2.6
 SLEEP = 0.46
 HEADER = 1.03
-DECAP = HEADER + 1.36
-RIGHT = DECAP + 0.76 + 2 * DECAP_L
-HEADER_WIDTH = RIGHT + 0.33
+DRAIN = HEADER + 1.36
 STRAPS = {"vss": HEADER + 2.2, "vdd": HEADER + 2.7, "wl": HEADER + 3.2}
+HEADER_WIDTH = HEADER + 3.63
 HEADER_SPAN = (VDD[0] - 0.05, VDD[0] - 0.05 + HEADER_W)
-DECAP_SPAN = (WELL + 0.31, HEIGHT - WELL - 0.31)
 
 
 def column(x, vddv):
@@ -168,7 +165,6 @@ def column(x, vddv):
 
 def header_shapes():
     fingers = (HEADER + 0.34, HEADER + 1.02)
-    plates = (DECAP + 0.19 + DECAP_L / 2, DECAP + 0.57 + 1.5 * DECAP_L)
     shapes = [
         *frame(HEADER_WIDTH),
 
@@ -178,19 +174,13 @@ def header_shapes():
         *box("metal2", SLEEP - 0.1, 0, SLEEP + 0.1, HEIGHT),
 
         # Draw the header fingers, drains outside, gates strapped below to the sleep line
-        *box("activ", HEADER - 0.15, HEADER_SPAN[0], DECAP + 0.15, HEADER_SPAN[1]),
-        *box("psd", HEADER - 0.33, HEADER_SPAN[0] - 0.3, DECAP + 0.33, HEADER_SPAN[1] + 0.3),
+        *box("activ", HEADER - 0.15, HEADER_SPAN[0], DRAIN + 0.15, HEADER_SPAN[1]),
+        *box("psd", HEADER - 0.33, HEADER_SPAN[0] - 0.3, DRAIN + 0.33, HEADER_SPAN[1] + 0.3),
         *gate(fingers[0], HEADER_SPAN[0] - 0.18, HEADER_SPAN[1] + 0.18, HEADER_L),
         *gate(fingers[1], HEADER_SPAN[0] - 0.18, HEADER_SPAN[1] + 0.18, HEADER_L),
         *box("gatpoly", fingers[0] - 0.15, 1.85, fingers[1] + 0.15, HEADER_SPAN[0] - 0.18),
         *tap(fingers[0], 2.0), *via(SLEEP, 2.0, levels=(1,)), *wire(2.0, SLEEP, fingers[0]),
-        *column(HEADER, True), *column(HEADER + 0.68, False), *column(DECAP, True),
-
-        # Draw the capacitor across the whole well, its gates down to contacts on VSS
-        *box("activ", DECAP - 0.11, DECAP_SPAN[0], RIGHT + 0.15, DECAP_SPAN[1]),
-        *box("psd", DECAP - 0.29, DECAP_SPAN[0] - 0.3, RIGHT + 0.33, DECAP_SPAN[1] + 0.3),
-        *column(DECAP + 0.38 + DECAP_L, True), *column(RIGHT, True),
-        *box("metal1", plates[0] - DECAP_L / 2, 0, plates[1] + DECAP_L / 2, 0.41),
+        *column(HEADER, True), *column(HEADER + 0.68, False), *column(DRAIN, True),
 
         # Strap the two VSS rails, the two VDD rails and the two wordline tracks
         *box("metal2", STRAPS["vss"] - 0.1, 0.3, STRAPS["vss"] + 0.1, HEIGHT - 0.3),
@@ -201,8 +191,5 @@ def header_shapes():
         *box("metal2", STRAPS["wl"] - 0.1, WL_LOW, STRAPS["wl"] + 0.1, HEIGHT - WL_LOW),
         *via(STRAPS["wl"], WL_LOW, levels=(2,)), *via(STRAPS["wl"], HEIGHT - WL_LOW, levels=(2,)),
     ]
-    for x in plates:
-        shapes += gate(x, 0.18, DECAP_SPAN[1] + 0.18, DECAP_L)
-        shapes += [shape for step in range(7) for shape in centred("cont", x - 1.02 + 0.34 * step, 0.33, 0.16, 0.16)]
     return shapes
 

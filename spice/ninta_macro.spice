@@ -218,6 +218,51 @@ XdecapL19 vddl vss ninta_decap
 XdecapL20 vddl vss ninta_decap
 XdecapL21 vddl vss ninta_decap
 
+* decoupling of the gated rail, 0.2 pF for each of its 24 header slices
+* A PMOS in a well of its own on the rail, because the PMOS decoupling drawn in the row's
+* VDD well stopped the rail and search decks with a too-small timestep as VDDV ramped.
+XdecapV0 vddv vss ninta_decap
+XdecapV1 vddv vss ninta_decap
+XdecapV2 vddv vss ninta_decap
+XdecapV3 vddv vss ninta_decap
+XdecapV4 vddv vss ninta_decap
+XdecapV5 vddv vss ninta_decap
+XdecapV6 vddv vss ninta_decap
+XdecapV7 vddv vss ninta_decap
+XdecapV8 vddv vss ninta_decap
+XdecapV9 vddv vss ninta_decap
+XdecapV10 vddv vss ninta_decap
+XdecapV11 vddv vss ninta_decap
+XdecapV12 vddv vss ninta_decap
+XdecapV13 vddv vss ninta_decap
+XdecapV14 vddv vss ninta_decap
+XdecapV15 vddv vss ninta_decap
+XdecapV16 vddv vss ninta_decap
+XdecapV17 vddv vss ninta_decap
+XdecapV18 vddv vss ninta_decap
+XdecapV19 vddv vss ninta_decap
+XdecapV20 vddv vss ninta_decap
+XdecapV21 vddv vss ninta_decap
+XdecapV22 vddv vss ninta_decap
+XdecapV23 vddv vss ninta_decap
+
+* decoupling that the 15 VDDL header slices carried before, 0.2 pF each
+XdecapL22 vddl vss ninta_decap
+XdecapL23 vddl vss ninta_decap
+XdecapL24 vddl vss ninta_decap
+XdecapL25 vddl vss ninta_decap
+XdecapL26 vddl vss ninta_decap
+XdecapL27 vddl vss ninta_decap
+XdecapL28 vddl vss ninta_decap
+XdecapL29 vddl vss ninta_decap
+XdecapL30 vddl vss ninta_decap
+XdecapL31 vddl vss ninta_decap
+XdecapL32 vddl vss ninta_decap
+XdecapL33 vddl vss ninta_decap
+XdecapL34 vddl vss ninta_decap
+XdecapL35 vddl vss ninta_decap
+XdecapL36 vddl vss ninta_decap
+
 * estimated wire of eval along the search-line drivers
 Ceval eval vss 13f
 .ends ninta_macro

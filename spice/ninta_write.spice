@@ -64,79 +64,80 @@ XMQB3NE qb3 wl_en qbs3 vss sg13_lv_nmos w=0.45u l=0.13u
 XMQB3N3 qbs3 a3 qbt3 vss sg13_lv_nmos w=0.45u l=0.13u
 XMQB3N2 qbt3 a2 vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* wordline drivers, NOR2 of pb and qb, 0.70 ns at ss_cold into 64 access gates and 28 fF
+* wordline drivers, NOR2 of pb and qb, wl_en to the wordline in 0.85 ns at ss_cold into
+* 64 access gates and 28 fF
 * The pb device sits next to the wordline. An unselected row then never shares its
-* inner node onto the wordline when its qb falls. A wider PMOS would need a wider clamp
-* to hold the same ratio, and the 16 clamp gates already draw 6 nA of ninta_power's
-* 15 nA at ff_hot, so the driver keeps the 0.6 um of the binary cell.
-XMW0PQ wx0 qb0 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW0PP wl0 pb0 wx0 vdd sg13_lv_pmos w=0.6u l=0.13u
+* inner node onto the wordline when its qb falls. The PMOS is 0.8 um, because at 0.6 um
+* the second latch's access gates slowed the rise to 1.01 ns at ss_cold.
+XMW0PQ wx0 qb0 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW0PP wl0 pb0 wx0 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW0NQ wl0 qb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW0NP wl0 pb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW1PQ wx1 qb0 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW1PP wl1 pb1 wx1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW1PQ wx1 qb0 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW1PP wl1 pb1 wx1 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW1NQ wl1 qb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW1NP wl1 pb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW2PQ wx2 qb0 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW2PP wl2 pb2 wx2 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW2PQ wx2 qb0 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW2PP wl2 pb2 wx2 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW2NQ wl2 qb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW2NP wl2 pb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW3PQ wx3 qb0 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW3PP wl3 pb3 wx3 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW3PQ wx3 qb0 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW3PP wl3 pb3 wx3 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW3NQ wl3 qb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW3NP wl3 pb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW4PQ wx4 qb1 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW4PP wl4 pb0 wx4 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW4PQ wx4 qb1 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW4PP wl4 pb0 wx4 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW4NQ wl4 qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW4NP wl4 pb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW5PQ wx5 qb1 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW5PP wl5 pb1 wx5 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW5PQ wx5 qb1 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW5PP wl5 pb1 wx5 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW5NQ wl5 qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW5NP wl5 pb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW6PQ wx6 qb1 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW6PP wl6 pb2 wx6 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW6PQ wx6 qb1 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW6PP wl6 pb2 wx6 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW6NQ wl6 qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW6NP wl6 pb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW7PQ wx7 qb1 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW7PP wl7 pb3 wx7 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW7PQ wx7 qb1 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW7PP wl7 pb3 wx7 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW7NQ wl7 qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW7NP wl7 pb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW8PQ wx8 qb2 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW8PP wl8 pb0 wx8 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW8PQ wx8 qb2 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW8PP wl8 pb0 wx8 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW8NQ wl8 qb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW8NP wl8 pb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW9PQ wx9 qb2 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW9PP wl9 pb1 wx9 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW9PQ wx9 qb2 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW9PP wl9 pb1 wx9 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW9NQ wl9 qb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW9NP wl9 pb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW10PQ wx10 qb2 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW10PP wl10 pb2 wx10 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW10PQ wx10 qb2 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW10PP wl10 pb2 wx10 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW10NQ wl10 qb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW10NP wl10 pb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW11PQ wx11 qb2 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW11PP wl11 pb3 wx11 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW11PQ wx11 qb2 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW11PP wl11 pb3 wx11 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW11NQ wl11 qb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW11NP wl11 pb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW12PQ wx12 qb3 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW12PP wl12 pb0 wx12 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW12PQ wx12 qb3 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW12PP wl12 pb0 wx12 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW12NQ wl12 qb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW12NP wl12 pb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW13PQ wx13 qb3 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW13PP wl13 pb1 wx13 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW13PQ wx13 qb3 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW13PP wl13 pb1 wx13 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW13NQ wl13 qb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW13NP wl13 pb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW14PQ wx14 qb3 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW14PP wl14 pb2 wx14 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW14PQ wx14 qb3 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW14PP wl14 pb2 wx14 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW14NQ wl14 qb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW14NP wl14 pb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW15PQ wx15 qb3 vddv vdd sg13_lv_pmos w=0.6u l=0.13u
-XMW15PP wl15 pb3 wx15 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMW15PQ wx15 qb3 vddv vdd sg13_lv_pmos w=0.8u l=0.13u
+XMW15PP wl15 pb3 wx15 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMW15NQ wl15 qb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW15NP wl15 pb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wordline clamps on the always-on rail
-* Each holds a fully-on driver (wl_en high while vddv ramps) near 56 mV at ff_hot.
-* Keep the ratio to the driver PMOS if either is resized.
+* Each holds a fully-on driver (wl_en high while vddv ramps) near 77 mV at ff_hot. The
+* clamp did not grow with the driver, because the 16 clamp gates already draw 6 nA of
+* ninta_power's 15 nA at ff_hot. Recheck wl_clamp if either device is resized.
 XMC0 wl0 clamp vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMC1 wl1 clamp vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMC2 wl2 clamp vss vss sg13_lv_nmos w=1.2u l=0.13u

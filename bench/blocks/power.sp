@@ -7,9 +7,7 @@ Ninta power control block bench: sleep current, wake, sleep entry and mid-supply
 
 * block on its own metered supply, loads and host on theirs
 Vpower vpower 0 {vdd}
-* The always-on rail is named supply, because ngspice replaces a node named like a
-* parameter from the 100th node of an instance line on.
-Vdd supply 0 {vdd}
+Vdd vdd 0 {vdd}
 Vhost vhost 0 {vdd}
 
 * asleep from discharged rails, awake at 200 ns, asleep again at 230 ns
@@ -25,45 +23,45 @@ Xpower enable vddv vddl sleep clamp pg hit index0 index1 index2 index3 ready cla
 + ninta_power
 
 * header slices of both rails on sleep
-XheaderV0 sleep vddv supply 0 ninta_header
-XheaderV1 sleep vddv supply 0 ninta_header
-XheaderV2 sleep vddv supply 0 ninta_header
-XheaderV3 sleep vddv supply 0 ninta_header
-XheaderV4 sleep vddv supply 0 ninta_header
-XheaderV5 sleep vddv supply 0 ninta_header
-XheaderV6 sleep vddv supply 0 ninta_header
-XheaderV7 sleep vddv supply 0 ninta_header
-XheaderV8 sleep vddv supply 0 ninta_header
-XheaderV9 sleep vddv supply 0 ninta_header
-XheaderV10 sleep vddv supply 0 ninta_header
-XheaderV11 sleep vddv supply 0 ninta_header
-XheaderV12 sleep vddv supply 0 ninta_header
-XheaderV13 sleep vddv supply 0 ninta_header
-XheaderV14 sleep vddv supply 0 ninta_header
-XheaderV15 sleep vddv supply 0 ninta_header
-XheaderV16 sleep vddv supply 0 ninta_header
-XheaderV17 sleep vddv supply 0 ninta_header
-XheaderV18 sleep vddv supply 0 ninta_header
-XheaderV19 sleep vddv supply 0 ninta_header
-XheaderV20 sleep vddv supply 0 ninta_header
-XheaderV21 sleep vddv supply 0 ninta_header
-XheaderV22 sleep vddv supply 0 ninta_header
-XheaderV23 sleep vddv supply 0 ninta_header
-XheaderL0 sleep vddl supply 0 ninta_header
-XheaderL1 sleep vddl supply 0 ninta_header
-XheaderL2 sleep vddl supply 0 ninta_header
-XheaderL3 sleep vddl supply 0 ninta_header
-XheaderL4 sleep vddl supply 0 ninta_header
-XheaderL5 sleep vddl supply 0 ninta_header
-XheaderL6 sleep vddl supply 0 ninta_header
-XheaderL7 sleep vddl supply 0 ninta_header
-XheaderL8 sleep vddl supply 0 ninta_header
-XheaderL9 sleep vddl supply 0 ninta_header
-XheaderL10 sleep vddl supply 0 ninta_header
-XheaderL11 sleep vddl supply 0 ninta_header
-XheaderL12 sleep vddl supply 0 ninta_header
-XheaderL13 sleep vddl supply 0 ninta_header
-XheaderL14 sleep vddl supply 0 ninta_header
+XheaderV0 sleep vddv vdd 0 ninta_header
+XheaderV1 sleep vddv vdd 0 ninta_header
+XheaderV2 sleep vddv vdd 0 ninta_header
+XheaderV3 sleep vddv vdd 0 ninta_header
+XheaderV4 sleep vddv vdd 0 ninta_header
+XheaderV5 sleep vddv vdd 0 ninta_header
+XheaderV6 sleep vddv vdd 0 ninta_header
+XheaderV7 sleep vddv vdd 0 ninta_header
+XheaderV8 sleep vddv vdd 0 ninta_header
+XheaderV9 sleep vddv vdd 0 ninta_header
+XheaderV10 sleep vddv vdd 0 ninta_header
+XheaderV11 sleep vddv vdd 0 ninta_header
+XheaderV12 sleep vddv vdd 0 ninta_header
+XheaderV13 sleep vddv vdd 0 ninta_header
+XheaderV14 sleep vddv vdd 0 ninta_header
+XheaderV15 sleep vddv vdd 0 ninta_header
+XheaderV16 sleep vddv vdd 0 ninta_header
+XheaderV17 sleep vddv vdd 0 ninta_header
+XheaderV18 sleep vddv vdd 0 ninta_header
+XheaderV19 sleep vddv vdd 0 ninta_header
+XheaderV20 sleep vddv vdd 0 ninta_header
+XheaderV21 sleep vddv vdd 0 ninta_header
+XheaderV22 sleep vddv vdd 0 ninta_header
+XheaderV23 sleep vddv vdd 0 ninta_header
+XheaderL0 sleep vddl vdd 0 ninta_header
+XheaderL1 sleep vddl vdd 0 ninta_header
+XheaderL2 sleep vddl vdd 0 ninta_header
+XheaderL3 sleep vddl vdd 0 ninta_header
+XheaderL4 sleep vddl vdd 0 ninta_header
+XheaderL5 sleep vddl vdd 0 ninta_header
+XheaderL6 sleep vddl vdd 0 ninta_header
+XheaderL7 sleep vddl vdd 0 ninta_header
+XheaderL8 sleep vddl vdd 0 ninta_header
+XheaderL9 sleep vddl vdd 0 ninta_header
+XheaderL10 sleep vddl vdd 0 ninta_header
+XheaderL11 sleep vddl vdd 0 ninta_header
+XheaderL12 sleep vddl vdd 0 ninta_header
+XheaderL13 sleep vddl vdd 0 ninta_header
+XheaderL14 sleep vddl vdd 0 ninta_header
 
 * sequencer rail decoupling
 XdecapL0 vddl 0 ninta_decap
@@ -90,13 +88,16 @@ XdecapL20 vddl 0 ninta_decap
 XdecapL21 vddl 0 ninta_decap
 
 * wordline clamps on clamp, with the write block idle on its rail
+* The block's wells sit on write_vdd, because ngspice 45 wraps a node named vdd in braces
+* once it stands past the hundredth node of a subcircuit call.
+Vwrite write_vdd 0 {vdd}
 Xwrite 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clamp wl0
 + wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blx0 blx1 blx2 blx3 blx4
 + blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14 blx15 blxb0 blxb1 blxb2 blxb3 blxb4
 + blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12 blxb13 blxb14 blxb15 bly0 bly1 bly2
 + bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12 bly13 bly14 bly15 blyb0 blyb1 blyb2
 + blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10 blyb11 blyb12 blyb13 blyb14 blyb15 vddv
-+ supply 0 ninta_write
++ write_vdd 0 ninta_write
 
 * sequencer cells behind the answer pins and on pg
 Xout_hit hit 0 vddl 0 sg13g2_buf_1
@@ -116,7 +117,7 @@ echo "running power bench: 200 ns asleep, wake, sleep entry"
 tran 0.1n 240n 0 1n
 rusage time
 echo "measuring"
-let supply = v(supply)[0]
+let supply = v(vdd)[0]
 let half = supply/2
 let high = 0.9*supply
 let low = 0.1*supply
@@ -169,7 +170,7 @@ reset
 tran 0.1n 100n 0 1n
 rusage time
 echo "measuring"
-let supply = v(supply)[0]
+let supply = v(vdd)[0]
 let floor = 0.01*supply
 
 * preset each figure to a failing value

@@ -11,23 +11,23 @@
 + blx14 blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11
 + blxb12 blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11
 + bly12 bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply vddv vss
-Xc0 wl blx0 blxb0 bly0 blyb0 vddv vddv vss supply vddv vss ninta_cell
-Xc1 wl blx1 blxb1 bly1 blyb1 vddv vddv vss supply vddv vss ninta_cell
-Xc2 wl blx2 blxb2 bly2 blyb2 vddv vddv vss supply vddv vss ninta_cell
-Xc3 wl blx3 blxb3 bly3 blyb3 vddv vddv vss supply vddv vss ninta_cell
-Xc4 wl blx4 blxb4 bly4 blyb4 vddv vddv vss supply vddv vss ninta_cell
-Xc5 wl blx5 blxb5 bly5 blyb5 vddv vddv vss supply vddv vss ninta_cell
-Xc6 wl blx6 blxb6 bly6 blyb6 vddv vddv vss supply vddv vss ninta_cell
-Xc7 wl blx7 blxb7 bly7 blyb7 vddv vddv vss supply vddv vss ninta_cell
-Xc8 wl blx8 blxb8 bly8 blyb8 vddv vddv vss supply vddv vss ninta_cell
-Xc9 wl blx9 blxb9 bly9 blyb9 vddv vddv vss supply vddv vss ninta_cell
-Xc10 wl blx10 blxb10 bly10 blyb10 vddv vddv vss supply vddv vss ninta_cell
-Xc11 wl blx11 blxb11 bly11 blyb11 vddv vddv vss supply vddv vss ninta_cell
-Xc12 wl blx12 blxb12 bly12 blyb12 vddv vddv vss supply vddv vss ninta_cell
-Xc13 wl blx13 blxb13 bly13 blyb13 vddv vddv vss supply vddv vss ninta_cell
-Xc14 wl blx14 blxb14 bly14 blyb14 vddv vddv vss supply vddv vss ninta_cell
-Xc15 wl blx15 blxb15 bly15 blyb15 vddv vddv vss supply vddv vss ninta_cell
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on vddv vss
+Xc0 wl blx0 blxb0 bly0 blyb0 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc1 wl blx1 blxb1 bly1 blyb1 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc2 wl blx2 blxb2 bly2 blyb2 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc3 wl blx3 blxb3 bly3 blyb3 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc4 wl blx4 blxb4 bly4 blyb4 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc5 wl blx5 blxb5 bly5 blyb5 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc6 wl blx6 blxb6 bly6 blyb6 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc7 wl blx7 blxb7 bly7 blyb7 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc8 wl blx8 blxb8 bly8 blyb8 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc9 wl blx9 blxb9 bly9 blyb9 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc10 wl blx10 blxb10 bly10 blyb10 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc11 wl blx11 blxb11 bly11 blyb11 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc12 wl blx12 blxb12 bly12 blyb12 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc13 wl blx13 blxb13 bly13 blyb13 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc14 wl blx14 blxb14 bly14 blyb14 vddv vddv vss vdd_on vddv vss ninta_cell
+Xc15 wl blx15 blxb15 bly15 blyb15 vddv vddv vss vdd_on vddv vss ninta_cell
 Cwl wl vss 28.4f
 Cblx0 blx0 vss 1.3f
 Cblxb0 blxb0 vss 1.3f
@@ -108,71 +108,71 @@ Cblyb15 blyb15 vss 1.3f
 + blx13 blx14 blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10
 + blxb11 blxb12 blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10
 + bly11 bly12 bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9
-+ blyb10 blyb11 blyb12 blyb13 blyb14 blyb15 supply vss
-XMAX0 blx0 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
++ blyb10 blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on vss
+XMAX0 blx0 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB0 blxb0 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY0 bly0 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB0 blyb0 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX1 blx1 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB0 blyb0 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX1 blx1 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB1 blxb1 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY1 bly1 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB1 blyb1 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX2 blx2 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB1 blyb1 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX2 blx2 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB2 blxb2 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY2 bly2 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB2 blyb2 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX3 blx3 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB2 blyb2 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX3 blx3 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB3 blxb3 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY3 bly3 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB3 blyb3 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX4 blx4 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB3 blyb3 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX4 blx4 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB4 blxb4 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY4 bly4 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB4 blyb4 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX5 blx5 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB4 blyb4 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX5 blx5 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB5 blxb5 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY5 bly5 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB5 blyb5 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX6 blx6 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB5 blyb5 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX6 blx6 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB6 blxb6 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY6 bly6 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB6 blyb6 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX7 blx7 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB6 blyb6 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX7 blx7 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB7 blxb7 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY7 bly7 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB7 blyb7 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX8 blx8 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB7 blyb7 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX8 blx8 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB8 blxb8 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY8 bly8 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB8 blyb8 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX9 blx9 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB8 blyb8 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX9 blx9 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB9 blxb9 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY9 bly9 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB9 blyb9 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX10 blx10 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB9 blyb9 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX10 blx10 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB10 blxb10 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY10 bly10 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB10 blyb10 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX11 blx11 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB10 blyb10 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX11 blx11 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB11 blxb11 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY11 bly11 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB11 blyb11 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX12 blx12 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB11 blyb11 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX12 blx12 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB12 blxb12 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY12 bly12 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB12 blyb12 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX13 blx13 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB12 blyb12 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX13 blx13 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB13 blxb13 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY13 bly13 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB13 blyb13 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX14 blx14 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB13 blyb13 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX14 blx14 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB14 blxb14 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY14 bly14 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB14 blyb14 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
-XMAX15 blx15 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB14 blyb14 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
+XMAX15 blx15 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 XMAXB15 blxb15 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMAY15 bly15 wl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAYB15 blyb15 wl supply vss sg13_lv_nmos w=0.15u l=0.13u
+XMAYB15 blyb15 wl vdd_on vss sg13_lv_nmos w=0.15u l=0.13u
 Cwl wl vss 28.4f
 Cblx0 blx0 vss 1.3f
 Cblxb0 blxb0 vss 1.3f
@@ -240,27 +240,28 @@ Cbly15 bly15 vss 1.3f
 Cblyb15 blyb15 vss 1.3f
 .ends entry_load
 
-* supply vdd, and let vddv collapse and ramp back twice at the end
-* The always-on rail is named supply, because ngspice replaces a node named like a
-* parameter from the 100th node of an instance line on.
-Vvdd supply 0 {vdd}
+* supply vdd_on, and let vddv collapse and ramp back twice at the end
+* The supply node is not named vdd, because ngspice 45 wraps a node named like a parameter
+* in braces once it stands past the hundredth node of a subcircuit call, as it does on
+* the write block.
+Vvdd vdd_on 0 {vdd}
 Vvddv vddv 0 pwl(0 {vdd} 35n {vdd} 36n 0 40n 0 45n {vdd} 50n {vdd} 51n 0 55n 0 60n {vdd})
 
 * drive wl_en and clamp through kit buffers as sequencer outputs
 * raise clamp at 34 ns and hold wl_en high through the first vddv ramp
 Vwl_en wl_en_in 0 pwl(0 0 4n 0 4.05n {vdd} 9n {vdd} 9.05n 0 15n 0 15.05n {vdd} 20n {vdd}
 + 20.05n 0 26n 0 26.05n {vdd} 31n {vdd} 31.05n 0 37n 0 37.05n {vdd} 52n {vdd} 52.05n 0)
-Xbwl_en wl_en wl_en_in supply 0 sg13g2_buf_2
+Xbwl_en wl_en wl_en_in vdd_on 0 sg13g2_buf_2
 Vclamp clamp_in 0 pwl(0 0 34n 0 34.05n {vdd})
-Xbclamp clamp clamp_in supply 0 sg13g2_buf_2
+Xbclamp clamp clamp_in vdd_on 0 sg13g2_buf_2
 
 * address entry 5, then 10, then 5 again
 Va02 a02_in 0 pwl(0 0 1n 0 1.05n {vdd} 12n {vdd} 12.05n 0 23n 0 23.05n {vdd})
 Va13 a13_in 0 pwl(0 0 12n 0 12.05n {vdd} 23n {vdd} 23.05n 0)
-Xba0 a0 a02_in supply 0 sg13g2_buf_1
-Xba1 a1 a13_in supply 0 sg13g2_buf_1
-Xba2 a2 a02_in supply 0 sg13g2_buf_1
-Xba3 a3 a13_in supply 0 sg13g2_buf_1
+Xba0 a0 a02_in vdd_on 0 sg13g2_buf_1
+Xba1 a1 a13_in vdd_on 0 sg13g2_buf_1
+Xba2 a2 a02_in vdd_on 0 sg13g2_buf_1
+Xba3 a3 a13_in vdd_on 0 sg13g2_buf_1
 
 * write aaaa to entry 5, the ternary word to entry 10, then 5555 back to entry 5
 * Entry 10 gets data abA0 under mask 010f: bits 0 to 3 don't care, bit 8 with data and
@@ -269,39 +270,39 @@ Vd0 d0_in 0 pwl(0 0 1n 0 1.05n {vdd} 12n {vdd} 12.05n 0)
 Vd1 d1_in 0 pwl(0 0 1n 0 1.05n {vdd} 23n {vdd} 23.05n 0)
 Vd2 d2_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 23n 0 23.05n {vdd})
 Vd3 d3_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 12n 0 12.05n {vdd})
-Xbd0 d0 d2_in supply 0 sg13g2_buf_1
-Xbd1 d1 d0_in supply 0 sg13g2_buf_1
-Xbd2 d2 d2_in supply 0 sg13g2_buf_1
-Xbd3 d3 d0_in supply 0 sg13g2_buf_1
-Xbd4 d4 d2_in supply 0 sg13g2_buf_1
-Xbd5 d5 d1_in supply 0 sg13g2_buf_1
-Xbd6 d6 d2_in supply 0 sg13g2_buf_1
-Xbd7 d7 d1_in supply 0 sg13g2_buf_1
-Xbd8 d8 d3_in supply 0 sg13g2_buf_1
-Xbd9 d9 d1_in supply 0 sg13g2_buf_1
-Xbd10 d10 d2_in supply 0 sg13g2_buf_1
-Xbd11 d11 d1_in supply 0 sg13g2_buf_1
-Xbd12 d12 d2_in supply 0 sg13g2_buf_1
-Xbd13 d13 d1_in supply 0 sg13g2_buf_1
-Xbd14 d14 d2_in supply 0 sg13g2_buf_1
-Xbd15 d15 d1_in supply 0 sg13g2_buf_1
+Xbd0 d0 d2_in vdd_on 0 sg13g2_buf_1
+Xbd1 d1 d0_in vdd_on 0 sg13g2_buf_1
+Xbd2 d2 d2_in vdd_on 0 sg13g2_buf_1
+Xbd3 d3 d0_in vdd_on 0 sg13g2_buf_1
+Xbd4 d4 d2_in vdd_on 0 sg13g2_buf_1
+Xbd5 d5 d1_in vdd_on 0 sg13g2_buf_1
+Xbd6 d6 d2_in vdd_on 0 sg13g2_buf_1
+Xbd7 d7 d1_in vdd_on 0 sg13g2_buf_1
+Xbd8 d8 d3_in vdd_on 0 sg13g2_buf_1
+Xbd9 d9 d1_in vdd_on 0 sg13g2_buf_1
+Xbd10 d10 d2_in vdd_on 0 sg13g2_buf_1
+Xbd11 d11 d1_in vdd_on 0 sg13g2_buf_1
+Xbd12 d12 d2_in vdd_on 0 sg13g2_buf_1
+Xbd13 d13 d1_in vdd_on 0 sg13g2_buf_1
+Xbd14 d14 d2_in vdd_on 0 sg13g2_buf_1
+Xbd15 d15 d1_in vdd_on 0 sg13g2_buf_1
 Vm1 m1_in 0 pwl(0 0 12n 0 12.05n {vdd} 23n {vdd} 23.05n 0)
-Xbmask0 mask0 m1_in supply 0 sg13g2_buf_1
-Xbmask1 mask1 m1_in supply 0 sg13g2_buf_1
-Xbmask2 mask2 m1_in supply 0 sg13g2_buf_1
-Xbmask3 mask3 m1_in supply 0 sg13g2_buf_1
-Xbmask4 mask4 0 supply 0 sg13g2_buf_1
-Xbmask5 mask5 0 supply 0 sg13g2_buf_1
-Xbmask6 mask6 0 supply 0 sg13g2_buf_1
-Xbmask7 mask7 0 supply 0 sg13g2_buf_1
-Xbmask8 mask8 m1_in supply 0 sg13g2_buf_1
-Xbmask9 mask9 0 supply 0 sg13g2_buf_1
-Xbmask10 mask10 0 supply 0 sg13g2_buf_1
-Xbmask11 mask11 0 supply 0 sg13g2_buf_1
-Xbmask12 mask12 0 supply 0 sg13g2_buf_1
-Xbmask13 mask13 0 supply 0 sg13g2_buf_1
-Xbmask14 mask14 0 supply 0 sg13g2_buf_1
-Xbmask15 mask15 0 supply 0 sg13g2_buf_1
+Xbmask0 mask0 m1_in vdd_on 0 sg13g2_buf_1
+Xbmask1 mask1 m1_in vdd_on 0 sg13g2_buf_1
+Xbmask2 mask2 m1_in vdd_on 0 sg13g2_buf_1
+Xbmask3 mask3 m1_in vdd_on 0 sg13g2_buf_1
+Xbmask4 mask4 0 vdd_on 0 sg13g2_buf_1
+Xbmask5 mask5 0 vdd_on 0 sg13g2_buf_1
+Xbmask6 mask6 0 vdd_on 0 sg13g2_buf_1
+Xbmask7 mask7 0 vdd_on 0 sg13g2_buf_1
+Xbmask8 mask8 m1_in vdd_on 0 sg13g2_buf_1
+Xbmask9 mask9 0 vdd_on 0 sg13g2_buf_1
+Xbmask10 mask10 0 vdd_on 0 sg13g2_buf_1
+Xbmask11 mask11 0 vdd_on 0 sg13g2_buf_1
+Xbmask12 mask12 0 vdd_on 0 sg13g2_buf_1
+Xbmask13 mask13 0 vdd_on 0 sg13g2_buf_1
+Xbmask14 mask14 0 vdd_on 0 sg13g2_buf_1
+Xbmask15 mask15 0 vdd_on 0 sg13g2_buf_1
 
 * connect the block under test
 Xdut wl_en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 mask0 mask1
@@ -311,94 +312,94 @@ Xdut wl_en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 mas
 + blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12 blxb13 blxb14 blxb15 bly0
 + bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12 bly13 bly14 bly15 blyb0
 + blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10 blyb11 blyb12 blyb13 blyb14
-+ blyb15 vddv supply 0 ninta_write
++ blyb15 vddv vdd_on 0 ninta_write
 
 * load it with the array, entries 5 and 10 in full
 Xr0 wl0 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr1 wl1 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr2 wl2 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr3 wl3 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr4 wl4 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr5 wl5 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply vddv 0 entry
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on vddv 0 entry
 Xr6 wl6 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr7 wl7 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr8 wl8 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr9 wl9 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr10 wl10 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply vddv 0 entry
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on vddv 0 entry
 Xr11 wl11 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr12 wl12 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr13 wl13 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr14 wl14 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 Xr15 wl15 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx8 blx9 blx10 blx11 blx12 blx13 blx14
 + blx15 blxb0 blxb1 blxb2 blxb3 blxb4 blxb5 blxb6 blxb7 blxb8 blxb9 blxb10 blxb11 blxb12
 + blxb13 blxb14 blxb15 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly8 bly9 bly10 bly11 bly12
 + bly13 bly14 bly15 blyb0 blyb1 blyb2 blyb3 blyb4 blyb5 blyb6 blyb7 blyb8 blyb9 blyb10
-+ blyb11 blyb12 blyb13 blyb14 blyb15 supply 0 entry_load
++ blyb11 blyb12 blyb13 blyb14 blyb15 vdd_on 0 entry_load
 
 .options method=gear reltol=1e-4 noinit
 
 .control
-save vdd wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+save vdd_on wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 save xr5.xc0.x xr5.xc0.xb xr5.xc0.y xr5.xc0.yb xr5.xc1.x xr5.xc1.xb xr5.xc1.y xr5.xc1.yb
 save xr5.xc2.x xr5.xc2.xb xr5.xc2.y xr5.xc2.yb xr5.xc3.x xr5.xc3.xb xr5.xc3.y xr5.xc3.yb
 save xr5.xc4.x xr5.xc4.xb xr5.xc4.y xr5.xc4.yb xr5.xc5.x xr5.xc5.xb xr5.xc5.y xr5.xc5.yb
@@ -418,10 +419,12 @@ save xr10.xc11.y xr10.xc11.yb xr10.xc12.x xr10.xc12.xb xr10.xc12.y xr10.xc12.yb 
 save xr10.xc13.xb xr10.xc13.y xr10.xc13.yb xr10.xc14.x xr10.xc14.xb xr10.xc14.y xr10.xc14.yb
 save xr10.xc15.x xr10.xc15.xb xr10.xc15.y xr10.xc15.yb
 echo "running write bench: three writes, one of them ternary, two vddv ramps under the clamp"
-tran 20p 65n
+* A step limit of 0.1 ns gave every figure within 0.3% of a run with 20 ps steps at
+* ss_cold, in a third of the time
+tran 20p 65n 0 0.1n
 rusage time
 echo "measuring"
-let supply = v(supply)[0]
+let supply = v(vdd_on)[0]
 let half = supply/2
 
 * X and Y of entries 5 and 10, bit 0 first, at the start and after each write

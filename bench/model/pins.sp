@@ -1,21 +1,21 @@
 Ninta model bench, loads of the drawn row on a search line and on eval
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The always-on rail is named supply, because ngspice replaces a node named like a
-* parameter from the 100th node of an instance line on.
-Vdd supply 0 {vdd}
+* The always-on supply is vdd_on, because ngspice 45 wraps a node named vdd in braces
+* once it stands past the hundredth node of a subcircuit call, as the row's supply does.
+Vdd vdd_on 0 {vdd}
 Vvddv vddv 0 {vdd}
 
 * one drawn row storing ffff, so the compare device under the falling line has its data device off
 * The row's own header slice is off and the rail comes from vddv.
 Vsl sl1_0 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Veval eval 0 pwl(0 0 3n 0 3.1n {vdd})
-Xrow 0 sl1_0 supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
-+ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
-+ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eval supply match supply vddv 0 ninta_row
-Xload load_in match supply 0 sg13g2_buf_1
+Xrow 0 sl1_0 vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on
++ vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on
++ vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on vdd_on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ eval vdd_on match vdd_on vddv 0 ninta_row
+Xload load_in match vdd_on 0 sg13g2_buf_1
 .ic v(xrow.xcell0_x)={vdd} v(xrow.xcell0_xb)=0 v(xrow.xcell0_y)=0 v(xrow.xcell0_yb)={vdd} v(xrow.xcell1_x)={vdd} v(xrow.xcell1_xb)=0 v(xrow.xcell1_y)=0 v(xrow.xcell1_yb)={vdd}
 .ic v(xrow.xcell2_x)={vdd} v(xrow.xcell2_xb)=0 v(xrow.xcell2_y)=0 v(xrow.xcell2_yb)={vdd} v(xrow.xcell3_x)={vdd} v(xrow.xcell3_xb)=0 v(xrow.xcell3_y)=0 v(xrow.xcell3_yb)={vdd}
 .ic v(xrow.xcell4_x)={vdd} v(xrow.xcell4_xb)=0 v(xrow.xcell4_y)=0 v(xrow.xcell4_yb)={vdd} v(xrow.xcell5_x)={vdd} v(xrow.xcell5_xb)=0 v(xrow.xcell5_y)=0 v(xrow.xcell5_yb)={vdd}
