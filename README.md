@@ -49,11 +49,11 @@ The ports, the cycle table, the power modes and the supply currents are in [doc/
 
 One entry is drawn by `layout/row.py` from tables of coordinates, with the cell in `layout/cell.py`, the sense block and header slice in `layout/periphery.py` and a few drawing helpers in `layout/draw.py` (590 lines in all, where the binary row took 1,201 with a planner and a strip grammar). The header slice and the sense block sit at the left, then the 16 cells with bit 0 next to the sense. The cell is 3.86 um by 6.64 um. Its Y latch is the X latch turned half round, with the compare strip between them, so a row has VSS at both edges, two VDD rails, one VDDV rail and two wordline tracks, which the header slice joins with Metal2 straps. Six Metal2 columns cross each cell: four bitlines and two search lines. The match line runs along the row on Metal3.
 
-The row is 80.58 um by 6.64 um (535.05 um2). The cells take 61.76 um of its length (77%), the sense block 10.14 um and the header slice 8.68 um, against 52.0, 13.98 and 29.09 um of the binary row's 95.07 um. The header's decoupling is now a PMOS of 5.66 um by 2.6 um drawn across the row's n-well band (0.20 pF at ss_cold, the capacitance of the 4u/4u NMOS that it replaces, whose gate current at ff_hot it cuts from 64.5 nA to 6.1 nA a slice). The capacitance is kept because the 15 VDDL slices are the same subcircuit and VDDL droops close to its limit. `make layout` writes the GDS of the row and of the array under build/layout and redraws the picture below.
+The row is 76.56 um by 6.64 um (508.36 um2, from `signoff run signoff/ninta_row.toml --only drc,lvs,pex` at commit 05d66bb, where DRC, LVS and extraction pass). The cells take 61.76 um of its length, against 52.0 um of the binary row's 95.07 um. The header slice holds only the header's two fingers and the straps, because a PMOS decoupling drawn across the row's VDD well stopped the rail and search decks with a too-small timestep while VDDV ramped. The gated rail's decoupling is now 24 ninta_decap cells in the macro's periphery, 0.2 pF each, as much as the row and periphery slices carried before. `make layout` writes the GDS of the row and of the array under build/layout and redraws the picture below.
 
 ![The sense block and the first two cells of the drawn row](doc/row_layout.png)
 
-The array of 16 rows, with every odd row mirrored so that neighbours share a rail, is drawn too (ninta_array, 8560.8 um2) and checked beside the row, which shows that rows abut into the macro. The configuration signoff/ninta_row.toml runs the kit's DRC deck, LVS and extraction on both, and a row bench (bench/row_search.sp) that writes the drawn row through ninta_write and searches it through ninta_sldrv drivers. The macro's configuration names the row's layout, so every bench of signoff/ninta.toml simulates the extracted row, with capacitance only. Every port label is written on the text purpose as well as the pin purpose, so the kit's own KLayout LVS deck also reads the ports: `make klayout-lvs` runs it on the row and the array against the schematic in CDL form, and `.ci/run` runs that target, because signoff compares layouts with Magic and Netgen only.
+The array of 16 rows, with every odd row mirrored so that neighbours share a rail, is drawn too (ninta_array, 8133.7 um2 in the same run) and checked beside the row, which shows that rows abut into the macro. The configuration signoff/ninta_row.toml runs the kit's DRC deck, LVS and extraction on both, and a row bench (bench/row_search.sp) that writes the drawn row through ninta_write and searches it through ninta_sldrv drivers. The macro's configuration names the row's layout, so every bench of signoff/ninta.toml simulates the extracted row, with capacitance only. Every port label is written on the text purpose as well as the pin purpose, so the kit's own KLayout LVS deck also reads the ports: `make klayout-lvs` runs it on the row and the array against the schematic in CDL form, and `.ci/run` runs that target, because signoff compares layouts with Magic and Netgen only.
 
 | net of one row | extracted |
 |---|---|
@@ -65,7 +65,7 @@ The array of 16 rows, with every odd row mirrored so that neighbours share a rai
 | match output | 1.55 fF |
 | all wiring of the row (ninta_row.wiring_fF) | 273.0 fF |
 
-The extracted figures are the wire capacitance of each net in the extracted netlist, summed over its capacitors by `python3 -m measure.wiring build/signoff/ninta_row/netlists/ninta_row.spice ml wl ...`, and ninta_row.wiring_fF is the figure that `signoff run signoff/ninta_row.toml` records in its report.
+The figures in this table come from the row as drawn at commit 17407b9, with the header's decoupling still in its slice, and were not taken again after it left. They are the wire capacitance of each net in the extracted netlist, summed over its capacitors by `python3 -m measure.wiring build/signoff/ninta_row/netlists/ninta_row.spice ml wl ...`, and ninta_row.wiring_fF is the figure that `signoff run signoff/ninta_row.toml` records in its report.
 
 ## Results
 

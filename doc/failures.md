@@ -148,3 +148,6 @@ The 0.6 um PMOS devices of the sense block failed Act.c, because their diffusion
 
 ## Array rails apart in the kit's LVS
 The kit's KLayout LVS deck reported a mismatch on the array, because each row's VDD and VDDV are separate pieces that the level above joins. `make klayout-lvs` joins vdd and vddv by name on the array only, as the sign-off's own LVS does.
+
+## Rail deck stopped on the header's PMOS decoupling
+With the header slice's decoupling drawn as a PMOS across the row's VDD well (gate on VSS, source and drain on VDDV, body on VDD), the rail deck stopped with a too-small timestep at ss_cold, at 1.8 ns on the schematic row and at 13 ns on the extracted one. The same schematic run went through with the old 4u/4u NMOS in that place, and went past the stop with the PMOS's body on VDDV. The decoupling left the row: the gated rail now has 24 ninta_decap cells in the macro's periphery, whose PMOS sits in a well on its own rail. The extracted rail deck at ss_cold still stops, later, at 93 ns.
