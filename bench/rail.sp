@@ -85,10 +85,13 @@ Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 * a time step too small at ss_cold while a quiet node sat at 0 V. The shunt resistance lets
 * the operating point solve the floating nodes of the unpowered sequencer at -40 C. At
 * 1 TOhm the run stopped with no convergent step at tt and sf_cold as a bank of the
-* sequencer's muxes switched together, so it is 10 GOhm, about 0.1 nA a node. The operating
+* sequencer's muxes switched together. On the ternary macro 10 GOhm stopped the same way at
+* tt 1.5 ns after the first edge, also with 0.25 ns steps or the Sparse solver, and at
+* ss_cold during the last write, so it is 1 GOhm, about 1 nA a node, which moved the ramps
+* and pg by 0.02 ns at most against a run with 0.1 ns steps throughout. The operating
 * point skips the direct Newton try, which always fails from discharged rails and took 29 of
 * its 49 CPU-seconds at tt, and reaches the same solution by gmin stepping.
-.options klu method=gear vntol=1e-5 rshunt=1e10 noopiter
+.options klu method=gear vntol=1e-5 rshunt=1e9 noopiter
 .save v(enable) v(pg) v(xmacro.vddv) v(vddl) v(clk) v(rst_n) v(search) v(write)
 + v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9)
 + v(key10) v(key11) v(key12) v(key13) v(key14) v(key15) v(waddr0) v(waddr1) v(waddr2)
@@ -97,8 +100,12 @@ Xhost_wdata15 wdata15 0 vhost 0 sg13g2_buf_1
 + v(wdata15) v(hit) v(index0) v(index1) v(index2) v(index3) v(ready) v(clash)
 * The step may grow to 1 ns between the clock edges. Until the first edge, while the rails
 * ramp and pg rises, a cosine on the isolated node tick holds it near 0.1 ns, because its
-* truncation error sets the step. With 1 ns steps there, pg was read 0.2 ns early.
-Btick tick 0 v = (time > 1n && time < 9.4n) ? 1 - cos(6.2831853*(time - 1n)/1.2n) : 0
+* truncation error sets the step. With 1 ns steps there, pg was read 0.2 ns early. The
+* same holds the step through the last cycle, where entry 12 is written while 7c85 is
+* searched: at ss_cold the run stopped there with no convergent step, with 1 ns and with
+* 0.25 ns step limits.
+Btick tick 0 v = ((time > 1n && time < 9.4n) || (time > 110.4n && time < 130.5n))
++ ? 1 - cos(6.2831853*(time - 1n)/1.2n) : 0
 Ctick tick 0 1p
 .tran 0.1n 130.5n 0 1n
 

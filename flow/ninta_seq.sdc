@@ -46,10 +46,10 @@ set_output_delay -clock clk -clock_fall -max 2.0 [get_ports wl_en]
 # to the drivers.
 set_output_delay -clock eval -clock_fall -min 0.0 -add_delay [get_ports {sl_key[*]}]
 
-# Match returns after eval rises. The delay bench gave 2.62 ns at ss_cold on the extracted
-# row from eval at the macro to the last match output, taken here as 2.7 ns, and 0.3 ns
-# is left for the eval and match wires between the sequencer and the macro.
-set_input_delay -clock eval -max 3.0 $match
+# Match returns after eval rises. The delay bench gave 2.97 ns at ss_cold on the extracted
+# ternary row from eval at the macro to the last match output, taken here as 3.0 ns, and
+# 0.3 ns is left for the eval and match wires between the sequencer and the macro.
+set_input_delay -clock eval -max 3.3 $match
 
 # Match leaves its evaluated level no sooner than 0.9 ns after eval falls. The row bench
 # gave 0.97 ns for hold_ns at ff 1.32 V -40 C, the fastest of the corners and their

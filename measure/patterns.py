@@ -282,32 +282,40 @@ def contents_text(words, title):
     return "\n".join(lines + [f"{word:04x}" for word in words]) + "\n"
 
 
-# Write the contents for both latches of every cell, X = data and Y = NOT data
-#
-# The contents are a .nodeset, which the operating point starts from and each latch keeps.
-# Held by .ic instead, the latches of the binary array sent the search deck's operating
-# point at tt into gmin stepping for about 37 CPU-seconds, against about 7 with .nodeset,
-# and the answers were the same.
+# Write the contents of both latches of every cell, X = data and Y = NOT data
 #
 # The extracted row is flat, so the latch node xcell3.x of the schematic is xcell3_x
 # there. signoff renames such probes only for a row instance at the top of a deck, and
 # here the rows sit inside ninta_macro, so the names are written for the netlist that
 # the decks will simulate. A run on the other netlist stops at these lines with an error,
 # because ngspice skips an .ic on a missing node only when its value is a plain number.
+#
+# x and y are held by .ic, and xb and yb get a .nodeset. With every node a .nodeset, the
+# operating points that need dynamic gmin stepping (the leakage and rail decks) dropped
+# the guesses, and every latch of the array came out storing 0, so that X = Y = 0 matched
+# nothing. ngspice scans every node of the circuit for each .ic node in every iteration
+# of the operating point, so holding all four nodes made each iteration about ten times
+# as long as the devices' own load.
 def ic_text(words, title, naming="extracted"):
     separator = SEPARATORS[naming]
     lines = [f"* {title}, {naming} latch names, {HEADER}"]
     for entry, word in enumerate(words):
         lines.append(f"* entry {entry}: {word:04x}")
-        nodes = []
+        held, guessed = [], []
         for bit in range(16):
             high = (word >> bit) & 1
             cell = f"v(xmacro.xrow{entry}.xcell{bit}{separator}"
-            for node, level in (("x", high), ("xb", not high), ("y", not high), ("yb", high)):
-                nodes.append(f"{cell}{node})={'{vdd}' if level else '0'}")
-        for start in range(0, len(nodes), 4):
-            lines.append(".nodeset " + " ".join(nodes[start:start + 4]))
+            held += [f"{cell}x)={level(high)}", f"{cell}y)={level(not high)}"]
+            guessed += [f"{cell}xb)={level(not high)}", f"{cell}yb)={level(high)}"]
+        for start in range(0, len(held), 4):
+            lines.append(".ic " + " ".join(held[start:start + 4]))
+        for start in range(0, len(guessed), 4):
+            lines.append(".nodeset " + " ".join(guessed[start:start + 4]))
     return "\n".join(lines) + "\n"
+
+
+def level(high):
+    return "{vdd}" if high else "0"
 
 
 # Naming of the latch nodes in an .ic file, from the nodes that it sets

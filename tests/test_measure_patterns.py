@@ -248,13 +248,15 @@ def test_contents(folder):
     assert len(set(words)) == 15
 
 
+# Read the contents lines: x and y held by .ic, xb and yb guessed by .nodeset
 def read_ic(path):
     nodes = {}
     for line in path.read_text().splitlines():
         assert len(line) < 200
-        if line.startswith(".nodeset "):
+        if line.startswith((".ic ", ".nodeset ")):
             for node, value in re.findall(r"v\((\S+)\)=(\S+)", line):
                 assert node not in nodes
+                assert node.endswith(("b",)) == line.startswith(".nodeset")
                 nodes[node] = value
         else:
             assert line.startswith("*")

@@ -151,3 +151,9 @@ The kit's KLayout LVS deck reported a mismatch on the array, because each row's 
 
 ## Rail deck stopped on the header's PMOS decoupling
 With the header slice's decoupling drawn as a PMOS across the row's VDD well (gate on VSS, source and drain on VDDV, body on VDD), the rail deck stopped with a too-small timestep at ss_cold, at 1.8 ns on the schematic row and at 13 ns on the extracted one. The same schematic run went through with the old 4u/4u NMOS in that place, and went past the stop with the PMOS's body on VDDV. The decoupling left the row: the gated rail now has 24 ninta_decap cells in the macro's periphery, whose PMOS sits in a well on its own rail. The extracted rail deck at ss_cold still stops, later, at 93 ns.
+
+## Contents lost in a gmin-stepped operating point
+With every latch node of the contents given as a .nodeset, the leakage deck at ff_hot read a miss for key 7c85, which entries 5 and 11 hold. Its operating point needs dynamic gmin stepping, which dropped the guesses: every latch of row 5 came out with X = Y = 0, which matches nothing. The model's copy of the delay deck read a mismatched row that never fell, and its operating point at ss_cold did not converge. The contents now hold x and y by .ic and guess only xb and yb by .nodeset. The leakage deck at ff_hot then took 7c85 at entry 5 and read 304.3 nA asleep (`signoff sim signoff/ninta.toml leakage --corner ff_hot`, extracted row).
+
+## Search and rail decks with no convergent step on the ternary macro
+On the ternary macro with the extracted row, the search deck at tt stopped with no convergent step at 681.3 ns, while the latches of entry 15 flipped under its wordline, and the rail deck stopped at tt 1.5 ns after the first edge, as a bank of the sequencer's muxes switched, and at ss_cold in its last cycle, which writes entry 12. Each stop came at the same time with every step limit tried (1 ns and 0.25 ns), with the Sparse solver in place of KLU, with 50 Newton iterations a point, with a tenfold gmin and with the contents held by .ic on all four latch nodes. A conductance from every node to ground let each run through: 10 GOhm in the search deck (0 wrong answers at tt) and 1 GOhm in the rail deck, whose ramps and pg moved by at most 0.02 ns against a run with 0.1 ns steps throughout. The rail deck also holds its step near 0.1 ns through its last cycle, without which it still stopped at ss_cold. The node that loses its conductance was not found.
