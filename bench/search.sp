@@ -18,6 +18,17 @@ Ninta search bench: writes and searches through the sequencer
 * from every node to ground, about 0.1 nA a node, lets it through with no wrong answer.
 * This bench checks answers only, so the shunt's current does not enter a figure.
 .options klu method=gear rshunt=1e10
+
+* Hold the step near 0.1 ns through the first 5 ns of each write window, where the wordline
+* rises and the addressed latches flip. At ss_cold, sf_cold and fs_cold the run stopped
+* there with no convergent step, in the writes of entries 0, 4 and 8, with shunts of 100 MOhm
+* to 10 GOhm and without one. The search pattern accepts a write at edge 3 and every second
+* edge after it, 16 in all, and each write window opens 10 ns after its edge, so the
+* windows start at 80 ns and every 40 ns after. The cosine on the isolated node tick sets
+* the step by its truncation error, and it is zero at both ends of each window.
+Vwin win 0 pulse(0 1 79.95n 0.1n 0.1n 4.9n 40n)
+Btick tick 0 v = (time > 79n && time < 686n) ? v(win) * (1 - cos(6.2831853*(time - 80n)/1.25n)) : 0
+Ctick tick 0 1p
 .save v(eval) v(m0)
 .tran 0.1n 1400n 0 2n
 

@@ -327,3 +327,94 @@ on 2026-12-23 at commit 3d711ab unless the row names another run.
        tried either changed little or stopped the run. The attempts are recorded in
        doc/failures.md. The rail deck's operating point was cut from 47 to 18 CPU-seconds.
      - ``.ci/run`` prints each bench's CPU time and the run's core-minutes
+
+Review of the ternary plan and the redrawn row
+----------------------------------------------
+
+The redrawn row and the ternary plan were read once more, and the cases below were checked
+by single runs of the benches. The figures in the failing cases are the review's own. Each
+figure in the other columns names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R25
+     - major
+     - The binary row was 95.07 um long, 29.09 um of it header slice, mostly a 4u/4u NMOS
+       decoupling drawn in the NMOS band under an empty n-well band.
+     - The ternary row is 76.56 um by 6.64 um (508.36 um2, ``signoff run
+       signoff/ninta_row.toml --only drc,lvs,pex`` at commit 05d66bb), with 61.76 um of
+       cells. A PMOS decoupling in the row's VDD well stopped the rail deck (see
+       doc/failures.md), so the gated rail's decoupling left the row for 24 ninta_decap cells
+       in the periphery. vddv_droop is 43.1 mV at ss_cold against 100 mV (``signoff sim
+       signoff/ninta.toml delay --corner ss_cold`` on commit 785651c with the contents held
+       by .ic).
+     - ``ninta_row.area_um2`` in the row's configuration; ``vddv_droop`` row
+   * - R26
+     - moderate
+     - The kit's KLayout LVS deck read no ports, because labels were written on the pin
+       purpose only.
+     - Every label is written on the text purpose too. ``make klayout-lvs`` runs the kit's
+       KLayout LVS deck on the row and on the array, and ``.ci/run`` runs it. The sign-off
+       command does not run that deck, so signoff/pending lists it under a 'tool:' reason.
+     - ``make klayout-lvs``; signoff lvs
+   * - R27
+     - moderate
+     - The layout code was 1,201 lines with a planner, a strip grammar and a block class.
+     - The cell, the periphery slices and the row are drawn from tables of coordinates in
+       577 lines in four files, over the 400 that the review aimed at.
+     - reading
+   * - R28
+     - minor
+     - The planted layout fault was caught by DRC as well as LVS.
+     - tests/faults/row_keeper_short.patch draws the keeper 2.0 um long, which passes the
+       kit's DRC and fails LVS on its length.
+     - faults of signoff/ninta_row.toml
+   * - R29
+     - major
+     - A copy of a shorter prefix at a lower index hides a longer one, and unused entries had
+       no way to match nothing.
+     - ninta_write drives X = data XOR mask and Y = NOT data, so data = mask = 1 on a bit
+       stores X = Y = 0, an entry that never matches. The row bench writes such a retired
+       word and checks that it matches no key. The short ternary deck and the logic bench's
+       ternary cases come with the sequencer's mask port, in the next change.
+     - row bench of signoff/ninta_row.toml
+   * - R30
+     - major
+     - Two write windows on one bitline pair do not fit one write.
+     - One wordline writes both latches from two bitline pairs, four bitlines a column. The
+       write bench on the schematic cell gave cell_write of at most 1.55 ns, wl_rise
+       0.849 ns at ss_cold, wl_clamp 76.7 mV and wl_disturb 12.5 mV at ff_hot (``signoff sim``
+       of the write bench at each of its corners at commit 05d66bb).
+     - ``write`` bench: ``cell_write``, ``wl_rise``, ``wl_clamp``, ``wl_disturb``
+   * - R31
+     - major
+     - The ternary sleep budget left out the sequencer's Liberty leakage and took too little
+       for a cell.
+     - The cell bench gave 0.80 nA a cell at ff_hot, worst stored state 0.804 nA, with
+       stacked 0.18 um pull-downs and 0.15/0.8 um pull-ups. The leakage bench read 304.3 nA
+       drawn in sleep at ff_hot (``signoff sim signoff/ninta.toml leakage --corner ff_hot``
+       on commit 785651c with the contents held by .ic), and it prints the reading with the
+       sequencer's Liberty leakage beside it. The 350 nA stretch is met by the drawn current.
+     - ``cell`` bench; ``leakage`` bench
+   * - R32
+     - major
+     - The ternary cell adds about 40% to every macro deck.
+     - Not met. See the CI row of the README and doc/failures.md: the search deck takes 1243
+       to 1530 CPU-seconds at tt on this machine, and the run is projected over 190
+       core-minutes. signoff/pending holds the ci_time row.
+     - ``.ci/run`` prints each bench's CPU time and the run's core-minutes
+   * - R33
+     - minor
+     - The mask path never wrote a ternary word in the whole circuit at sf_cold or ff_hot.
+     - The drawn row's bench writes ternary words through ninta_write at every corner:
+       prefixes of 0, 4, 12 and 15 cared bits and a retired word, with keys inside each
+       prefix, with the last cared bit flipped and with a don't-care bit set both ways. The
+       short whole-macro ternary deck comes with the sequencer's mask port, in the next change.
+     - row bench of signoff/ninta_row.toml at every corner

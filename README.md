@@ -26,24 +26,39 @@ Only the storage cells, the wordline clamps and a small power controller stay on
     |           +--------+---------+               |                +----------------------+
     |                    | 16 WL, 16 BL pairs      |
     |                    +-------------------------+--------------------> array
-    +--> ninta_header slices: 24 x 4 um VDD to VDDV, 15 x 4 um VDD to VDDL with ninta_decap
+    +--> ninta_header slices: VDD to VDDV and VDD to VDDL, with ninta_decap on both rails
 ```
 
 | block | file | contents |
 |---|---|---|
-| ninta_cell | spice/ninta_cell.spice | 6T storage on VDD, PMOS compare pair on VDDV, n-wells on VDD |
+| ninta_cell | spice/ninta_cell.spice | ternary cell of 20 transistors: two latches X and Y on VDD, each with stacked pull-downs, and two PMOS compare branches on VDDV, X in the SL1 branch and Y in the SL0 branch; n-wells on VDD |
 | ninta_mlsa | spice/ninta_mlsa.spice | discharge NMOS released late by a delayed eval, NMOS half-keeper, low-skewed sense inverter, output buffer |
 | ninta_sldrv | spice/ninta_sldrv.spice | SL1 = NAND(key, eval) and SL0 = NAND(!key, eval), buffered |
-| ninta_write | spice/ninta_write.spice | predecoded NAND/NOR wordline decoder gated by wl_en, always-on wordline clamps, bitline drivers |
-| ninta_header | spice/ninta_header.spice | PMOS header slice with MOS decoupling behind it |
-| ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF for the sequencer rail |
+| ninta_write | spice/ninta_write.spice | predecoded NAND/NOR wordline decoder gated by wl_en, always-on wordline clamps, an encoding stage X = data XOR mask and Y = NOT data, and four bitline drivers a column |
+| ninta_header | spice/ninta_header.spice | PMOS header slice |
+| ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF, 24 on VDDV and 37 on VDDL |
 | ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, NMOS pull-downs that hold VDDV and VDDL at VSS in sleep, rail detectors and a poly-resistor delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
 | ninta_row | spice/ninta_row.spice | one entry: 16 cells, sense and header slice, drawn by layout/row.py |
 | ninta_array | spice/ninta_array.spice | 16 rows abutted, odd rows mirrored, used only to check the drawn row's pitch and edges |
-| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 15 slices with 22 decoupling cells on VDDL |
+| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block with its mask pins, ninta_power, 8 periphery slices and 24 decoupling cells on VDDV, 15 slices and 37 decoupling cells on VDDL |
 | ninta_seq | rtl/ninta_seq.sv | the sequencer |
 
 The ports, the cycle table, the power modes and the supply currents are in [doc/datasheet.md](doc/datasheet.md). In short, enable is a level, the clock may stop at any level while enable is low, enable may fall only after the rising edge that follows the one registering the last answer, and rst_n must be low while VDD ramps.
+
+## Ternary cell
+
+Each stored bit can be 0, 1 or don't care. The cell holds two latches, X and Y, and each drives the data device of one compare branch, with no device added in series: X sits in the branch that SL1 gates and Y in the branch that SL0 gates, so a branch conducts, and the match line rises, when its search line is low and its latch is 0.
+
+| stored | X | Y | matches key bit |
+|---|---|---|---|
+| 0 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+| don't care | 1 | 1 | 0 and 1 |
+| retired | 0 | 0 | none |
+
+One wordline writes both latches from four bitlines a column. ninta_write takes mask[15:0] beside data[15:0] and drives X = data XOR mask and Y = NOT data. A data bit under a mask is written as 0 (X = Y = 1, don't care), and a bit written with both data and mask set gives X = Y = 0, so that the entry never matches: that is how an entry is retired. The harness ties every mask pin to VSS, so the macro benches store binary words; the sequencer gains its wmask port in the next change.
+
+The latches are sized for leakage, because the second latch doubles the storage that stays on in sleep. Every NMOS is 0.18 um wide, each pull-down a stack of two, and the pull-ups are 0.15/0.8 um. The cell bench gave 0.80 nA a cell at ff_hot (0.795 to 0.804 nA over the four stored states), 0.031 nA at tt and 0.0038 nA at ss_cold (schematic cell, `signoff sim signoff/ninta.toml cell` at each corner at commit 05d66bb), so the 256 cells take about 205 nA of the sleep budget at ff_hot. The leakage bench, entered from the awake state, read 304.3 nA drawn in sleep at ff_hot (`signoff sim signoff/ninta.toml leakage --corner ff_hot` on commit 785651c with the contents held by .ic, extracted row).
 
 ## Drawn row
 

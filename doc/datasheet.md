@@ -24,21 +24,21 @@ The macro contains the transistor array with its periphery, a small always-on po
     |           +--------+---------+               |                +----------------------+
     |                    | 16 WL, 16 BL pairs      |
     |                    +-------------------------+--------------------> array
-    +--> ninta_header slices: 24 x 4 um VDD to VDDV, 15 x 4 um VDD to VDDL with ninta_decap
+    +--> ninta_header slices: VDD to VDDV and VDD to VDDL, with ninta_decap on both rails
 ```
 
 | block | file | contents |
 |---|---|---|
-| ninta_cell | spice/ninta_cell.spice | 6T storage on VDD, PMOS compare pair on VDDV, n-wells on VDD |
+| ninta_cell | spice/ninta_cell.spice | ternary cell of 20 transistors: two latches X and Y on VDD, each with stacked pull-downs, and two PMOS compare branches on VDDV, X in the SL1 branch and Y in the SL0 branch; n-wells on VDD |
 | ninta_mlsa | spice/ninta_mlsa.spice | discharge NMOS released late by a delayed eval, NMOS half-keeper, low-skewed sense inverter, output buffer |
 | ninta_sldrv | spice/ninta_sldrv.spice | SL1 = NAND(key, eval) and SL0 = NAND(!key, eval), buffered |
-| ninta_write | spice/ninta_write.spice | predecoded NAND/NOR wordline decoder gated by wl_en, always-on wordline clamps, bitline drivers |
-| ninta_header | spice/ninta_header.spice | PMOS header slice with MOS decoupling behind it |
-| ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF for the sequencer rail |
+| ninta_write | spice/ninta_write.spice | predecoded NAND/NOR wordline decoder gated by wl_en, always-on wordline clamps, an encoding stage X = data XOR mask and Y = NOT data, and four bitline drivers a column |
+| ninta_header | spice/ninta_header.spice | PMOS header slice |
+| ninta_decap | spice/ninta_decap.spice | PMOS gate-oxide decoupling of 0.2 pF, 24 on VDDV and 37 on VDDL |
 | ninta_power | spice/ninta_power.spice | always-on: sleep = NOT enable, NMOS pull-downs that hold VDDV and VDDL at VSS in sleep, rail detectors and a poly-resistor delay for pg, clamp = NOT pg, NMOS clamps on hit, index, ready and clash |
 | ninta_row | spice/ninta_row.spice | one entry: 16 cells, sense and header slice, drawn by layout/row.py |
 | ninta_array | spice/ninta_array.spice | 16 rows abutted, odd rows mirrored, used only to check the drawn row's pitch and edges |
-| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block, ninta_power, 8 periphery slices on VDDV and 15 slices with 22 decoupling cells on VDDL |
+| ninta_macro | spice/ninta_macro.spice | 16 rows, 16 search-line drivers, the write block with its mask pins, ninta_power, 8 periphery slices and 24 decoupling cells on VDDV, 15 slices and 37 decoupling cells on VDDL |
 | ninta_seq | rtl/ninta_seq.sv | the sequencer |
 
 ## Ports
@@ -83,6 +83,17 @@ These are the budgets that the sequencer's constraints (flow/ninta_seq.sdc) give
 ## Contents
 
 There is no valid bit. An entry that holds no address must hold a copy of a live entry, because its contents would otherwise be searched like any other. The lowest matching index is returned, so a copy never changes an answer.
+
+Each cell is ternary. The write block encodes a data bit d under a mask bit m as X = d XOR m and Y = NOT d:
+
+| d | m | stored | matches key bit |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 1 |
+| 0 | 1 | don't care | 0 and 1 |
+| 1 | 1 | retired | none, so the whole entry never matches |
+
+Data bits under a mask are written as 0. An unused entry may be retired instead of holding a copy. The mask reaches the pins with the sequencer's wmask port in a later release; in this release the mask inputs of the write block are tied low and every entry is binary.
 
 ## Power modes
 
