@@ -1,6 +1,6 @@
 # Ninta
 
-Ninta is a 16-entry by 16-bit binary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V) that filters IEEE 802.15.4 short addresses in the receive path of a low-power radio. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching 4-bit index at the next rising edge. Entered from the awake state, sleep holds the contents at 319.4 nA at the fast corner in the heat (8.0 nA at typical), and the first search after enable is answered within 3.31 cycles of enable rising.
+Ninta is a 16-entry by 16-bit ternary CAM hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V) that filters IEEE 802.15.4 short addresses in the receive path of a low-power radio. A key registered at one rising edge of the 50 MHz clock returns a hit flag and the lowest matching 4-bit index at the next rising edge. Each stored bit can be 0, 1 or don't care; the write block takes a mask beside the data, and the sequencer gains its mask port in the next change, so the macro's pins store binary words today. Entered from the awake state, sleep holds the contents at 304.3 nA at the fast corner in the heat (12.4 nA at typical), and the first search after enable is answered within 3.31 cycles of enable rising.
 
 The match lines use P-domino evaluation. Each match line is held at VSS in the first half-cycle. In the second, series-PMOS compare branches pull a mismatched line up to the gated rail, while a long NMOS half-keeper holds a matched line low. Idle and sleeping match lines sit at VSS, and search lines that rest high turn every compare branch off.
 
@@ -58,11 +58,24 @@ Each stored bit can be 0, 1 or don't care. The cell holds two latches, X and Y, 
 
 One wordline writes both latches from four bitlines a column. ninta_write takes mask[15:0] beside data[15:0] and drives X = data XOR mask and Y = NOT data. A data bit under a mask is written as 0 (X = Y = 1, don't care), and a bit written with both data and mask set gives X = Y = 0, so that the entry never matches: that is how an entry is retired. The harness ties every mask pin to VSS, so the macro benches store binary words; the sequencer gains its wmask port in the next change.
 
-The latches are sized for leakage, because the second latch doubles the storage that stays on in sleep. Every NMOS is 0.18 um wide, each pull-down a stack of two, and the pull-ups are 0.15/0.8 um. The cell bench gave 0.80 nA a cell at ff_hot (0.795 to 0.804 nA over the four stored states), 0.031 nA at tt and 0.0038 nA at ss_cold (schematic cell, `signoff sim signoff/ninta.toml cell` at each corner at commit 05d66bb), so the 256 cells take about 205 nA of the sleep budget at ff_hot. The leakage bench, entered from the awake state, read 304.3 nA drawn in sleep at ff_hot (`signoff sim signoff/ninta.toml leakage --corner ff_hot` on commit 785651c with the contents held by .ic, extracted row).
+The latches are sized for leakage, because the second latch doubles the storage that stays on in sleep. Every NMOS is 0.18 um wide, each pull-down a stack of two, and the pull-ups are 0.15/0.8 um. The cell bench, on the schematic cell with floating bitlines, gave 0.799 nA a cell at ff_hot in the `.ci/run` recorded below; single runs of the same bench while the cell was sized gave 0.795 to 0.804 nA over the four stored states at ff_hot, 0.031 nA at tt and 0.0038 nA at ss_cold, so the 256 cells take about 205 nA of the sleep budget at ff_hot. The sleep budget at ff_hot, with each block's share from the model bench's block runs at ff_hot in the `.ci/run` recorded below:
+
+| share | current at ff_hot |
+|---|---|
+| 256 cells at 0.799 nA | 204.6 nA |
+| 24 VDDV header slices at 1.86 nA | 44.5 nA |
+| wordline clamps | 3.6 nA |
+| 15 VDDL header slices at 1.86 nA, with the unpowered sequencer behind them | 27.8 nA |
+| ninta_power | 13.9 nA |
+| sum, the model's sleep current | 294.5 nA |
+| leakage bench, the whole macro entered from awake | 304.3 nA |
+| with the sequencer's fast Liberty sum of 127.5 nA added | 431.8 nA |
+
+Both readings are under the specification's 600 nA. The leakage bench, entered from the awake state, read 304.3 nA drawn in sleep at ff_hot on the extracted row.
 
 ## Drawn row
 
-One entry is drawn by `layout/row.py` from tables of coordinates, with the cell in `layout/cell.py`, the sense block and header slice in `layout/periphery.py` and a few drawing helpers in `layout/draw.py` (590 lines in all, where the binary row took 1,201 with a planner and a strip grammar). The header slice and the sense block sit at the left, then the 16 cells with bit 0 next to the sense. The cell is 3.86 um by 6.64 um. Its Y latch is the X latch turned half round, with the compare strip between them, so a row has VSS at both edges, two VDD rails, one VDDV rail and two wordline tracks, which the header slice joins with Metal2 straps. Six Metal2 columns cross each cell: four bitlines and two search lines. The match line runs along the row on Metal3.
+One entry is drawn by `layout/row.py` from tables of coordinates, with the cell in `layout/cell.py`, the sense block and header slice in `layout/periphery.py` and a few drawing helpers in `layout/draw.py` (577 lines in all, where the binary row took 1,201 with a planner and a strip grammar). The header slice and the sense block sit at the left, then the 16 cells with bit 0 next to the sense. The cell is 3.86 um by 6.64 um. Its Y latch is the X latch turned half round, with the compare strip between them, so a row has VSS at both edges, two VDD rails, one VDDV rail and two wordline tracks, which the header slice joins with Metal2 straps. Six Metal2 columns cross each cell: four bitlines and two search lines. The match line runs along the row on Metal3.
 
 The row is 76.56 um by 6.64 um (508.36 um2, from `signoff run signoff/ninta_row.toml --only drc,lvs,pex` at commit 05d66bb, where DRC, LVS and extraction pass). The cells take 61.76 um of its length, against 52.0 um of the binary row's 95.07 um. The header slice holds only the header's two fingers and the straps, because a PMOS decoupling drawn across the row's VDD well stopped the rail and search decks with a too-small timestep while VDDV ramped. The gated rail's decoupling is now 24 ninta_decap cells in the macro's periphery, 0.2 pF each, as much as the row and periphery slices carried before. `make layout` writes the GDS of the row and of the array under build/layout and redraws the picture below.
 
@@ -84,32 +97,32 @@ The figures in this table come from the row as drawn at commit 17407b9, with the
 
 ## Results
 
-Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-23 at commit 3d711ab that is recorded at the end of this section. That run ended SIGNOFF PASS for both configurations. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, written by OpenROAD's write_cdl with every placed instance and the routed wire capacitance (1.046 pF on 295 nets), at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
+Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-23 at commit 6e8fa8c that is recorded at the end of this section, on the ternary cell with binary contents (every mask pin low). That run's verdicts are given there. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, written by OpenROAD's write_cdl with every placed instance and the routed wire capacitance (the routed wire capacitance of the flow run in that build), at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
 
 Rows of the specification (the limits are the specification's):
 
 | row | limit | result | netlist | run |
 |---|---|---|---|---|
-| functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row | search bench, each corner |
-| drawn row written, then searched with its word and its 16 one-bit flips | 0 wrong match outputs | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row alone | row bench of ninta_row, each corner |
-| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.60 ns | extracted row | delay bench, ss_cold |
-| search delay at tt, extracted (stretch) | at most 3 ns | 1.34 ns | extracted row | delay bench, tt |
-| keeper noise rule | below 264 mV at ff_hot | 217.3 mV in the worst of 30 mismatch samples (175.5 to 217.3) | extracted row | keeper bench, ff_hot |
-| sleep leakage, current drawn in sleep | at most 600 nA at ff_hot | 319.4 nA | extracted row, routed sequencer | leakage bench, ff_hot |
-| sleep leakage, with the sequencer's Liberty leakage added | at most 600 nA at ff_hot | 446.9 nA | extracted row, routed sequencer, fast Liberty | leakage bench, ff_hot |
-| sleep leakage (stretch) | at most 350 nA | 319.4 nA drawn, 446.9 nA with the Liberty leakage | extracted row, routed sequencer | leakage bench, ff_hot |
-| wake-up, enable to the first answer | within 4 cycles | 3.00 to 3.31 cycles, worst at ss_cold | extracted row | wakeup bench, each corner |
-| search energy, random keys | at most 4 pJ at tt | 2.15 pJ | extracted row | energy bench, tt |
-| model agreement, model search delay against the transistors | within 15% | 1.29% at tt to 3.83% at ss_cold, 1.58% at ff_hot | model against the extracted row | model bench, each corner |
+| functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot and fs_cold; at sf_cold the run stopped before the last answer, after 32 right answers (pending) | extracted row | search bench, each corner |
+| drawn row written through ninta_write, then searched: a binary word and its 16 one-bit flips, and ternary words with 0, 4, 12 and 15 cared bits and a retired word, with keys inside each prefix, with the last cared bit flipped and with a don't-care bit set both ways | 0 wrong match outputs against the reference compare extended with masks | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row alone | row bench of ninta_row, each corner |
+| search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.97 ns | extracted row | delay bench, ss_cold |
+| search delay at tt, extracted (stretch) | at most 3 ns | 1.51 ns | extracted row | delay bench, tt |
+| keeper noise rule | below 264 mV at ff_hot | 217.2 mV in the worst of 30 mismatch samples (171.0 to 217.2) | extracted row | keeper bench, ff_hot |
+| sleep leakage, current drawn in sleep | at most 600 nA at ff_hot | 304.3 nA | extracted row, routed sequencer | leakage bench, ff_hot |
+| sleep leakage, with the sequencer's Liberty leakage added | at most 600 nA at ff_hot | 431.8 nA | extracted row, routed sequencer, fast Liberty | leakage bench, ff_hot |
+| sleep leakage (stretch) | at most 350 nA | 304.3 nA drawn (met), 431.8 nA with the Liberty leakage (missed) | extracted row, routed sequencer | leakage bench, ff_hot |
+| wake-up, enable to the first answer | within 4 cycles | 3.22 to 3.31 cycles, worst at ss_cold | extracted row | wakeup bench, each corner |
+| search energy, random keys | at most 4 pJ at tt | 2.57 pJ | extracted row | energy bench, tt |
+| model agreement, model search delay against the transistors | within 15% | 0.007% at ff_hot to 3.07% at ss_cold (1.71% at tt) | model against the extracted row | model bench, each corner |
 | logic bench, the sequencer around the model | 0 failures | 0 | RTL and routed gate netlist | logic bench |
 | reset test, any unknown output | 0 | 0 | RTL and routed gate netlist | logic bench |
 | routing of the sequencer | 0 violations | 0 | routed database | flow bench |
-| setup slack, worst of the slow and fast corners with a 5% derate | at least 0 | 5.535 ns (slow) | routed netlist with its SPEF | flow bench |
+| setup slack, worst of the slow and fast corners with a 5% derate | at least 0 | 5.235 ns (slow) | routed netlist with its SPEF | flow bench |
 | hold slack, worst of the slow and fast corners with a 5% derate | at least 0 | 0.099 ns (fast) | routed netlist with its SPEF | flow bench |
 
-The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped, from 3 to 4 us after sleep is entered: the array, the power controller, both rails' headers and the routed sequencer behind its off headers. The leakage bench enters sleep from the awake state, with enable falling 1 ns after the edge at which the host takes a search answer and no .ic on any node. Both gated rails are pulled to VSS by ninta_power and are below 13 mV within 36 ns, but the search lines, the match outputs and the sequencer's inner nodes are left near 0.2 V and leak down over microseconds. The mean current from 50 to 300 ns after enable falls is 432.3 nA at ff_hot and 84.4 nA at tt (the sleep_entry row), and the current moves by 0.22% across the sleep window at ff_hot (sleep_settled). The charge drawn from VDD between enable falling and the sleep window is 2.37 pC at ff_hot. With the clock running at 50 MHz in sleep the macro draws 318.6 nA. At tt it draws 8.0 nA in sleep.
+The sleep figure is the current that the whole macro draws from VDD at ff_hot with the clock stopped, from 3 to 4 us after sleep is entered: the array, the power controller, both rails' headers and the routed sequencer behind its off headers. The leakage bench enters sleep from the awake state, with enable falling 1 ns after the edge at which the host takes a search answer and no .ic on any node. Both gated rails are pulled to VSS by ninta_power and are below 13.2 mV within 33.3 ns, but the search lines, the match outputs and the sequencer's inner nodes are left near 0.2 V and leak down over microseconds. The mean current from 50 to 300 ns after enable falls is 444.5 nA at ff_hot and 107.3 nA at tt (the sleep_entry row), and the current moves by 0.22% across the sleep window at ff_hot (sleep_settled). The charge drawn from VDD between enable falling and the sleep window is 2.69 pC at ff_hot. With the clock running at 50 MHz in sleep the macro draws 303.6 nA. At tt it draws 12.4 nA in sleep.
 
-The specification's sleep row adds the sequencer's Liberty leakage to the sleep current. That leakage does not flow in sleep, because the sequencer's cells then have no supply, so both readings are given: 319.4 nA drawn, and 446.9 nA with the fast Liberty's 127.5 nA for the 594 placed instances added. Both are under the 600 nA limit. The 350 nA stretch is met by the first reading and not by the second. Awake and idle with the clock stopped the macro draws 7.29 uA at ff_hot, of which the sequencer takes 2.95 uA. The energy figure is the analog macro's alone.
+The specification's sleep row adds the sequencer's Liberty leakage to the sleep current. That leakage does not flow in sleep, because the sequencer's cells then have no supply, so both readings are given: 304.3 nA drawn, and 431.8 nA with the fast Liberty's 127.5 nA for the 594 placed instances added. Both are under the 600 nA limit. The 350 nA stretch is met by the first reading and not by the second. Awake and idle with the clock stopped the macro draws 5.00 uA at ff_hot, of which the sequencer takes 2.95 uA. The energy figure is the analog macro's alone.
 
 Rows of the project's own, from the plan's sizing rules and its reviews:
 
@@ -117,35 +130,35 @@ Rows of the project's own, from the plan's sizing rules and its reviews:
 |---|---|---|---|---|
 | keeper current over one branch at the sense trip | at most 0.5 | 0.042 at ss_cold, 0.085 at fs_cold | schematic of ninta_mlsa and one ninta_cell | row bench |
 | sense trip | at least 0.3 VDD at ff_hot | 0.46 VDD | schematic of ninta_mlsa | row bench, ff_hot |
-| discharge released after the search lines | margin at least 0 | 0.67 to 0.90 ns over the five corners | extracted row | row bench, each corner |
-| one mismatched bit with mismatch, 20 samples | at most 6 ns | worst 2.85 ns at ss_cold, 2.24 ns at fs_cold | extracted row | row bench, ss_cold and fs_cold |
-| cell leakage, mean of a column on floating bitlines | at most 1 nA at ff_hot | 0.86 nA | schematic | cell bench, ff_hot |
-| search-line fall into 16 rows | at most 0.6 ns at ss_cold | 0.30 ns | schematic, extracted wire loads | sldrv bench, ss_cold |
-| wordline rise | at most 1 ns at ss_cold | 0.74 ns | schematic, extracted wire loads | write bench, ss_cold |
-| cell written | within 4 ns at sf_cold and ss_cold | 0.92 ns and 1.26 ns | schematic, extracted wire loads | write bench, sf_cold and ss_cold |
-| wordline under the clamp while the rail ramps | below 100 mV | 57 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
-| unaddressed wordline during writes | below 100 mV | 14 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
-| gated-rail droop in evaluation | at most 100 mV at ss_cold | 38 mV | extracted row | delay bench, ss_cold |
-| VDDV at 95% after enable | within 6 ns at ss_cold and fs_cold | 2.19 ns and 2.06 ns | extracted row, routed sequencer | rail bench |
-| VDDL at 95% after enable | within 6 ns at ss_cold and fs_cold | 4.21 ns and 3.94 ns | extracted row, routed sequencer | rail bench |
-| pg after the later rail at 95% | at least 1 ns at every corner | 1.57 ns at fs_cold to 2.72 ns at ss_cold | extracted row, routed sequencer | rail bench, each corner |
-| pg after enable | within 8 ns at every corner | 5.28 ns at ff_hot to 6.93 ns at ss_cold | extracted row, routed sequencer | rail bench, each corner |
-| VDDL droop under the sequencer's switching | at most 10% at every corner | 6.87% at ss_cold to 9.23% at ff_hot | extracted row, routed sequencer | rail bench, each corner |
+| discharge released after the search lines | margin at least 0 | 0.65 to 0.86 ns over the five corners | extracted row | row bench, each corner |
+| one mismatched bit with mismatch, 20 samples | at most 6 ns | worst 3.24 ns, 40 samples from 2.03 ns | extracted row | row bench, ss_cold and fs_cold |
+| cell leakage, mean of a column on floating bitlines | at most 1 nA at ff_hot | 0.80 nA | schematic | cell bench, ff_hot |
+| search-line fall into 16 rows | at most 0.6 ns at ss_cold | 0.33 ns | schematic, extracted wire loads | sldrv bench, ss_cold |
+| wordline rise | at most 1 ns at ss_cold | 0.85 ns | schematic, extracted wire loads | write bench, ss_cold |
+| cell written | within 4 ns at sf_cold and ss_cold | 1.15 ns and 1.55 ns | schematic, extracted wire loads | write bench, sf_cold and ss_cold |
+| wordline under the clamp while the rail ramps | below 100 mV | 77 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
+| unaddressed wordline during writes | below 100 mV | 12 mV at ff_hot | schematic, extracted wire loads | write bench, ff_hot |
+| gated-rail droop in evaluation | at most 100 mV at ss_cold | 43 mV | extracted row | delay bench, ss_cold |
+| VDDV at 95% after enable | within 6 ns at ss_cold and fs_cold | 2.34 ns and 2.13 ns | extracted row, routed sequencer | rail bench |
+| VDDL at 95% after enable | within 6 ns at ss_cold and fs_cold | 4.20 ns and 3.87 ns | extracted row, routed sequencer | rail bench |
+| pg after the later rail at 95% | at least 1 ns at every corner | 1.53 ns at fs_cold to 2.71 ns at ss_cold | extracted row, routed sequencer | rail bench, each corner |
+| pg after enable | within 8 ns at every corner | 5.27 to 6.90 ns, worst at ss_cold | extracted row, routed sequencer | rail bench, each corner |
+| VDDL droop under the sequencer's switching | at most 10% at every corner | 6.89% at ss_cold to 9.26% at ff_hot | extracted row, routed sequencer | rail bench, each corner |
 | transistor sequencer's answers at the pins | 0 wrong edges | 0 of 7 at every corner | extracted row, routed sequencer | rail bench, each corner |
 | sleep, clamp and pg settled after enable falls | within 1 ns at ss_cold | 0.61 ns | schematic | power bench, ss_cold |
 | ninta_power asleep | at most 15 nA at ff_hot | 13.9 nA | schematic | power bench, ff_hot |
 | ninta_power asleep with both rails starting at half the supply, 20 to 100 ns after entry | at most 15 nA at ff_hot | 14.5 nA | schematic | power bench, ff_hot |
 | sleep current settled, its fall across the sleep window | at most 2% at ff_hot | 0.22% | extracted row, routed sequencer | leakage bench, ff_hot |
-| mean current 50 to 300 ns after enable falls | at most 600 nA at ff_hot and tt | 432.3 nA and 84.4 nA | extracted row, routed sequencer | leakage bench, ff_hot and tt |
+| mean current 50 to 300 ns after enable falls | at most 600 nA at ff_hot and tt | 444.5 nA and 107.3 nA | extracted row, routed sequencer | leakage bench, ff_hot and tt |
 | model single-bit-flip sweep, 272 searches | 0 wrong answers | 0 at every corner | model | model bench, each corner |
-| model search delay, one mismatched bit | at most 6 ns at ss_cold | 2.70 ns | model | model bench, ss_cold |
-| model sleep current | at most 600 nA at ff_hot | 309.8 nA | model | model bench, ff_hot |
-| key lead over eval falling at the search-line drivers, the key hold in the constraints | at least 0 at ff_hot | 0.059 ns | schematic, extracted wire loads | sldrv bench, ff_hot |
-| eval to the last match output, the share of the match input delay in the constraints | at most 2.7 ns at ss_cold | 2.60 ns | extracted row | delay bench, ss_cold |
-| eval falling to the match output leaving its level, the match hold in the constraints | at least 0.9 ns at ff_hot, 85 C and -40 C | 1.33 ns and 0.97 ns | extracted row | row bench, ff_hot at both temperatures |
+| model search delay, one mismatched bit | at most 6 ns at ss_cold | 3.06 ns | model | model bench, ss_cold |
+| model sleep current | at most 600 nA at ff_hot | 294.5 nA | model | model bench, ff_hot |
+| key lead over eval falling at the search-line drivers, the key hold in the constraints | at least 0 at ff_hot | 0.061 ns | schematic, extracted wire loads | sldrv bench, ff_hot |
+| eval to the last match output, the share of the match input delay in the constraints | at most 2.7 ns at ss_cold | 2.97 ns, missed and listed in signoff/pending | extracted row | delay bench, ss_cold |
+| eval falling to the match output leaving its level, the match hold in the constraints | at least 0.9 ns at ff_hot, 85 C and -40 C | 1.37 ns and 1.06 ns | extracted row | row bench, ff_hot at both temperatures |
 | decap cells placed by the flow | 0 | 0 | routed database | flow bench |
 
-The flow, which runs once in `make build`, times every register path and every port of the routed sequencer at the slow and the fast Liberty corner with a 5% derate, and the flow bench reads its reports. The host inputs are checked against the datasheet's pin budgets. The outputs sl_key, addr, data and wl_en must settle 2 ns before the falling edge of clk, at which the write and search windows open. Eval is a generated clock on its port, so its own delay from clk, with its 150 fF load, enters each setup and hold check made against it: the match inputs arrive at most 3.0 ns after eval rises (the delay bench's 2.60 ns and 0.3 ns for the wires) and leave their level no sooner than 0.9 ns after eval falls, and the key may not change before eval falls. The worst setup path, 5.535 ns at the slow corner, runs from match[5] through the priority encoder to the hit register, with 0.64 ns of clk to eval in it. The worst hold path, 0.099 ns at the fast corner, is the sl_key[8] register's own enable loop. The key's hold against eval falling has 0.46 ns of slack and the match inputs' hold 0.94 ns, both at the fast corner, from report_checks to the sl_key ports and from the match ports on that run's routed database, with flow/sta.tcl's settings. The routed sequencer has 594 placed instances, 73 of them hold buffers.
+The flow, which runs once in `make build`, times every register path and every port of the routed sequencer at the slow and the fast Liberty corner with a 5% derate, and the flow bench reads its reports. The host inputs are checked against the datasheet's pin budgets. The outputs sl_key, addr, data and wl_en must settle 2 ns before the falling edge of clk, at which the write and search windows open. Eval is a generated clock on its port, so its own delay from clk, with its 150 fF load, enters each setup and hold check made against it: the match inputs arrive at most 3.3 ns after eval rises (the delay bench's 2.97 ns on the ternary row, taken as 3.0 ns, and 0.3 ns for the wires) and leave their level no sooner than 0.9 ns after eval falls, and the key may not change before eval falls. The worst setup path, 5.235 ns at the slow corner, runs from match[5] to the hit register. The worst hold path, 0.099 ns at the fast corner, is the sl_key[8] register's own enable loop. Both are as the flow bench printed them in the run recorded below. The routed sequencer has 594 placed instances, 73 of them hold buffers.
 
 Four planted faults are each caught by the row that they aim at. Each is a patch in tests/faults/ that `signoff run` applies to a copy of the project:
 
@@ -154,7 +167,7 @@ Four planted faults are each caught by the row that they aim at. Each is a patch
 | keeper_wide | the match-line keeper is 1.5 um wide instead of 0.15 um | keeper_ratio |
 | header_short | the header slice's PMOS has the minimum length instead of 0.3 um | model_sleep |
 | encoder_highest_index | the priority encoder returns the highest matching index | logic_bench |
-| row_header_gap | the header slice is drawn apart from the sense block | lvs of the drawn row and of the array |
+| row_keeper_short | the match-line keeper is drawn 2.0 um long instead of 2.5 um, which the kit's DRC allows | lvs of the drawn row and of the array |
 
 ![One row with one mismatched bit at tt](doc/search_tt.png)
 
@@ -166,26 +179,26 @@ The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt, the
 
 Each block's shortest bench was also run at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives), on the extracted row and the routed sequencer. Two cases were mended there: pg came 8.36 ns after enable at ss 1.08 V 85 C (a first run of the power and rail benches at the crossings on 2026-12-22 at commit df26f38), so the margin delay in ninta_power now charges through a poly resistor, and the match output restored in 0.97 ns at ff 1.32 V -40 C, under the sequencer's constraint, so the constraint is now 0.9 ns and its row runs in the cold as well. Every row then holds at every crossing. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 59 CPU-minutes.
 
-The last `.ci/run` on a clean clone on 2026-12-23, at commit 02e1376 (`HOME=$(mktemp -d) CI=true bash .ci/run`), took 29.2 minutes of wall time and 181.9 core-minutes (user and system time) on an 8-core machine, faults included. It printed every figure quoted here, the same to the last digit as the runs at commits 3d711ab and 270c449 that day, which took 194.6 and 171.0 core-minutes on the same machine, so the machine's speed moves the total by about 14%. In the last run the flow bench reads the flow that `make build` runs, where the two earlier runs ran the flow a second time. The last run printed this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
+The last `.ci/run` on a clean clone on 2026-12-23, at commit 6e8fa8c (`HOME=$(mktemp -d) CI=true bash .ci/run`), took 57.2 minutes of wall time and 357.5 core-minutes (user and system time) on an 8-core machine, faults included, over the 190 core-minutes that the plan allows (see signoff/pending). It printed every figure quoted here, and this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| search | 5 | 79.1 (15.6 to 16.2 a corner) |
-| rail | 5 | 23.7 |
-| wakeup | 5 | 20.3 |
-| leakage | 2 | 10.6 |
-| energy | 1 | 10.2 |
-| row of ninta_row | 5 | 9.7 |
-| model | 5 | 7.2 |
-| row | 47 | 4.4 |
-| write | 3 | 3.2 |
-| delay | 2 | 2.0 |
-| sldrv, keeper, power, cell, logic, flow | 37 | 0.9 |
+| search | 5 | 176.0 (34.1 to 36.0 a corner) |
+| rail | 5 | 45.3 |
+| wakeup | 5 | 39.8 |
+| leakage | 2 | 22.3 |
+| energy | 1 | 17.8 |
+| model | 5 | 16.9 |
+| row of ninta_row | 5 | 11.6 |
+| row | 47 | 7.1 |
+| delay | 2 | 6.1 |
+| write | 3 | 3.0 |
+| sldrv, keeper, power, cell, logic, flow | 37 | 1.9 |
 
-The flow runs once, in the build, in 54 s of wall time and 72 CPU-seconds on 2 cores. The run is over the 140 core-minutes aimed at and under the 190 allowed, and the CI machine's last run, on the tree before these repairs, took 224.7 core-minutes, with the search deck at 100.1. doc/failures.md records what was tried. Its runs ended with these lines:
+Its runs ended with these lines. The search deck at sf_cold stopped with no convergent step at 1372.3 ns, before the absent key's answer was taken, and flow_match_delay missed its 2.7 ns budget; both are listed in signoff/pending, which that run did not yet hold for the search row:
 
 ```
-SIGNOFF PASS ninta: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF FAIL ninta (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS ninta_row: 5 passed; not applicable: lock, lef, rebuilt, goals
 ```
 
@@ -207,7 +220,7 @@ Run the tests:
 make test
 ```
 
-Run the main sign-off (165 to 190 CPU-minutes, spread over the cores):
+Run the main sign-off (about 350 CPU-minutes, spread over the cores):
 
 ```
 make build && signoff run signoff/ninta.toml
@@ -235,7 +248,14 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 
 ## Open items
 
-`signoff/pending` is empty: every row and part of the specification is built and met on the netlists named above. These are known and not judged by any row:
-- The whole `.ci/run` took 171.0, 194.6 and 181.9 core-minutes in three runs here with the same figures, over the 140 aimed at, and its search deck 14.7 to 17.3 CPU-minutes a corner, close to the 18 allowed for one deck. On the CI machine's last run, before these repairs, the search deck took 20.0 CPU-minutes a corner, over the 18 allowed for one deck. doc/failures.md records the attempts.
+`signoff/pending` lists what is not met yet, and `.ci/run` prints it:
+- kit_klayout_lvs: signoff compares layouts with Magic and Netgen and does not run the kit's KLayout LVS deck, so `make klayout-lvs`, which `.ci/run` runs on the row and the array, stands in.
+- flow_match_delay: eval to the last match output takes 2.97 ns at ss_cold on the ternary row, over the 2.7 ns that the binary row was budgeted. The sequencer's constraints now take 3.0 ns for the macro, so its timing is checked against the slower figure; the match path is not yet sped up to the budget.
+- search: the search deck at sf_cold stopped with no convergent step 2.3 ns after the edge that registers its last answer.
+- ci_time: a whole `.ci/run` is over the 190 core-minutes that the plan allows with the ternary cell, and the search deck over the 18 CPU-minutes allowed for one deck. doc/failures.md records the attempts.
+
+These are known and not judged by any row:
+- The sequencer has no wmask port yet, the harness ties the write block's mask pins low, and there is no whole-macro ternary deck yet. The drawn row's bench is the only one that writes and searches ternary words. Both come in the next change.
+- The search and rail decks carry a conductance from every node to ground (10 GOhm and 1 GOhm), without which they stopped with no convergent step on the ternary macro, and hold short steps through their writes. The node that needs the shunt was not found.
 - After sleep is entered, the search lines, the match outputs and the sequencer's inner nodes leak down from about 0.2 V over microseconds, so the current falls for 3 us before it settles. Pulling them down in sleep would shorten the tail, and needs a change to ninta_sldrv and to the drawn ninta_mlsa.
 - The search and energy decks pass the pattern paths to d_cosim through $ROOT, and ngspice lowers the case of those paths, so the two benches fail in a clone whose path has capitals. The wake-up bench links its files into its run folder instead.
