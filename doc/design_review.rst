@@ -406,9 +406,9 @@ figure in the other columns names its run.
    * - R32
      - major
      - The ternary cell adds about 40% to every macro deck.
-     - Not met. See the CI row of the README and doc/failures.md: the search deck takes 1243
-       to 1530 CPU-seconds at tt on this machine, and the run is projected over 190
-       core-minutes. signoff/pending holds the ci_time row.
+     - Not met. The ``.ci/run`` on a clean clone at commit 07c20a7 took 331.2 core-minutes
+       on 8 cores here, the search deck 1831 to 2011 CPU-seconds a corner. doc/failures.md
+       records the attempts on the search deck; signoff/pending holds the ci_time row.
      - ``.ci/run`` prints each bench's CPU time and the run's core-minutes
    * - R33
      - minor

@@ -97,13 +97,13 @@ The figures in this table come from the row as drawn at commit 17407b9, with the
 
 ## Results
 
-Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-23 at commit 6e8fa8c that is recorded at the end of this section, on the ternary cell with binary contents (every mask pin low). That run's verdicts are given there. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, written by OpenROAD's write_cdl with every placed instance and the routed wire capacitance (the routed wire capacitance of the flow run in that build), at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
+Every figure below names the bench and corner that printed it in the `.ci/run` on a clean clone on 2026-12-23 at commit 07c20a7 that is recorded at the end of this section, on the ternary cell with binary contents (every mask pin low). That run's verdicts are given there. The column "netlist" says what was simulated. "Extracted row" means that each ninta_row is the drawn row extracted with capacitance only, while the periphery, the power block and the kit cells stay schematics (transistor netlists with the kit's junction areas). Where a bench holds the sequencer, the search, wake-up and energy benches run its RTL in Icarus through d_cosim behind kit cells on VDDL, and the leakage and rail benches run its routed netlist, written by OpenROAD's write_cdl with every placed instance and the routed wire capacitance (the routed wire capacitance of the flow run in that build), at transistor level from the kit's cell SPICE. "Model" marks a figure of the real-number model, whose parameters come from block runs at the same corner. The datasheet gives every row at every corner, in a table generated from the same run.
 
 Rows of the specification (the limits are the specification's):
 
 | row | limit | result | netlist | run |
 |---|---|---|---|---|
-| functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot and fs_cold; at sf_cold the run stopped before the last answer, after 32 right answers (pending) | extracted row | search bench, each corner |
+| functional search, 33 searches after 16 writes | 0 wrong answers | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row | search bench, each corner |
 | drawn row written through ninta_write, then searched: a binary word and its 16 one-bit flips, and ternary words with 0, 4, 12 and 15 cared bits and a retired word, with keys inside each prefix, with the last cared bit flipped and with a don't-care bit set both ways | 0 wrong match outputs against the reference compare extended with masks | 0 at tt, ss_cold, ff_hot, sf_cold and fs_cold | extracted row alone | row bench of ninta_row, each corner |
 | search delay, evaluate edge to all 16 match outputs | at most 6 ns at ss_cold | 2.97 ns | extracted row | delay bench, ss_cold |
 | search delay at tt, extracted (stretch) | at most 3 ns | 1.51 ns | extracted row | delay bench, tt |
@@ -179,26 +179,26 @@ The plots are drawn by `make plots` (doc/plots.py) from the row bench at tt, the
 
 Each block's shortest bench was also run at the crossings that the specification's ranges allow (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and tt with the worst and best passives), on the extracted row and the routed sequencer. Two cases were mended there: pg came 8.36 ns after enable at ss 1.08 V 85 C (a first run of the power and rail benches at the crossings on 2026-12-22 at commit df26f38), so the margin delay in ninta_power now charges through a poly resistor, and the match output restored in 0.97 ns at ff 1.32 V -40 C, under the sequencer's constraint, so the constraint is now 0.9 ns and its row runs in the cold as well. Every row then holds at every crossing. The results, with their runs, are in [doc/crossings.md](doc/crossings.md), and `make crossings` repeats them outside CI in about 59 CPU-minutes.
 
-The last `.ci/run` on a clean clone on 2026-12-23, at commit 6e8fa8c (`HOME=$(mktemp -d) CI=true bash .ci/run`), took 57.2 minutes of wall time and 357.5 core-minutes (user and system time) on an 8-core machine, faults included, over the 190 core-minutes that the plan allows (see signoff/pending). It printed every figure quoted here, and this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
+The last `.ci/run` on a clean clone on 2026-12-23, at commit 07c20a7 (`HOME=$(mktemp -d) CI=true bash .ci/run`), took 51.0 minutes of wall time and 331.2 core-minutes (user and system time) on an 8-core machine, faults included, over the 190 core-minutes that the plan allows (see signoff/pending). It printed every figure quoted here, and this CPU time for each bench, summed over its corners and samples (ngspice's analysis time for a deck, and for a command bench the CPU time that it reports, its simulations included):
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| search | 5 | 176.0 (34.1 to 36.0 a corner) |
-| rail | 5 | 45.3 |
-| wakeup | 5 | 39.8 |
-| leakage | 2 | 22.3 |
-| energy | 1 | 17.8 |
-| model | 5 | 16.9 |
-| row of ninta_row | 5 | 11.6 |
-| row | 47 | 7.1 |
-| delay | 2 | 6.1 |
-| write | 3 | 3.0 |
+| search | 5 | 159.7 (30.5 to 33.5 a corner) |
+| rail | 5 | 39.6 |
+| wakeup | 5 | 37.0 |
+| leakage | 2 | 18.1 |
+| energy | 1 | 16.4 |
+| model | 5 | 14.4 |
+| row of ninta_row | 5 | 11.4 |
+| row | 47 | 6.4 |
+| delay | 2 | 6.0 |
+| write | 3 | 2.6 |
 | sldrv, keeper, power, cell, logic, flow | 37 | 1.9 |
 
-Its runs ended with these lines. The search deck at sf_cold stopped with no convergent step at 1372.3 ns, before the absent key's answer was taken, and flow_match_delay missed its 2.7 ns budget; both are listed in signoff/pending, which that run did not yet hold for the search row:
+Its runs ended with these lines, and it exited with 0. The macro's verdict is open, not signed off, because flow_match_delay missed its 2.7 ns budget, which signoff/pending lists:
 
 ```
-SIGNOFF FAIL ninta (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN ninta (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS ninta_row: 5 passed; not applicable: lock, lef, rebuilt, goals
 ```
 
@@ -220,7 +220,7 @@ Run the tests:
 make test
 ```
 
-Run the main sign-off (about 350 CPU-minutes, spread over the cores):
+Run the main sign-off (about 330 CPU-minutes, spread over the cores):
 
 ```
 make build && signoff run signoff/ninta.toml
@@ -251,11 +251,10 @@ While you work, run one bench at one corner, for example `make sim BENCH=delay C
 `signoff/pending` lists what is not met yet, and `.ci/run` prints it:
 - kit_klayout_lvs: signoff compares layouts with Magic and Netgen and does not run the kit's KLayout LVS deck, so `make klayout-lvs`, which `.ci/run` runs on the row and the array, stands in.
 - flow_match_delay: eval to the last match output takes 2.97 ns at ss_cold on the ternary row, over the 2.7 ns that the binary row was budgeted. The sequencer's constraints now take 3.0 ns for the macro, so its timing is checked against the slower figure; the match path is not yet sped up to the budget.
-- search: the search deck at sf_cold stopped with no convergent step 2.3 ns after the edge that registers its last answer.
 - ci_time: a whole `.ci/run` is over the 190 core-minutes that the plan allows with the ternary cell, and the search deck over the 18 CPU-minutes allowed for one deck. doc/failures.md records the attempts.
 
 These are known and not judged by any row:
 - The sequencer has no wmask port yet, the harness ties the write block's mask pins low, and there is no whole-macro ternary deck yet. The drawn row's bench is the only one that writes and searches ternary words. Both come in the next change.
-- The search and rail decks carry a conductance from every node to ground (10 GOhm and 1 GOhm), without which they stopped with no convergent step on the ternary macro, and hold short steps through their writes. The node that needs the shunt was not found.
+- The search and rail decks carry a conductance from every node to ground (10 GOhm and 1 GOhm), without which they stopped with no convergent step on the ternary macro, and hold short steps through their writes; the search deck also through its last two cycles, where it stopped at sf_cold. The node that needs the shunt was not found.
 - After sleep is entered, the search lines, the match outputs and the sequencer's inner nodes leak down from about 0.2 V over microseconds, so the current falls for 3 us before it settles. Pulling them down in sleep would shorten the tail, and needs a change to ninta_sldrv and to the drawn ninta_mlsa.
 - The search and energy decks pass the pattern paths to d_cosim through $ROOT, and ngspice lowers the case of those paths, so the two benches fail in a clone whose path has capitals. The wake-up bench links its files into its run folder instead.

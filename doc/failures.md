@@ -156,7 +156,16 @@ With the header slice's decoupling drawn as a PMOS across the row's VDD well (ga
 With every latch node of the contents given as a .nodeset, the leakage deck at ff_hot read a miss for key 7c85, which entries 5 and 11 hold. Its operating point needs dynamic gmin stepping, which dropped the guesses: every latch of row 5 came out with X = Y = 0, which matches nothing. The model's copy of the delay deck read a mismatched row that never fell, and its operating point at ss_cold did not converge. The contents now hold x and y by .ic and guess only xb and yb by .nodeset. The leakage deck at ff_hot then took 7c85 at entry 5 and read 304.3 nA asleep (`signoff sim signoff/ninta.toml leakage --corner ff_hot`, extracted row).
 
 ## Search and rail decks with no convergent step on the ternary macro
-On the ternary macro with the extracted row, the search deck at tt stopped with no convergent step at 681.3 ns, while the latches of entry 15 flipped under its wordline, and the rail deck stopped at tt 1.5 ns after the first edge, as a bank of the sequencer's muxes switched, and at ss_cold in its last cycle, which writes entry 12. Each stop came at the same time with every step limit tried (1 ns and 0.25 ns), with the Sparse solver in place of KLU, with 50 Newton iterations a point, with a tenfold gmin and with the contents held by .ic on all four latch nodes. A conductance from every node to ground let each run through: 10 GOhm in the search deck (0 wrong answers at tt) and 1 GOhm in the rail deck, whose ramps and pg moved by at most 0.02 ns against a run with 0.1 ns steps throughout. The rail deck also holds its step near 0.1 ns through its last cycle, without which it still stopped at ss_cold. The node that loses its conductance was not found. The first `.ci/run` with the search deck's 10 GOhm shunt then stopped that deck at ss_cold, sf_cold and fs_cold, at 82.1, 241.8 and 401.7 ns, each 11.7 to 12.1 ns after the edge that accepted a write (entries 0, 4 and 8), with shunts of 100 MOhm and 1 GOhm and without one as well. The search deck now holds its step near 0.1 ns through the first 5 ns of each of its 16 write windows, with a cosine on an isolated node as the rail deck does, and single runs at all five corners went past those points.
+On the ternary macro with the extracted row, the search deck at tt stopped with no convergent step at 681.3 ns, while the latches of entry 15 flipped under its wordline, and the rail deck stopped at tt 1.5 ns after the first edge, as a bank of the sequencer's muxes switched, and at ss_cold in its last cycle, which writes entry 12. Each stop came at the same time with every step limit tried (1 ns and 0.25 ns), with the Sparse solver in place of KLU, with 50 Newton iterations a point, with a tenfold gmin and with the contents held by .ic on all four latch nodes. A conductance from every node to ground let each run through: 10 GOhm in the search deck (0 wrong answers at tt) and 1 GOhm in the rail deck, whose ramps and pg moved by at most 0.02 ns against a run with 0.1 ns steps throughout. The rail deck also holds its step near 0.1 ns through its last cycle, without which it still stopped at ss_cold. The node that loses its conductance was not found. The first `.ci/run` with the search deck's 10 GOhm shunt then stopped that deck at ss_cold, sf_cold and fs_cold, at 82.1, 241.8 and 401.7 ns, each 11.7 to 12.1 ns after the edge that accepted a write (entries 0, 4 and 8), with shunts of 100 MOhm and 1 GOhm and without one as well. The search deck now holds its step near 0.1 ns through the first 5 ns of each of its 16 write windows, with a cosine on an isolated node as the rail deck does, and single runs at all five corners went past those points. The `.ci/run` at commit 6e8fa8c then stopped the search deck at sf_cold at 1372.3 ns, 2.3 ns after edge 68, the edge after the absent key's search, with its 32 answers before right. A single run at sf_cold that also held the step from 1360 ns to the end went through with 0 wrong answers in 33, and the deck now does so. The hold in each write window was then cut to its first 2.5 ns, since the stops had come 1.7 to 2.1 ns into the windows, and single runs at sf_cold and fs_cold went through with 0 wrong answers in 33. The `.ci/run` on a clean clone at commit 07c20a7 then gave 0 wrong answers in 33 at all five corners.
 
 ## CI over its budget with the ternary cell
 The ternary cell made every macro deck slower. The first `.ci/run` on a clean clone of the ternary macro (commit 9f088e8, 8 cores here) took 223.9 core-minutes and 39.4 minutes of wall time, with three of the five search runs stopped early: the search deck took 1630 and 1599 CPU-seconds at tt and ff_hot (about 1243 at tt on an idle machine), over the 18 CPU-minutes allowed for one deck, the rail deck 39.0 CPU-minutes over its five corners, the wake-up bench 33.0, the energy deck 16.5, the model bench 15.3 and the leakage deck 14.8. The attempts on the binary macro's decks, recorded above, found no option that cut the time without stopping a run, and on the ternary macro the search and rail decks needed a shunt to ground and shorter steps through the writes, which add time. The run stays over the 190 core-minutes of the plan and is listed in signoff/pending.
+
+The `.ci/run` at commit 6e8fa8c took 357.5 core-minutes (57.2 minutes of wall time on 8 cores here), the search deck 176.0 of them (2049 to 2159 CPU-seconds a corner). Attempts on the search deck on 2026-12-23, each a single run beside up to seven others on 8 cores here:
+- Profile. At tt the first 400 ns took 1573 accepted and 331 rejected points and 6138 Newton iterations, 3.9 for each accepted point, and one iteration evaluates the macro's 6400 or so PSP devices in about 55 ms. Each clock edge takes 10 to 30 points, as ngspice restarts with a short step after each breakpoint; each 5 ns write window held by the cosine took about 80, and the operating point about 100 s of gmin stepping.
+- A smooth clock, tanh edges from a B source with no breakpoints, cut an idle 10 ns from 20 points to 8, but the steps then crossed the clock's edges in one go, so that the edges in the run fell up to 0.34 ns from their times. Not kept.
+- The damped trapezoidal rule, with the shunt and the held windows, stopped with no convergent step between 752 and 812 ns at tt, ss_cold, sf_cold and fs_cold. Not kept.
+- A cosine of twice the period (2.5 ns) through the write windows stopped at fs_cold and sf_cold at 241.8 and 401.7 ns, where the runs with no hold had stopped. Not kept.
+- Going to gmin stepping at once (noopiter) took the operating point at tt from about 100 to 75 s, and holding only the first 2.5 ns of each write window leaves out, by the profile, about 400 of some 6000 points. Both are kept.
+
+The cost is the macro's devices times its Newton iterations, and none of the options tried cuts the iterations by more than a tenth without stopping a run. With the two kept, the `.ci/run` on a clean clone at commit 07c20a7 took 331.2 core-minutes and 51.0 minutes of wall time on 8 cores here, the search deck 159.7 of them (1831 to 2011 CPU-seconds a corner), the rail deck 39.6, the wake-up bench 37.0, the leakage deck 18.1 and the energy deck 16.4.
