@@ -18,8 +18,8 @@ Ninta search bench: writes and searches through the sequencer
 * latches of entry 15 flipped under its wordline, with its contents held either way. A
 * 10 GOhm shunt from every node to ground, about 0.1 nA a node, lets it through with no
 * wrong answer. This bench checks answers only, so the shunt's current does not enter a
-* figure. Newton's direct try at the operating point fails before gmin stepping finds it,
-* so the run goes to gmin stepping at once (noopiter).
+* figure. At tt Newton's direct try at the operating point failed before gmin stepping
+* found it, so the run goes to gmin stepping at once (noopiter).
 .options klu method=gear rshunt=1e10 noopiter
 
 * Hold the step near 0.1 ns through the first 2.5 ns of each write window, where the

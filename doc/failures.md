@@ -168,4 +168,4 @@ The `.ci/run` at commit 6e8fa8c took 357.5 core-minutes (57.2 minutes of wall ti
 - A cosine of twice the period (2.5 ns) through the write windows stopped at fs_cold and sf_cold at 241.8 and 401.7 ns, where the runs with no hold had stopped. Not kept.
 - Going to gmin stepping at once (noopiter) took the operating point at tt from about 100 to 75 s, and holding only the first 2.5 ns of each write window leaves out, by the profile, about 400 of some 6000 points. Both are kept.
 
-The cost is the macro's devices times its Newton iterations, and none of the options tried cuts the iterations by more than a tenth without stopping a run. With the two kept, the `.ci/run` on a clean clone at commit 07c20a7 took 331.2 core-minutes and 51.0 minutes of wall time on 8 cores here, the search deck 159.7 of them (1831 to 2011 CPU-seconds a corner), the rail deck 39.6, the wake-up bench 37.0, the leakage deck 18.1 and the energy deck 16.4.
+The cost is the macro's devices times its Newton iterations, and none of the options tried cuts the iterations by more than a tenth without stopping a run or moving the clock's edges. With the two kept, the `.ci/run` on a clean clone at commit 07c20a7 took 331.2 core-minutes and 51.0 minutes of wall time on 8 cores here, the search deck 159.7 of them (1831 to 2011 CPU-seconds a corner), the rail deck 39.6, the wake-up bench 37.0, the leakage deck 18.1 and the energy deck 16.4.
