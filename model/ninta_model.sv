@@ -2,29 +2,31 @@
 `timescale 1ns/1ps
 
 module ninta_model #(
+    // Defaults are the tt parameters that the model bench derives from the extracted row
+
     // Search path
-    parameter real T_EVAL_NS     = 0.06,
-    parameter real T_SL_NS       = 0.13,
-    parameter real C_ML_FF       = 20.0,
-    parameter real V_TRIP        = 0.57,
-    parameter real V_KICK        = 0.07,
-    parameter real I_BRANCH_UA   = 29.0,
-    parameter real I_KEEPER_UA   = 4.5,
-    parameter real T_SENSE_NS    = 0.52,
-    parameter real T_RESTORE_NS  = 0.5,
+    parameter real T_EVAL_NS     = 0.0643593,
+    parameter real T_SL_NS       = 0.151304,
+    parameter real C_ML_FF       = 23.6206,
+    parameter real V_TRIP        = 0.556556,
+    parameter real V_KICK        = 0.0682372,
+    parameter real I_BRANCH_UA   = 26.7541,
+    parameter real I_KEEPER_UA   = 4.31798,
+    parameter real T_SENSE_NS    = 0.658306,
+    parameter real T_RESTORE_NS  = 1.75098,
 
     // Charge per search in fC, drawn at VDD
     parameter real VDD           = 1.2,
-    parameter real Q_SL_FC       = 50.0,
-    parameter real Q_ROW_FC      = 13.0,
-    parameter real Q_ML_FC       = 56.0,
+    parameter real Q_SL_FC       = 59.5704,
+    parameter real Q_ROW_FC      = 25.4776,
+    parameter real Q_ML_FC       = 59.1598,
 
     // Sleep current in nA
-    parameter real I_CELL_NA     = 0.005,
-    parameter real I_VDDV_HEADER_NA = 0.1,
-    parameter real I_CLAMPS_NA   = 0.05,
-    parameter real I_VDDL_HEADER_NA = 0.1,
-    parameter real I_POWER_NA    = 0.1
+    parameter real I_CELL_NA     = 0.0272507,
+    parameter real I_VDDV_HEADER_NA = 0.0253781,
+    parameter real I_CLAMPS_NA   = 0.0112757,
+    parameter real I_VDDL_HEADER_NA = 0.0253781,
+    parameter real I_POWER_NA    = 1.1853
 ) (
     input  logic        pg,
     input  logic [15:0] sl_key,

@@ -132,7 +132,7 @@ While VDD ramps, hold rst_n low, or enable low. Power-good follows VDD, so with 
 | asleep, model | 294.5 nA | ff, 1.32 V, 85 C | model bench (model) |
 | search energy, random keys | 2.57 pJ a search | tt | energy bench (extracted row) |
 
-The transistor figures come from the `signoff run` named in the results below, with the drawn row extracted (capacitance only; the blocks outside the row and the kit's cells are schematic) and the routed sequencer, all 594 placed instances with their routed wire capacitance, at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 39 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C. The sleep figures are taken after sleep is entered from the awake state, just after the host takes a search answer. Both rails are below 13 mV of VSS within 36 ns, but the search lines, the match outputs and the sequencer's inner nodes are left near 0.2 V and leak down over microseconds, so the current at ff_hot falls from the entry window's mean to the settled 319.4 nA, which moves by 0.22% across its window. The charge drawn from VDD between enable falling and that window is 2.37 pC at ff_hot (1.14 pC at tt). The specification's sleep row can be read in two ways, and both are under its 600 nA: the current drawn in sleep is 319.4 nA, and that current plus the sequencer's fast Liberty leakage, which the row's wording adds although the sequencer has no supply in sleep, is 446.9 nA. The 350 nA stretch is met by the first reading and not by the second. The model sums the sleep current of each block, taken from block runs at the corner with the gated rails held at VSS.
+The transistor figures come from the `signoff run` named in the results below, with the drawn row extracted (capacitance only; the blocks outside the row and the kit's cells are schematic) and the routed sequencer, all 594 placed instances with their routed wire capacitance, at transistor level from the kit's cell netlists. The awake idle current is mostly gate current of the MOS decoupling behind the 39 header slices and the sequencer's own leakage. The Liberty sum is characterised at -40 C and is no guide to the current at 85 C. The sleep figures are taken after sleep is entered from the awake state, just after the host takes a search answer. At ff_hot both rails are below 13.2 mV of VSS within 33.3 ns, but the search lines, the match outputs and the sequencer's inner nodes are left near 0.2 V and leak down over microseconds, so the current at ff_hot falls from the entry window's mean to the settled 304.3 nA, which moves by 0.22% across its window. The charge drawn from VDD between enable falling and that window is 2.69 pC at ff_hot and 1.47 pC at tt. The tt charge comes from `signoff sim signoff/ninta.toml leakage --corner tt` at commit 375da01, on the same deck with the extracted row and the routed sequencer, which repeats the table's 12.4 nA and 107.3 nA at tt. The specification's sleep row can be read in two ways, and both are under its 600 nA: the current drawn in sleep is 304.3 nA, and that current plus the sequencer's fast Liberty leakage, which the row's wording adds although the sequencer has no supply in sleep, is 431.8 nA. The 350 nA stretch is met by the first reading and not by the second. The model sums the sleep current of each block, taken from block runs at the corner with the gated rails held at VSS.
 
 ## Real-number model
 
@@ -144,7 +144,7 @@ t(n) = t_eval + t_sl + C_ml (V_trip + V_kick) / (n I_branch - I_keeper) + t_sens
 
 where t_eval is the search-line driver's gate stage, t_sl the search-line fall into 16 rows, C_ml the match-line capacitance, V_trip the sense trip, V_kick the dip that the falling search lines couple onto the match line, I_branch and I_keeper the currents of one compare branch and of the keeper at the trip, and t_sense the sense inverter and output buffer. A row whose keeper current exceeds its branch current never falls, which the model answers as a hit. The energy of a search is VDD (16 Q_sl + 16 Q_row + r Q_ml), where r is the number of match lines that rise, and the sleep current is the sum of 256 cells, 24 VDDV header slices, the wordline clamps, 15 VDDL header slices and the power controller.
 
-The model bench derives every parameter at each corner from block runs at that corner: a slice of two drawn rows, extracted, on their share of the gated rail (timing, restore time, the dip and the charges), a DC run of one compare branch and the keeper at the slice's rail level in evaluation (the currents), and the sleeping blocks. It writes them as plusargs of the same names, and runs the model over a sweep in which 16 distinct words are searched exactly and with each bit flipped. It simulates the delay bench's whole-macro case itself and compares the model's delay with it. The parameters are never fitted to that delay. The defaults in the file are the tt values. The rows marked "model" in the results below come from the model, and the model's delay against the transistors is plotted at the end.
+The model bench derives every parameter at each corner from block runs at that corner: a slice of two drawn rows, extracted, on their share of the gated rail (timing, restore time, the dip and the charges), a DC run of one compare branch and the keeper at the slice's rail level in evaluation (the currents), and the sleeping blocks. It writes them as plusargs of the same names, and runs the model over a sweep in which 16 distinct words are searched exactly and with each bit flipped. It simulates the delay bench's whole-macro case itself and compares the model's delay with it. The parameters are never fitted to that delay. The defaults in the file are the tt parameters that the model bench derived from the extracted row in `signoff sim signoff/ninta.toml model --corner tt` at commit 375da01, which repeats the table's 1.71% at tt. Run with no plusarg, the sweep in model/ninta_model_tb.sv gives a one-bit delay of 1.532 ns, 2.76 pJ a search over the sweep and 9.16 nA asleep. The rows marked "model" in the results below come from the model, and the model's delay against the transistors is plotted at the end.
 
 ## Results by corner
 
